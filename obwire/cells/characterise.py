@@ -1,0 +1,425 @@
+import json
+import math
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from obwire import measure
+from obwire.cells import arcs as arcs_module
+from obwire.cells import ccs, grid
+from obwire.liberty import read as liberty_read
+from obwire.spice import raw, session
+
+T_START = 0.05              # ns before the input edge starts
+REFINE_ROUNDS = 3           # bisection rounds of the grid
+REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
+REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, well inside the 5 percent or 2 ps arcs bound
+SETTLE_RETRIES = 2
+VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class Setting:
+    cell: str
+    corner: str
+    process: str
+    vdd: float
+    temperature: float
+    models: str
+    netlist: str
+    thresholds: dict
+    derate: float
+    ramp_ratio: float       # full ramp time over the table slew
+
+
+@dataclass
+class Job:
+    setting: Setting
+    folder: str
+    ports: arcs_module.Ports
+    arc: arcs_module.Arc
+    candidates: list[int]
+    points: list[tuple[int, float, float]]     # candidate index, slew (ns), load (pF)
+    settle: dict                               # output edge -> (transition at no load, slope ns/pF)
+
+
+@dataclass
+class Result:
+    candidate: int
+    slew: float
+    load: float
+    delay: float
+    transition: float
+    reference_time: float
+    times: list[float]
+    currents: list[float]
+    input_charge: float
+
+
+# DECK
+
+def arc_deck(job: Job, points: list[session.Point]) -> str:
+    setting = job.setting
+    related, output = job.arc.related, job.arc.output
+    sides = [pin for pin in job.ports.inputs if pin != related]
+    nodes = [arcs_module.node(pin) for pin in job.ports.order]
+    side_params = " ".join(f"side_{pin.lower()}=0" for pin in sides)
+    side_sources = "\n".join(f"vside_{pin.lower()} {arcs_module.node(pin)} 0 {{side_{pin.lower()}}}" for pin in sides)
+    vectors = [v.format(related=arcs_module.node(related), output=arcs_module.node(output)) for v in VECTORS]
+    return session.render(
+        "arc.sp", cell=setting.cell, related=related, output=output, models=setting.models,
+        process=setting.process, netlist=setting.netlist, temperature=setting.temperature, seed=session.SEED,
+        vdd=setting.vdd, t_start=f"{T_START}n", side_params=f".param {side_params}" if sides else "",
+        side_sources=side_sources, related_node=arcs_module.node(related), instance_nodes=" ".join(nodes),
+        output_node=arcs_module.node(output), other_loads="",
+        points=session.control_lines(points, vectors[1:]))
+
+
+def session_points(job: Job, stretch: float) -> list[session.Point]:
+    setting = job.setting
+    points = []
+    for number, (index, slew, load) in enumerate(job.points):
+        candidate = job.arc.candidates[index]
+        ramp = slew * setting.ramp_ratio
+        base, slope = job.settle[candidate.output_edge]
+        transition = max(base, 0.005) + max(slope, 0.0) * load
+        tstop = (T_START + ramp + stretch * (6.0 * transition + 0.1)) * 1e-9
+        tmax = max(min(ramp, transition) / 20.0, 0.0005) * 1e-9
+        params = {"slew_ramp": ramp * 1e-9, "load": load * 1e-12,
+                  "v_start": 0.0 if candidate.input_edge == "rise" else setting.vdd,
+                  "v_end": setting.vdd if candidate.input_edge == "rise" else 0.0}
+        for pin, level in candidate.side:
+            params[f"side_{pin.lower()}"] = setting.vdd * level
+        points.append(session.Point(f"p{number:04d}", params, tmax, tstop, tmax))
+    return points
+
+
+# ONE SESSION
+
+def reduce_point(job: Job, point: tuple[int, float, float], plot) -> Result:
+    setting = job.setting
+    index, slew, load = point
+    candidate = job.arc.candidates[index]
+    thresholds = setting.thresholds
+    edge_in, edge_out = candidate.input_edge, candidate.output_edge
+    time = plot["time"] * 1e9
+    v_in = plot[f"v({arcs_module.node(job.arc.related)})"]
+    v_out = plot[f"v({arcs_module.node(job.arc.output)})"]
+    if not measure.settled(v_out, setting.vdd, edge_out):
+        raise measure.MeasureError("output not settled")
+    t_in = measure.crossing(time, v_in, thresholds[f"input_threshold_pct_{edge_in}"] / 100 * setting.vdd, edge_in)
+    times = measure.edge_times(time, v_out, setting.vdd, edge_out,
+                               thresholds[f"slew_lower_threshold_pct_{edge_out}"] / 100,
+                               thresholds[f"output_threshold_pct_{edge_out}"] / 100,
+                               thresholds[f"slew_upper_threshold_pct_{edge_out}"] / 100)
+    transition = measure.transition(times, edge_out, setting.derate)
+    window = time >= T_START
+    kept_t, kept_i = ccs.compress_vector(time[window], plot["i(vload)"][window] * 1e3, load, setting.vdd, edge_out,
+                                         transition * setting.derate,
+                                         thresholds[f"slew_lower_threshold_pct_{edge_out}"] / 100,
+                                         thresholds[f"output_threshold_pct_{edge_out}"] / 100,
+                                         thresholds[f"slew_upper_threshold_pct_{edge_out}"] / 100)
+    input_charge = -measure.charge(time, plot["i(vin)"] * 1e3)
+    return Result(index, slew, load, times["middle"] - t_in, transition, t_in,
+                  [float(f"{t:.6g}") for t in kept_t], [float(f"{i:.6g}") for i in kept_i], input_charge)
+
+
+def simulate(job: Job) -> list[Result]:
+    folder = Path(job.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    pending = list(range(len(job.points)))
+    results: dict[int, Result] = {}
+    stretch = 1.0
+    for attempt in range(SETTLE_RETRIES + 1):
+        subset = Job(**{**job.__dict__, "points": [job.points[k] for k in pending]})
+        points = session_points(subset, stretch)
+        where = folder / f"try{attempt}"
+        raws = session.run(arc_deck(subset, points), where, points)
+        unsettled = []
+        for k, point in zip(pending, points):
+            plot = raw.read_single(raws[point.name])
+            try:
+                results[k] = reduce_point(job, job.points[k], plot)
+            except measure.MeasureError as error:
+                if "not settled" not in str(error):
+                    raise CharacterisationError(f"{job.setting.cell} {job.arc.key} {job.points[k]}: {error}; "
+                                                f"raw kept in {where}") from error
+                unsettled.append(k)
+                continue
+            raws[point.name].unlink()
+        if not unsettled:
+            shutil.rmtree(folder)
+            return [results[k] for k in range(len(job.points))]
+        pending = unsettled
+        stretch *= 4.0
+    raise CharacterisationError(f"{job.setting.cell} {job.arc.key}: {len(pending)} points never settled "
+                                f"within 1 percent of the rail; raw files kept in {folder}")
+
+
+# PLANNING
+
+@dataclass
+class ArcPlan:
+    arc: arcs_module.Arc
+    slews: list[float]
+    loads: list[float]
+    settle: dict
+    open_slews: set = field(default_factory=set)    # intervals still to probe, by lower end
+    open_loads: set = field(default_factory=set)
+    results: dict = field(default_factory=dict)     # (candidate, slew, load) -> Result
+
+
+@dataclass
+class CellPlan:
+    setting: Setting
+    ports: arcs_module.Ports
+    shipped: liberty_read.Cell
+    functions: dict[str, str]
+    arcs: list[ArcPlan]
+
+
+def ramp_ratio(header: liberty_read.Header) -> float:
+    """Full ramp time over table slew, from the driver waveform, which must be a straight ramp."""
+    wave = header.driver_waveform
+    voltages = np.asarray(wave.voltages)
+    ratios = set()
+    for slew, times in zip(wave.slews, wave.times):
+        times = np.asarray(times)
+        full = np.interp(1.0, voltages, times) - np.interp(0.0, voltages, times)
+        if not np.allclose(times - times[0], voltages * full, rtol=1e-3, atol=1e-6):
+            raise CharacterisationError(f"driver waveform at {slew} ns is not a straight ramp")
+        ratios.add(round(full / slew, 4))
+    if len(ratios) != 1:
+        raise CharacterisationError(f"driver waveform ramps differ in shape: {sorted(ratios)}")
+    return ratios.pop()
+
+
+def settle_estimate(shipped_arc: liberty_read.Arc) -> dict:
+    """Transition at no load and its slope, for the stop time of each run."""
+    estimate = {}
+    for edge in ("rise", "fall"):
+        table = shipped_arc.tables[f"{edge}_transition"]
+        loads = table.index_2
+        row = table.values[-1]
+        slope = (row[-1] - row[-2]) / (loads[-1] - loads[-2])
+        estimate[edge] = (max(row[0], table.values[0][0]), slope * 1.5)
+    return estimate
+
+
+def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netlist_text: str) -> CellPlan:
+    cell = shipped.name
+    netlist = build / "netlists" / corner.short / f"{cell}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(netlist_text)
+    setting = Setting(cell, corner.name, corner.process, corner.vdd, corner.temperature, str(kit.models),
+                      str(netlist.resolve()), dict(header.thresholds), header.slew_derate_from_library,
+                      ramp_ratio(header))
+    outputs = [pin.name for pin in shipped.pins.values() if pin.direction == "output"]
+    cell_ports = arcs_module.ports(netlist_text, outputs)
+    tables = arcs_module.truth_table(build / "runs" / corner.short / cell / "truth", cell, cell_ports, corner.vdd,
+                                     models=setting.models, process=setting.process, netlist=setting.netlist,
+                                     temperature=setting.temperature, seed=session.SEED)
+    functions = {}
+    for output in outputs:
+        shipped_function = shipped.pins[output].function
+        if not shipped_function:
+            raise CharacterisationError(f"{cell} {output} has no function in the shipped Liberty")
+        functions[output] = arcs_module.check_function(cell, output, cell_ports.inputs, tables[output],
+                                                       shipped_function)
+    plans = []
+    for arc in arcs_module.derive_arcs(cell_ports.inputs, tables):
+        matches = [a for a in shipped.arcs if a.related_pin == arc.related and a.pin == arc.output]
+        if not matches:
+            raise CharacterisationError(f"{cell} {arc.key} has no shipped arc to take its grid from")
+        if matches[0].timing_sense != arc.sense:
+            raise CharacterisationError(f"{cell} {arc.key}: sense {arc.sense}, shipped {matches[0].timing_sense}")
+        table = matches[0].tables["cell_rise"]
+        slews, loads = grid.starting_grid(table.index_1, table.index_2)
+        plans.append(ArcPlan(arc, slews, loads, settle_estimate(matches[0]),
+                             set(slews[:-1]), set(loads[:-1])))
+    shipped_keys = {(a.related_pin, a.pin) for a in shipped.arcs}
+    ours = {(p.arc.related, p.arc.output) for p in plans}
+    if shipped_keys != ours:
+        raise CharacterisationError(f"{cell}: arcs from the netlist {sorted(ours)} differ from the shipped "
+                                    f"{sorted(shipped_keys)}")
+    return CellPlan(setting, cell_ports, shipped, functions, plans)
+
+
+# POOL
+
+def run_jobs(jobs: list[Job], workers: int) -> list[list[Result]]:
+    if not jobs:
+        return []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def jobs_for(cell: CellPlan, plan: ArcPlan, points: set, folder: Path, tag: str) -> list[Job]:
+    """One session per input edge of an arc; side states loop inside it."""
+    jobs = []
+    for edge in ("rise", "fall"):
+        indexes = [k for k, c in enumerate(plan.arc.candidates) if c.input_edge == edge]
+        chosen = sorted((k, s, l) for (k, s, l) in points if k in indexes)
+        if chosen:
+            name = f"{plan.arc.related}_{plan.arc.output}_{edge}_{tag}"
+            jobs.append(Job(cell.setting, str(folder / name), cell.ports, plan.arc, indexes, chosen, plan.settle))
+    return jobs
+
+
+def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, workers: int) -> None:
+    """Simulate the (candidate, slew, load) points wanted for each arc plan, storing the results."""
+    jobs, owners = [], []
+    for cell in cells:
+        folder = build / "runs" / cell.setting.corner / cell.setting.cell
+        for plan in cell.arcs:
+            points = {p for p in wanted.get(id(plan), set()) if p not in plan.results}
+            for job in jobs_for(cell, plan, points, folder, tag):
+                jobs.append(job)
+                owners.append(plan)
+    for plan, results in zip(owners, run_jobs(jobs, workers)):
+        for result in results:
+            plan.results[(result.candidate, result.slew, result.load)] = result
+
+
+def all_points(plan: ArcPlan, slews, loads) -> set:
+    return {(k, s, l) for k in range(len(plan.arc.candidates)) for s in slews for l in loads}
+
+
+# TABLES
+
+def worst(results: list[Result]) -> Result:
+    """The side state and input edge with the largest delay at one table point."""
+    if not results:
+        raise CharacterisationError("no simulated candidate at a table point")
+    return max(results, key=lambda r: r.delay)
+
+
+def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Result:
+    found = [plan.results[(k, slew, load)] for k, c in enumerate(plan.arc.candidates)
+             if c.output_edge == output_edge]
+    return worst(found)
+
+
+def refine(cells: list[CellPlan], build: Path, workers: int) -> list[str]:
+    """Bisect grid intervals where linear interpolation misses the simulated midpoint."""
+    notes = []
+    for round_number in range(REFINE_ROUNDS):
+        probes = {}
+        for cell in cells:
+            for plan in cell.arcs:
+                slew_mids = {a: (a + b) / 2 for a, b in zip(plan.slews, plan.slews[1:]) if a in plan.open_slews}
+                load_mids = {a: (a + b) / 2 for a, b in zip(plan.loads, plan.loads[1:]) if a in plan.open_loads}
+                points = all_points(plan, slew_mids.values(), plan.loads) | all_points(plan, plan.slews, load_mids.values())
+                probes[id(plan)] = points
+                plan.pending = (slew_mids, load_mids)
+        if not any(probes.values()):
+            break
+        simulate_points(cells, probes, build, f"probe{round_number}", workers)
+        fill = {}
+        for cell in cells:
+            for plan in cell.arcs:
+                slew_mids, load_mids = plan.pending
+                new_slews = [mid for low, mid in slew_mids.items() if slew_split(plan, low, mid)]
+                new_loads = [mid for low, mid in load_mids.items() if load_split(plan, low, mid)]
+                plan.open_slews = set(new_slews) | {low for low, mid in slew_mids.items() if mid in new_slews}
+                plan.open_loads = set(new_loads) | {low for low, mid in load_mids.items() if mid in new_loads}
+                plan.slews = sorted(plan.slews + new_slews)
+                plan.loads = sorted(plan.loads + new_loads)
+                fill[id(plan)] = all_points(plan, plan.slews, plan.loads)
+                if new_slews or new_loads:
+                    notes.append(f"{cell.setting.cell} {plan.arc.key} round {round_number + 1}: "
+                                 f"+{len(new_slews)} slews, +{len(new_loads)} loads")
+        simulate_points(cells, fill, build, f"fill{round_number}", workers)
+    return notes
+
+
+def misses(plan: ArcPlan, low: tuple, high: tuple, middle: tuple) -> bool:
+    for edge in ("rise", "fall"):
+        a, b, m = (worst_at(plan, edge, *p) for p in (low, high, middle))
+        for name in ("delay", "transition"):
+            guess = (getattr(a, name) + getattr(b, name)) / 2
+            if grid.exceeds(guess, getattr(m, name), REFINE_FRACTION, REFINE_ABSOLUTE):
+                return True
+    return False
+
+
+def slew_split(plan: ArcPlan, low: float, mid: float) -> bool:
+    high = plan.slews[plan.slews.index(low) + 1]
+    return any(misses(plan, (low, load), (high, load), (mid, load)) for load in plan.loads)
+
+
+def load_split(plan: ArcPlan, low: float, mid: float) -> bool:
+    high = plan.loads[plan.loads.index(low) + 1]
+    return any(misses(plan, (slew, low), (slew, high), (slew, mid)) for slew in plan.slews)
+
+
+def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:
+    """Input charge over the swing at the smallest load, averaged over slews, worst side state."""
+    capacitance = {}
+    load = plan.loads[0]
+    for edge in ("rise", "fall"):
+        per_state = []
+        for k, candidate in enumerate(plan.arc.candidates):
+            if candidate.input_edge != edge:
+                continue
+            charges = [plan.results[(k, s, load)].input_charge for s in plan.slews]
+            per_state.append(abs(float(np.mean(charges))) / vdd)
+        capacitance[edge] = max(per_state)
+    return capacitance
+
+
+def tables(cell: CellPlan) -> dict:
+    """The reduced tables of one cell, as the writer reads them."""
+    pins = {}
+    arcs = []
+    for plan in cell.arcs:
+        entry = {"related": plan.arc.related, "output": plan.arc.output, "sense": plan.arc.sense,
+                 "slews": plan.slews, "loads": plan.loads, "tables": {}, "currents": {}, "worst_state": {}}
+        for edge in ("rise", "fall"):
+            rows = [[worst_at(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
+            entry["tables"][f"cell_{edge}"] = [[r.delay for r in row] for row in rows]
+            entry["tables"][f"{edge}_transition"] = [[r.transition for r in row] for row in rows]
+            entry["currents"][edge] = [[{"reference_time": r.reference_time, "times": r.times,
+                                         "values": r.currents} for r in row] for row in rows]
+            entry["worst_state"][edge] = [[dict(plan.arc.candidates[r.candidate].side) for r in row] for row in rows]
+        arcs.append(entry)
+        capacitance = pin_capacitance(plan, cell.setting.vdd)
+        pin = pins.setdefault(plan.arc.related, {"rise": 0.0, "fall": 0.0})
+        pin["rise"] = max(pin["rise"], capacitance["rise"])
+        pin["fall"] = max(pin["fall"], capacitance["fall"])
+    return {"cell": cell.setting.cell, "corner": cell.setting.corner, "vdd": cell.setting.vdd,
+            "functions": cell.functions, "inputs": cell.ports.inputs, "outputs": cell.ports.outputs,
+            "input_capacitance": pins, "arcs": arcs}
+
+
+def store(data: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(data))
+    os.replace(temporary, path)
+
+
+def characterise(kit, corner, cells: list[str], build: Path, workers: int | None = None,
+                 netlists: dict[str, str] | None = None) -> list[str]:
+    """Characterise cells at one corner; store their reduced tables under build/tables."""
+    workers = workers or os.cpu_count() or 1
+    header, shipped = liberty_read.read_library(kit.liberty(corner.name), cells)
+    plans = []
+    for cell in cells:
+        text = (netlists or {}).get(cell) or kit.subcircuit(cell)
+        plans.append(plan_cell(kit, corner, header, shipped[cell], build, text))
+    simulate_points(plans, {id(p): all_points(p, p.slews, p.loads) for c in plans for p in c.arcs},
+                    build, "grid", workers)
+    notes = refine(plans, build, workers)
+    for cell in plans:
+        store(tables(cell), build / "tables" / corner.short / f"{cell.setting.cell}.json")
+    return notes

@@ -1,0 +1,220 @@
+import json
+import os
+from pathlib import Path
+
+from obwire.kit import LIBRARY
+from obwire.liberty.read import Cell, Header
+
+CCS_TEMPLATE = "obwire_ccs"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class WriteError(Exception):
+    pass
+
+
+def number(value: float) -> str:
+    return f"{value:.7g}"
+
+
+def joined(values) -> str:
+    return ", ".join(number(v) for v in values)
+
+
+def library_name(corner_name: str, cell: str) -> str:
+    return f"obwire_{corner_name}__{cell.removeprefix(LIBRARY + '__')}"
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text: str) -> None:
+        self.lines.append("    " * self.depth + text)
+
+    def attribute(self, name: str, value, quoted: bool = False) -> None:
+        if isinstance(value, float):
+            value = number(value)
+        self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
+
+    def open(self, group: str, name: str = "") -> None:
+        self.line(f'{group} ("{name}") {{' if name else f"{group} () {{")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+# HEADER
+
+def driver_waveform(writer: Writer, header: Header, slews: list[float]) -> None:
+    """The kit's ramp, carried past its last slew to the end of our slew axis."""
+    wave = header.driver_waveform
+    ratio = wave.times[-1][-1] / wave.slews[-1]
+    index = list(wave.slews) + [s for s in slews if s > wave.slews[-1]]
+    writer.open("lu_table_template", "driver_waveform_template")
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "normalized_voltage")
+    writer.line('index_1("1, 2");')
+    writer.line('index_2("1, 2");')
+    writer.close()
+    writer.open("normalized_driver_waveform", "driver_waveform_template")
+    writer.line(f'index_1("{joined(index)}");')
+    writer.line(f'index_2("{joined(wave.voltages)}");')
+    writer.attribute("driver_waveform_name", wave.name, quoted=True)
+    rows = list(wave.times) + [[v * s * ratio for v in wave.voltages] for s in index[len(wave.slews):]]
+    writer.line("values(" + ", \\\n    ".join(f'"{joined(row)}"' for row in rows) + ");")
+    writer.close()
+
+
+def header_lines(writer: Writer, header: Header, corner_name: str, vdd: float, templates: dict, slews) -> None:
+    writer.line('technology ("cmos");')
+    writer.attribute("delay_model", header.delay_model)
+    for name in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        writer.attribute(name, getattr(header, name), quoted=True)
+    value, unit = header.capacitive_load_unit
+    writer.line(f'capacitive_load_unit ({number(value)}, "{unit}");')
+    for name, value in header.thresholds.items():
+        writer.attribute(name, float(value))
+    writer.attribute("slew_derate_from_library", float(header.slew_derate_from_library))
+    writer.attribute("nom_process", float(header.nom_process))
+    writer.attribute("nom_temperature", float(header.nom_temperature))
+    writer.attribute("nom_voltage", float(header.nom_voltage))
+    if abs(header.nom_voltage - vdd) > 1e-9:
+        raise WriteError(f"shipped nom_voltage {header.nom_voltage} differs from the corner's {vdd} V")
+    conditions = header.operating_conditions
+    writer.open("operating_conditions", conditions["name"])
+    for key in ("process", "temperature", "voltage"):
+        writer.attribute(key, float(conditions[key]))
+    writer.attribute("tree_type", conditions["tree_type"], quoted=True)
+    writer.close()
+    writer.attribute("default_operating_conditions", header.default_operating_conditions, quoted=True)
+    names = dict(header.voltage_map)
+    # OpenSTA's prima and ccs_ceff stop with "VDD not defined in library" without this entry.
+    names.setdefault("VDD", vdd)
+    for name, level in names.items():
+        writer.line(f'voltage_map ("{name}", {number(level)});')
+    for name, (slew_axis, load_axis) in templates.items():
+        writer.open("lu_table_template", name)
+        writer.attribute("variable_1", "input_net_transition")
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f'index_1("{joined(slew_axis)}");')
+        writer.line(f'index_2("{joined(load_axis)}");')
+        writer.close()
+    writer.open("output_current_template", CCS_TEMPLATE)
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.attribute("variable_3", "time")
+    writer.close()
+    driver_waveform(writer, header, slews)
+
+
+# CELL
+
+def table(writer: Writer, name: str, template: str, slews, loads, values) -> None:
+    writer.open(name, template)
+    writer.line(f'index_1("{joined(slews)}");')
+    writer.line(f'index_2("{joined(loads)}");')
+    writer.line("values(" + ", \\\n    ".join(f'"{joined(row)}"' for row in values) + ");")
+    writer.close()
+
+
+def current_vectors(writer: Writer, edge: str, slews, loads, vectors) -> None:
+    writer.open(f"output_current_{edge}")
+    for slew, row in zip(slews, vectors):
+        for load, vector in zip(loads, row):
+            writer.open("vector", CCS_TEMPLATE)
+            writer.attribute("reference_time", float(vector["reference_time"]))
+            writer.line(f'index_1("{number(slew)}");')
+            writer.line(f'index_2("{number(load)}");')
+            writer.line(f'index_3("{joined(vector["times"])}");')
+            writer.line(f'values("{joined(vector["values"])}");')
+            writer.close()
+    writer.close()
+
+
+def cell_lines(writer: Writer, data: dict, shipped: Cell, area: float, templates: dict) -> None:
+    writer.open("cell", data["cell"])
+    writer.attribute("area", float(area))
+    if shipped.cell_footprint:
+        writer.attribute("cell_footprint", shipped.cell_footprint, quoted=True)
+    for name, pg in shipped.pg_pins.items():
+        writer.open("pg_pin", name)
+        for key in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
+            if pg.get(key):
+                writer.attribute(key, pg[key], quoted=key != "pg_type")
+        writer.close()
+    max_slew = max(s for arc in data["arcs"] for s in arc["slews"])
+    for pin in data["inputs"]:
+        capacitance = data["input_capacitance"].get(pin)
+        if capacitance is None:
+            raise WriteError(f"{data['cell']} input {pin} has no measured capacitance")
+        writer.open("pin", pin)
+        writer.attribute("direction", "input")
+        writer.attribute("capacitance", (capacitance["rise"] + capacitance["fall"]) / 2)
+        writer.attribute("rise_capacitance", float(capacitance["rise"]))
+        writer.attribute("fall_capacitance", float(capacitance["fall"]))
+        writer.attribute("max_transition", float(max_slew))
+        writer.attribute("related_power_pin", shipped.pins[pin].related_power_pin, quoted=True)
+        writer.attribute("related_ground_pin", shipped.pins[pin].related_ground_pin, quoted=True)
+        writer.close()
+    for pin in data["outputs"]:
+        arcs = [arc for arc in data["arcs"] if arc["output"] == pin]
+        writer.open("pin", pin)
+        writer.attribute("direction", "output")
+        writer.attribute("function", data["functions"][pin], quoted=True)
+        writer.attribute("max_capacitance", float(min(arc["loads"][-1] for arc in arcs)))
+        writer.attribute("related_power_pin", shipped.pins[pin].related_power_pin, quoted=True)
+        writer.attribute("related_ground_pin", shipped.pins[pin].related_ground_pin, quoted=True)
+        for arc in arcs:
+            template = template_name(arc["slews"], arc["loads"], templates)
+            writer.open("timing")
+            writer.attribute("related_pin", arc["related"], quoted=True)
+            writer.attribute("timing_sense", arc["sense"])
+            writer.attribute("timing_type", "combinational")
+            for name in TABLES:
+                table(writer, name, template, arc["slews"], arc["loads"], arc["tables"][name])
+            for edge in ("rise", "fall"):
+                current_vectors(writer, edge, arc["slews"], arc["loads"], arc["currents"][edge])
+            writer.close()
+        writer.close()
+    writer.close()
+
+
+def template_name(slews, loads, templates: dict) -> str:
+    for name, (slew_axis, load_axis) in templates.items():
+        if list(slew_axis) == list(slews) and list(load_axis) == list(loads):
+            return name
+    name = f"obwire_delay_{len(slews)}x{len(loads)}_{len(templates)}"
+    templates[name] = (list(slews), list(loads))
+    return name
+
+
+def liberty_text(data: dict, header: Header, shipped: Cell, area: float) -> str:
+    templates = {}
+    for arc in data["arcs"]:
+        template_name(arc["slews"], arc["loads"], templates)
+    slews = sorted({s for arc in data["arcs"] for s in arc["slews"]})
+    writer = Writer()
+    writer.open("library", library_name(header.operating_conditions["name"], data["cell"]))
+    header_lines(writer, header, data["corner"], data["vdd"], templates, slews)
+    cell_lines(writer, data, shipped, area, templates)
+    writer.close()
+    return writer.text()
+
+
+def write_library(tables_path: Path, header: Header, shipped: Cell, area: float, out_folder: Path) -> Path:
+    """Write one cell's Liberty from its stored tables; the file appears whole or not at all."""
+    data = json.loads(Path(tables_path).read_text())
+    text = liberty_text(data, header, shipped, area)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    path = out_folder / f"{data['cell']}.lib"
+    temporary = path.with_suffix(".lib.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return path
