@@ -3,6 +3,8 @@
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed}
+* Gear integration, because the trapezoidal rule rings in the load current after a fast edge.
+.option method=gear
 
 .param vdd_value=${vdd}
 .param slew_ramp=100p load=1f v_start=0 v_end=${vdd} t_start=${t_start}

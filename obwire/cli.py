@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,6 +16,15 @@ def cells_argument(values: list[str] | None) -> list[str]:
     return [kit_module.cell_name(v) for v in (values or DEFAULT_CELLS)]
 
 
+def cpu_minutes() -> float:
+    """CPU time of this process and every finished child (ngspice and pool workers)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60.0
+
+
 def command_lib(args) -> int:
     from obwire.cells import characterise
 
@@ -22,10 +32,11 @@ def command_lib(args) -> int:
     corner = find_corner(args.corner)
     cells = cells_argument(args.cells)
     started = time.monotonic()
-    notes = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
+    notes, effort = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
     for note in notes:
         print(f"grid: {note}")
-    print(f"characterised {len(cells)} cells at {corner.name} in {time.monotonic() - started:.0f} s")
+    print(f"characterised {len(cells)} cells at {corner.name}: {effort.sessions} sessions, {effort.points} points, "
+          f"{cpu_minutes():.1f} CPU-minutes, {time.monotonic() - started:.0f} s on {args.jobs} workers")
     return command_write(args)
 
 
@@ -45,19 +56,46 @@ def command_write(args) -> int:
     return 0
 
 
+def command_sample(args) -> int:
+    from obwire.liberty import read, write
+
+    kit = kit_module.open_kit(args.kit)
+    corner = find_corner("tt")
+    cell = kit_module.cell_name(args.cell)
+    header, shipped = read.read_library(kit.liberty(corner.name), [cell])
+    tables = BUILD / "tables" / corner.short / f"{cell}.json"
+    if not tables.is_file():
+        raise SystemExit(f"no stored tables for {cell} at {corner.short}: {tables}")
+    out = Path("samples") / f"{cell}.{corner.short}.lib"
+    write.write_sample(tables, header, shipped[cell], kit.cell_area(cell), out, f"obwire sample --cell {args.cell}")
+    print(f"wrote {out}")
+    return 0
+
+
 def command_run(args) -> int:
     args.cells = None
     args.corner = "tt"
     return command_lib(args)
 
 
-def command_check(args) -> int:
-    if args.name == "ccs":
-        from obwire.checks import ccs
+def check_ccs(args) -> int:
+    from obwire.checks import ccs
 
-        paths = args.paths or sorted(str(p) for p in (BUILD / "lib").glob("*/*.lib"))
-        return ccs.main(paths)
-    raise SystemExit(f"unknown check {args.name!r}")
+    return ccs.main(args.paths or sorted(str(p) for p in (BUILD / "lib").glob("*/*.lib")))
+
+
+CHECKS = {"ccs": check_ccs}
+
+
+def command_check(args) -> int:
+    if args.name == "all":
+        failed = [name for name, check in CHECKS.items() if check(args) != 0]
+        print(f"obwire check all: {len(CHECKS) - len(failed)} of {len(CHECKS)} passed"
+              + (f"; failed: {', '.join(failed)}" if failed else ""))
+        return 1 if failed else 0
+    if args.name not in CHECKS:
+        raise SystemExit(f"unknown check {args.name!r}; known: all, {', '.join(CHECKS)}")
+    return CHECKS[args.name](args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -78,6 +116,10 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--corner", default="tt")
     write.add_argument("--cells", nargs="+")
     write.set_defaults(handler=command_write)
+
+    sample = sub.add_parser("sample", help="write the committed CCS sample from stored tables")
+    sample.add_argument("--cell", default="buf_8")
+    sample.set_defaults(handler=command_sample)
 
     check = sub.add_parser("check", help="one of the project's own checks")
     check.add_argument("name")

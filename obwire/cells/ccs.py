@@ -97,6 +97,73 @@ def _crossing_times(time, current, sign, load, vdd, fractions):
     return result
 
 
+# VECTOR WINDOW
+
+def _swept(time, drive):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(time))))
+
+
+def _root_in_segment(start_time, step, drive_start, drive_end, short):
+    """Time into a segment where the swept charge, quadratic in time, has grown by `short`."""
+    slope = (drive_end - drive_start) / step
+    if abs(slope) < 1e-300:
+        return min(max(short / drive_start, 0.0), step) if drive_start > 0 else step
+    root = np.sqrt(max(drive_start ** 2 + 2.0 * slope * short, 0.0))
+    offset = 2.0 * short / (drive_start + root) if drive_start + root > 0 else step
+    return min(max(offset, 0.0), step)
+
+
+def vector_window(time, current, edge: str):
+    """The part of a load current that OpenSTA's prima can integrate.
+
+    The vector starts where the integrated voltage leaves its rail for the last time and ends
+    where it peaks. A Miller lobe ahead of the start would carry the integrated voltage past the
+    rail, and prima's table search would land on its late return crossing.
+    """
+    sign = _edge_sign(edge)
+    time, current = _prepare(time, current)
+    drive = sign * current
+    swept = _swept(time, drive)
+    peak = int(np.argmax(swept))
+    if swept[peak] <= 0.0:
+        raise CompressionError(f"{edge} vector never leaves its rail in the direction of the edge")
+
+    # Last rail crossing
+    below = np.flatnonzero(swept[:peak] <= 0.0)
+    k = int(below[-1])
+    offset = _root_in_segment(time[k], time[k + 1] - time[k], drive[k], drive[k + 1], -swept[k])
+    start_time = time[k] + offset
+    start_drive = drive[k] + (drive[k + 1] - drive[k]) * offset / (time[k + 1] - time[k])
+
+    # Peak of the integrated voltage
+    # The drive passes zero at the peak, inside the segment before or after the peak sample,
+    # so the vector ends there at zero current.
+    last = peak
+    if drive[peak] < 0.0 and peak > k + 1:
+        last = peak - 1
+    end_time = None
+    if last + 1 < time.size and drive[last] > 0.0 and drive[last + 1] < 0.0:
+        fraction = drive[last] / (drive[last] - drive[last + 1])
+        end_time = time[last] + fraction * (time[last + 1] - time[last])
+
+    kept_time = np.concatenate(([start_time], time[k + 1:last + 1]))
+    kept_drive = np.concatenate(([max(start_drive, 0.0)], drive[k + 1:last + 1]))
+    if end_time is not None and end_time > kept_time[-1]:
+        kept_time = np.append(kept_time, end_time)
+        kept_drive = np.append(kept_drive, 0.0)
+    if kept_time.size > 1 and kept_time[1] - kept_time[0] <= 0.0:
+        kept_time, kept_drive = kept_time[1:], kept_drive[1:]
+
+    # Samples of the wrong sign
+    # A dip between the start and the peak would reverse the current briefly. Such samples are
+    # dropped, which the caller sees as a change of charge against C_load VDD.
+    keep = kept_drive >= 0.0
+    kept_time, kept_drive = kept_time[keep], kept_drive[keep]
+    if kept_time.size < 2:
+        raise CompressionError(f"{edge} vector has fewer than two samples between its start and peak")
+    return kept_time, sign * kept_drive
+
+
 # PUBLIC
 
 def crossings(time, current, load, vdd, edge, fractions):
@@ -135,11 +202,12 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
     keep[[0, time.size - 1, peak_index]] = True
 
     # Greedy insertion
+    # Where the charge or a crossing is off, the kept interval with the largest error area is
+    # split, because a long low tail can hold a percent of the charge under a small current error.
     while True:
         index = np.flatnonzero(keep)
         kept_time, kept_current = time[index], current[index]
         error = np.abs(np.interp(time, kept_time, kept_current) - current)
-        worst = int(np.argmax(error))
 
         charge_error = abs(_charge(kept_time, kept_current) - full_charge)
         try:
@@ -148,6 +216,7 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         except CompressionError:
             time_error = np.inf
         bounds_hold = charge_error <= charge_bound and time_error <= time_bound
+        worst = int(np.argmax(error))
 
         if bounds_hold and (error[worst] < current_bound or index.size >= target_points):
             return kept_time.copy(), kept_current.copy()
@@ -158,4 +227,18 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
                 f"{100 * CHARGE_BOUND:.1f}), crossing error {time_error * 1e3:.4f} ps (bound "
                 f"{time_bound * 1e3:.4f} ps), current error {100 * error[worst] / abs(current[peak_index]):.2f} "
                 f"percent of peak")
+        if not bounds_hold:
+            worst = _worst_interval_sample(time, error, index)
         keep[worst] = True
+
+
+def _worst_interval_sample(time, error, index) -> int:
+    """The sample of largest error inside the kept interval of largest error area."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * np.diff(time))))
+    spans = area[index[1:]] - area[index[:-1]]
+    for interval in np.argsort(spans)[::-1]:
+        low, high = index[interval], index[interval + 1]
+        if high - low < 2:
+            continue
+        return int(low + 1 + np.argmax(error[low + 1:high]))
+    return int(np.argmax(error))

@@ -19,6 +19,7 @@ REFINE_ROUNDS = 3           # bisection rounds of the grid
 REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
 REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, well inside the 5 percent or 2 ps arcs bound
 SETTLE_RETRIES = 2
+STEPS_PER_TRANSITION = 40    # largest step is this fraction of the expected output transition
 VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
 
 
@@ -48,7 +49,7 @@ class Job:
     arc: arcs_module.Arc
     candidates: list[int]
     points: list[tuple[int, float, float]]     # candidate index, slew (ns), load (pF)
-    settle: dict                               # output edge -> (transition at no load, slope ns/pF)
+    settle: dict                               # output edge -> shipped transition table
 
 
 @dataclass
@@ -83,16 +84,21 @@ def arc_deck(job: Job, points: list[session.Point]) -> str:
         points=session.control_lines(points, vectors[1:]))
 
 
+def expected_transition(job: Job, edge: str, slew: float, load: float) -> float:
+    """The shipped transition at a point, extrapolated linearly past the shipped axes."""
+    slews, loads, values = job.settle[edge]
+    return max(grid.bilinear(slews, loads, values, slew, load), 0.002)
+
+
 def session_points(job: Job, stretch: float) -> list[session.Point]:
     setting = job.setting
     points = []
     for number, (index, slew, load) in enumerate(job.points):
         candidate = job.arc.candidates[index]
         ramp = slew * setting.ramp_ratio
-        base, slope = job.settle[candidate.output_edge]
-        transition = max(base, 0.005) + max(slope, 0.0) * load
+        transition = expected_transition(job, candidate.output_edge, slew, load)
         tstop = (T_START + ramp + stretch * (6.0 * transition + 0.1)) * 1e-9
-        tmax = max(min(ramp, transition) / 20.0, 0.0005) * 1e-9
+        tmax = max(min(ramp / 20.0, transition / STEPS_PER_TRANSITION), 0.0002) * 1e-9
         params = {"slew_ramp": ramp * 1e-9, "load": load * 1e-12,
                   "v_start": 0.0 if candidate.input_edge == "rise" else setting.vdd,
                   "v_end": setting.vdd if candidate.input_edge == "rise" else 0.0}
@@ -122,7 +128,8 @@ def reduce_point(job: Job, point: tuple[int, float, float], plot) -> Result:
                                thresholds[f"slew_upper_threshold_pct_{edge_out}"] / 100)
     transition = measure.transition(times, edge_out, setting.derate)
     window = time >= T_START
-    kept_t, kept_i = ccs.compress_vector(time[window], plot["i(vload)"][window] * 1e3, load, setting.vdd, edge_out,
+    vector_t, vector_i = ccs.vector_window(time[window], plot["i(vload)"][window] * 1e3, edge_out)
+    kept_t, kept_i = ccs.compress_vector(vector_t, vector_i, load, setting.vdd, edge_out,
                                          transition * setting.derate,
                                          thresholds[f"slew_lower_threshold_pct_{edge_out}"] / 100,
                                          thresholds[f"output_threshold_pct_{edge_out}"] / 100,
@@ -204,14 +211,11 @@ def ramp_ratio(header: liberty_read.Header) -> float:
 
 
 def settle_estimate(shipped_arc: liberty_read.Arc) -> dict:
-    """Transition at no load and its slope, for the stop time of each run."""
+    """The shipped transition tables, which set the step and stop time of each run."""
     estimate = {}
     for edge in ("rise", "fall"):
         table = shipped_arc.tables[f"{edge}_transition"]
-        loads = table.index_2
-        row = table.values[-1]
-        slope = (row[-1] - row[-2]) / (loads[-1] - loads[-2])
-        estimate[edge] = (max(row[0], table.values[0][0]), slope * 1.5)
+        estimate[edge] = (list(table.index_1), list(table.index_2), [list(row) for row in table.values])
     return estimate
 
 
@@ -220,7 +224,7 @@ def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netl
     netlist = build / "netlists" / corner.short / f"{cell}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(netlist_text)
-    setting = Setting(cell, corner.name, corner.process, corner.vdd, corner.temperature, str(kit.models),
+    setting = Setting(cell, corner.short, corner.process, corner.vdd, corner.temperature, str(kit.models),
                       str(netlist.resolve()), dict(header.thresholds), header.slew_derate_from_library,
                       ramp_ratio(header))
     outputs = [pin.name for pin in shipped.pins.values() if pin.direction == "output"]
@@ -275,7 +279,14 @@ def jobs_for(cell: CellPlan, plan: ArcPlan, points: set, folder: Path, tag: str)
     return jobs
 
 
-def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, workers: int) -> None:
+@dataclass
+class Effort:
+    sessions: int = 0
+    points: int = 0
+
+
+def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, workers: int,
+                    effort: Effort) -> None:
     """Simulate the (candidate, slew, load) points wanted for each arc plan, storing the results."""
     jobs, owners = [], []
     for cell in cells:
@@ -285,6 +296,8 @@ def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, 
             for job in jobs_for(cell, plan, points, folder, tag):
                 jobs.append(job)
                 owners.append(plan)
+    effort.sessions += len(jobs)
+    effort.points += sum(len(job.points) for job in jobs)
     for plan, results in zip(owners, run_jobs(jobs, workers)):
         for result in results:
             plan.results[(result.candidate, result.slew, result.load)] = result
@@ -309,7 +322,7 @@ def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Resul
     return worst(found)
 
 
-def refine(cells: list[CellPlan], build: Path, workers: int) -> list[str]:
+def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
     """Bisect grid intervals where linear interpolation misses the simulated midpoint."""
     notes = []
     for round_number in range(REFINE_ROUNDS):
@@ -323,7 +336,7 @@ def refine(cells: list[CellPlan], build: Path, workers: int) -> list[str]:
                 plan.pending = (slew_mids, load_mids)
         if not any(probes.values()):
             break
-        simulate_points(cells, probes, build, f"probe{round_number}", workers)
+        simulate_points(cells, probes, build, f"probe{round_number}", workers, effort)
         fill = {}
         for cell in cells:
             for plan in cell.arcs:
@@ -338,7 +351,7 @@ def refine(cells: list[CellPlan], build: Path, workers: int) -> list[str]:
                 if new_slews or new_loads:
                     notes.append(f"{cell.setting.cell} {plan.arc.key} round {round_number + 1}: "
                                  f"+{len(new_slews)} slews, +{len(new_loads)} loads")
-        simulate_points(cells, fill, build, f"fill{round_number}", workers)
+        simulate_points(cells, fill, build, f"fill{round_number}", workers, effort)
     return notes
 
 
@@ -409,7 +422,7 @@ def store(data: dict, path: Path) -> None:
 
 
 def characterise(kit, corner, cells: list[str], build: Path, workers: int | None = None,
-                 netlists: dict[str, str] | None = None) -> list[str]:
+                 netlists: dict[str, str] | None = None) -> tuple[list[str], Effort]:
     """Characterise cells at one corner; store their reduced tables under build/tables."""
     workers = workers or os.cpu_count() or 1
     header, shipped = liberty_read.read_library(kit.liberty(corner.name), cells)
@@ -417,9 +430,10 @@ def characterise(kit, corner, cells: list[str], build: Path, workers: int | None
     for cell in cells:
         text = (netlists or {}).get(cell) or kit.subcircuit(cell)
         plans.append(plan_cell(kit, corner, header, shipped[cell], build, text))
+    effort = Effort()
     simulate_points(plans, {id(p): all_points(p, p.slews, p.loads) for c in plans for p in c.arcs},
-                    build, "grid", workers)
-    notes = refine(plans, build, workers)
+                    build, "grid", workers, effort)
+    notes = refine(plans, build, workers, effort)
     for cell in plans:
         store(tables(cell), build / "tables" / corner.short / f"{cell.setting.cell}.json")
-    return notes
+    return notes, effort

@@ -1,0 +1,5 @@
+import sys
+
+from obwire.cli import main
+
+sys.exit(main())

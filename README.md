@@ -1,0 +1,36 @@
+# Obwire
+
+Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd drivers. It characterises the cells in ngspice, writes a CCS Liberty file for each cell and corner, and compares the written models with fresh transistor-level runs. Wire drawing, extraction, SPEF, ladder reduction and the wire energy follow in later steps of the first release; `signoff/pending` lists what is not built yet.
+
+## Commands
+
+```
+make        # creates .venv, installs the package and runs the main job (obwire run)
+make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.toml, then prints signoff/pending
+```
+
+`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1). Other targets:
+
+| Target | Does |
+|---|---|
+| `make lib CELLS="buf_8 nor3_1"` | characterises the named cells at tt and writes their Liberty |
+| `make write` | writes Liberty again from the stored tables in `build/tables/`, without simulation |
+| `make check-ccs` | `obwire check ccs` on the written libraries |
+| `make signoff` | `signoff run signoff/obwire.toml` |
+
+## Tools
+
+The project needs these tools on PATH: ngspice, OpenSTA (`sta`), Yosys, Magic and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must name the folder holding sky130A. Python packages come from PyPI into `.venv`: NumPy, SciPy, liberty-parser and pytest.
+
+`signoff` is the project's sign-off. It reads every written Liberty in OpenSTA and Yosys, checks the logic, simulates the delay and slew tables again on and between grid points, and compares them with the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which is not a sign-off.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `obwire/` | the package: kit locations, raw reader, ngspice sessions, characterisation, Liberty reader and writer, own checks |
+| `decks/` | SPICE deck templates |
+| `signoff/` | `obwire.toml`, the locked `obwire.limits.toml` and the `pending` list |
+| `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/faults/` for planted patches |
+| `reports/` | short reports, each naming the command and commit that made it |
+| `samples/` | a small CCS Liberty sample |
