@@ -131,6 +131,10 @@ def derive_arcs(inputs: list[str], tables: dict[str, tuple[bool, ...]]) -> list[
 def check_function(cell: str, output: str, inputs: list[str], table: tuple[bool, ...], shipped: str) -> str:
     """Our function string, after proving it equal to the shipped one."""
     ours = logic.to_liberty(table, inputs)
-    if not logic.equivalent(logic.parse_function(ours), logic.parse_function(shipped), inputs):
+    try:
+        same = logic.equivalent(logic.parse_function(ours), logic.parse_function(shipped), inputs)
+    except logic.LogicError as error:
+        raise ArcError(f"{cell} {output}: shipped function {shipped!r}: {error}") from error
+    if not same:
         raise ArcError(f"{cell} {output}: the netlist gives {ours}, the shipped Liberty says {shipped}")
     return ours

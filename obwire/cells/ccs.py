@@ -139,7 +139,7 @@ def vector_window(time, current, edge: str):
     # The drive passes zero at the peak, inside the segment before or after the peak sample,
     # so the vector ends there at zero current.
     last = peak
-    if drive[peak] < 0.0 and peak > k + 1:
+    if drive[peak] < 0.0:
         last = peak - 1
     end_time = None
     if last + 1 < time.size and drive[last] > 0.0 and drive[last + 1] < 0.0:

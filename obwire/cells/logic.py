@@ -32,7 +32,7 @@ def _tokens(text: str) -> list[str]:
 
 
 class _Parser:
-    # Liberty precedence, loosest first: | and +, then ^, then & * and juxtaposition, then ! and '
+    # Liberty precedence, loosest first: | and +, then & * and juxtaposition, then ^, then ! and '
     def __init__(self, text: str):
         self.text = text
         self.tokens = _tokens(text)
@@ -57,30 +57,30 @@ class _Parser:
         return tree
 
     def either(self):
-        tree = self.exclusive()
+        tree = self.both()
         while self.peek() in ("|", "+"):
             self.take()
-            tree = ("or", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
-        tree = self.both()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.both())
+            tree = ("or", tree, self.both())
         return tree
 
     def both(self):
-        tree = self.unary()
+        tree = self.exclusive()
         while True:
             token = self.peek()
             if token in ("&", "*"):
                 self.take()
-                tree = ("and", tree, self.unary())
+                tree = ("and", tree, self.exclusive())
             elif token is not None and (token in ("!", "(") or token[0].isalnum() or token[0] == "_"):
-                tree = ("and", tree, self.unary())
+                tree = ("and", tree, self.exclusive())
             else:
                 return tree
+
+    def exclusive(self):
+        tree = self.unary()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.unary())
+        return tree
 
     def unary(self):
         token = self.take()

@@ -52,7 +52,10 @@ def render(template_name: str, **values) -> str:
     path = DECKS / template_name
     if not path.is_file():
         raise SimulationError(f"deck template missing: {path}")
-    return Template(path.read_text()).substitute(values)
+    try:
+        return Template(path.read_text()).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"deck template {template_name}: placeholder {error} has no value") from error
 
 
 def control_lines(points: list[Point], vectors: list[str]) -> str:

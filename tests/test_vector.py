@@ -1,0 +1,285 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obwire.cells import grid
+from obwire.cells.ccs import CompressionError, compress_vector, vector_window
+
+CASES = Path(__file__).parent / "cases" / "ccs"
+VECTOR_FILES = ["buf_8_rise.txt", "buf_8_fall.txt", "nor3_1_zero_delay.txt"]
+SIGN = {"rise": 1.0, "fall": -1.0}
+
+# Compression bounds
+CHARGE_BOUND = 0.005        # of the vector charge
+TIME_BOUND = 0.005          # of the 20-80 transition
+TIME_FLOOR = 1e-4           # ns
+TARGET_POINTS = 40
+MAX_POINTS = 100
+
+
+def load_case(name: str):
+    path = CASES / name
+    header = dict(re.findall(r"^# (\w+): (\S+)$", path.read_text(), re.M))
+    time, current = np.loadtxt(path, unpack=True)
+    return header, time, current
+
+
+def fine_swing(time, current, sign: float, steps: int = 64):
+    """Integral of the drive on a grid `steps` times finer than the samples.
+
+    The current is linear between samples, so the trapezoid sum is exact at every fine node.
+    """
+    time = np.asarray(time, dtype=float)
+    fraction = np.arange(steps) / steps
+    fine = np.append((time[:-1, None] + np.diff(time)[:, None] * fraction).ravel(), time[-1])
+    drive = sign * np.interp(fine, time, current)
+    swept = np.concatenate(([0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(fine))))
+    return fine, swept
+
+
+def interpolate(fine, swept, k: int, level: float) -> float:
+    return float(fine[k] + (level - swept[k]) * (fine[k + 1] - fine[k]) / (swept[k + 1] - swept[k]))
+
+
+def first_reach(time, current, sign: float, level: float) -> float:
+    fine, swept = fine_swing(time, current, sign)
+    k = int(np.flatnonzero(swept >= level)[0])
+    return interpolate(fine, swept, k - 1, level)
+
+
+def last_departure(time, current, sign: float) -> float:
+    fine, swept = fine_swing(time, current, sign)
+    peak = int(np.argmax(swept))
+    k = int(np.flatnonzero(swept[:peak] <= 0.0)[-1])
+    return interpolate(fine, swept, k, 0.0)
+
+
+def charge(time, current) -> float:
+    return float(np.trapezoid(current, time))
+
+
+# VECTOR WINDOW, HAND CASES
+
+def test_window_rise_after_miller_lobe():
+    # Lobe of -1 mA, then a flat 3 mA top; the swing is piecewise quadratic in time
+    time = np.arange(7) * 0.01
+    current = np.array([0.0, -1.0, 0.0, 3.0, 3.0, 1.0, -1.0])
+    kept_time, kept_current = vector_window(time, current, "rise")
+
+    # -0.01 + 0.5 * 300 * t**2 = 0 leaves the rail at t = sqrt(2/3) * 0.01 into the third interval
+    assert kept_time[0] == pytest.approx(0.01 * (2 + math.sqrt(2 / 3)), rel=1e-12)
+    assert kept_current[0] == pytest.approx(math.sqrt(6), rel=1e-12)
+
+    # The drive passes zero halfway through the last interval, where the swing peaks at 0.0575 pC
+    assert kept_time[-1] == pytest.approx(0.055, rel=1e-12)
+    assert kept_current[-1] == 0.0
+    assert np.all(kept_current >= 0.0)
+    assert charge(kept_time, kept_current) == pytest.approx(0.0575, rel=1e-12)
+
+
+def test_window_fall_uneven_steps():
+    time = np.array([0.0, 0.01, 0.02, 0.05, 0.08, 0.12])
+    current = np.array([0.0, 0.4, 0.1, -2.0, -1.0, 0.2])
+    kept_time, kept_current = vector_window(time, current, "fall")
+
+    # The swing is -0.0045 at 0.02 ns and the drive rises by 70 mA/ns, so
+    # 35 t**2 - 0.1 t - 0.0045 = 0 gives t = 0.9 / 70 ns and a drive of 0.8 mA there
+    assert kept_time[0] == pytest.approx(0.02 + 0.9 / 70, rel=1e-12)
+    assert kept_current[0] == pytest.approx(-0.8, rel=1e-12)
+
+    # The drive passes zero 1 / 1.2 of the way through the last interval
+    assert kept_time[-1] == pytest.approx(0.08 + 0.04 / 1.2, rel=1e-12)
+    assert np.all(kept_current <= 0.0)
+    assert charge(kept_time, kept_current) == pytest.approx(-(0.069 + 0.5 * 0.04 / 1.2), rel=1e-12)
+
+
+def test_window_starts_at_last_departure():
+    # The swing leaves the rail, comes back below it and leaves again
+    time = np.arange(8) * 0.01
+    current = np.array([0.0, -1.0, 0.0, 3.0, -3.0, 0.0, 4.0, 0.0])
+    kept_time, kept_current = vector_window(time, current, "rise")
+
+    assert kept_time[0] == pytest.approx(0.01 * (5 + math.sqrt(0.5)), rel=1e-12)
+    assert kept_time[-1] == pytest.approx(0.07, rel=1e-12)
+    assert np.all(kept_current >= 0.0)
+    assert charge(kept_time, kept_current) == pytest.approx(0.03, rel=1e-12)
+
+
+def test_window_drops_reversed_samples():
+    time = np.arange(7) * 0.01
+    current = np.array([0.0, -1.0, 0.0, 3.0, -0.5, 3.0, 0.0])
+    kept_time, kept_current = vector_window(time, current, "rise")
+
+    assert np.all(kept_current >= 0.0)
+    assert not np.any(np.isclose(kept_time, 0.04))
+
+
+def test_window_departure_and_peak_in_one_interval():
+    time = np.array([0.0, 1.0, 1.01, 2.0, 3.0])
+    current = np.array([0.0, -1.0, 3.0, -1.0, -1.0])
+    kept_time, kept_current = vector_window(time, current, "rise")
+
+    # Swing -0.49 at 1.01 ns, drive 3 mA falling by 4 mA/ns, so the drive is zero at 1.7525 ns
+    assert kept_time[-1] == pytest.approx(1.7525, rel=1e-12)
+    assert charge(kept_time, kept_current) == pytest.approx(-0.49 + 0.5 * 3 * 0.7425, rel=1e-12)
+
+
+@pytest.mark.parametrize("current, edge", [
+    ([0.0, -1.0, -2.0, -1.0, 0.0], "rise"),
+    ([0.0, 1.0, 2.0, 1.0, 0.0], "fall"),
+    ([0.0, -2.0, 0.0, 1.0, 0.0], "rise"),
+    # The lobe is paid back exactly, so the swing only returns to the rail
+    ([0.0, -1.0, 0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 0.0, -1.0, 0.0], "fall"),
+])
+def test_window_never_leaves_rail(current, edge):
+    with pytest.raises(CompressionError):
+        vector_window(np.arange(5) * 0.01, np.array(current), edge)
+
+
+def test_window_just_leaves_rail():
+    time = np.arange(5) * 0.01
+    kept_time, kept_current = vector_window(time, np.array([0.0, -1.0, 0.0, 1.0, 0.001]), "rise")
+
+    assert kept_time.size == 2
+    assert kept_time[-1] == pytest.approx(0.04)
+    assert charge(kept_time, kept_current) == pytest.approx(0.01 * 0.0005, rel=1e-9)
+
+
+# VECTOR WINDOW, NGSPICE CASES
+
+@pytest.mark.parametrize("name", VECTOR_FILES)
+def test_window_of_simulated_vector(name):
+    header, time, current = load_case(name)
+    sign = SIGN[header["edge"]]
+    kept_time, kept_current = vector_window(time, current, header["edge"])
+
+    fine, swept = fine_swing(time, current, sign)
+    assert swept.min() < 0.0, "the case must hold a Miller lobe"
+    assert kept_time[0] == pytest.approx(last_departure(time, current, sign), abs=1e-6)
+    assert np.all(sign * kept_current >= 0.0)
+    assert sign * charge(kept_time, kept_current) == pytest.approx(swept.max(), rel=1e-6)
+
+
+# COMPRESSION
+
+def check_bounds(time, current, kept_time, kept_current, header):
+    sign = SIGN[header["edge"]]
+    swing = float(header["load"]) * float(header["vdd"])
+    time_bound = max(TIME_BOUND * float(header["transition"]), TIME_FLOOR)
+
+    assert kept_time[0] == time[0] and kept_time[-1] == time[-1]
+    assert np.all(np.isin(kept_time, time))
+    full = charge(time, current)
+    assert abs(charge(kept_time, kept_current) - full) <= CHARGE_BOUND * abs(full)
+    for fraction in (0.2, 0.5, 0.8):
+        reference = first_reach(time, current, sign, fraction * swing)
+        assert abs(first_reach(kept_time, kept_current, sign, fraction * swing) - reference) <= time_bound, fraction
+
+
+@pytest.mark.parametrize("name", VECTOR_FILES)
+def test_compress_window_of_simulated_vector(name):
+    header, time, current = load_case(name)
+    time, current = vector_window(time, current, header["edge"])
+    kept_time, kept_current = compress_vector(time, current, float(header["load"]), float(header["vdd"]),
+                                              header["edge"], float(header["transition"]))
+
+    assert kept_time.size <= TARGET_POINTS
+    check_bounds(time, current, kept_time, kept_current, header)
+
+
+@pytest.mark.parametrize("name", VECTOR_FILES)
+def test_compress_simulated_vector_with_lobe(name):
+    header, time, current = load_case(name)
+    kept_time, kept_current = compress_vector(time, current, float(header["load"]), float(header["vdd"]),
+                                              header["edge"], float(header["transition"]))
+
+    assert kept_time.size <= TARGET_POINTS
+    check_bounds(time, current, kept_time, kept_current, header)
+
+
+def test_zero_delay_case_is_near_zero():
+    header, _, _ = load_case("nor3_1_zero_delay.txt")
+    assert abs(float(header["delay"])) < 0.001
+
+
+def noisy_vector():
+    generator = np.random.default_rng(1)
+    time = np.linspace(0.0, 1.0, 4001)
+    return time, 1.0 + generator.uniform(-1.0, 1.0, time.size)
+
+
+def test_compress_noise_needs_more_than_max_points():
+    time, current = noisy_vector()
+    needed = compress_vector(time, current, 1.0, 1.0, "rise", 0.5, max_points=time.size)[0].size
+    assert needed > MAX_POINTS
+
+    with pytest.raises(CompressionError, match=f"{MAX_POINTS} points"):
+        compress_vector(time, current, 1.0, 1.0, "rise", 0.5)
+    assert compress_vector(time, current, 1.0, 1.0, "rise", 0.5, max_points=needed)[0].size == needed
+    with pytest.raises(CompressionError, match=f"{needed - 1} points"):
+        compress_vector(time, current, 1.0, 1.0, "rise", 0.5, max_points=needed - 1)
+
+
+# TABLE LOOKUP
+
+SLEWS = [0.01, 0.05, 0.2]
+LOADS = [0.001, 0.004, 0.016]
+TABLE = [[0.020, 0.030, 0.070],     # TABLE[slew][load]
+         [0.025, 0.040, 0.090],
+         [0.045, 0.065, 0.130]]
+
+
+def test_bilinear_on_grid_points():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert grid.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i][j], rel=1e-12)
+
+
+def test_bilinear_inside_last_interval():
+    # u = 1/3 along the slews and v = 1/2 along the loads, between 0.040, 0.065, 0.090 and 0.130
+    expected = (2 * 0.040 + 0.065 + 2 * 0.090 + 0.130) / 6
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.1, 0.01) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_inside_first_interval():
+    # u = 1/4 and v = 1/3, between 0.020, 0.025, 0.030 and 0.040
+    expected = 0.75 * (2 / 3) * 0.020 + 0.25 * (2 / 3) * 0.025 + 0.75 * (1 / 3) * 0.030 + 0.25 * (1 / 3) * 0.040
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.02, 0.002) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_extrapolates_past_the_end():
+    # u = 2 and v = 1.5 on the last interval
+    expected = 0.5 * 0.040 - 1.0 * 0.065 - 1.5 * 0.090 + 3.0 * 0.130
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.35, 0.022) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_extrapolates_before_the_start():
+    # u = -1/4 and v = -1/6 on the first interval
+    expected = (1.25 * (7 / 6) * 0.020 - 0.25 * (7 / 6) * 0.025
+                - 1.25 * (1 / 6) * 0.030 + 0.25 * (1 / 6) * 0.040)
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.0, 0.0005) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [
+    (SLEWS[0], LOADS[0]),
+    (SLEWS[-1], LOADS[-1]),
+    (math.nextafter(SLEWS[-1], 0.0), math.nextafter(LOADS[-1], 0.0)),
+    (0.1, 0.01),
+])
+def test_within_axes_inside(slew, load):
+    grid.within_axes(SLEWS, LOADS, slew, load)
+
+
+@pytest.mark.parametrize("slew, load, name", [
+    (math.nextafter(SLEWS[-1], math.inf), 0.01, "slew"),
+    (math.nextafter(SLEWS[0], 0.0), 0.01, "slew"),
+    (0.1, math.nextafter(LOADS[-1], math.inf), "load"),
+    (0.1, math.nextafter(LOADS[0], 0.0), "load"),
+])
+def test_within_axes_outside(slew, load, name):
+    with pytest.raises(grid.AxisError, match=name):
+        grid.within_axes(SLEWS, LOADS, slew, load)
