@@ -1,5 +1,5 @@
 * obwire arc session: ${cell} ${related} to ${output}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed}

@@ -1,5 +1,5 @@
 * obwire truth table: ${cell}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed}

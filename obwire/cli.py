@@ -84,7 +84,13 @@ def check_ccs(args) -> int:
     return ccs.main(args.paths or sorted(str(p) for p in (BUILD / "lib").glob("*/*.lib")))
 
 
-CHECKS = {"ccs": check_ccs}
+def check_prima(args) -> int:
+    from obwire.checks import prima
+
+    return prima.main(args.paths or None, args.kit, BUILD)
+
+
+CHECKS = {"ccs": check_ccs, "prima": check_prima}
 
 
 def command_check(args) -> int:

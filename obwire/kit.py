@@ -45,6 +45,43 @@ class Kit:
     def magic_tech(self) -> Path:
         return self._existing(self.root / f"libs.tech/magic/{self.name}.tech")
 
+    def transistor_models(self, folder: Path, process: str) -> Path:
+        """An include file holding only the MOSFET part of one section of the combined library.
+
+        The combined library spends about 3.5 s of every session on the legacy, resistor, capacitor,
+        diode and bipolar models that standard cells never instance, and reading even the MOSFET files
+        through .lib costs another second. The file written here keeps the section's parameters and
+        its global and FET model files, included from the kit unchanged.
+        """
+        combined = self.models
+        kept_lines = []
+        inside = False
+        for line in combined.read_text().splitlines():
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".lib" and len(words) == 2:
+                inside = words[1] == process
+            elif keyword == ".endl":
+                inside = False
+            elif inside and keyword == ".param":
+                kept_lines.append(line)
+            elif inside and keyword == ".include":
+                name = Path(words[1].strip("\"'"))
+                if name.name.startswith("parameters_") or name.name in ("models_global.spice", "models_fet.spice"):
+                    kept_lines.append(f'.include "{(combined.parent / name).resolve()}"')
+        text = "\n".join(kept_lines) + "\n"
+        if text.count("models_fet.spice") != 1:
+            raise KitError(f"{combined}: section {process!r} must include continuous/models_fet.spice once")
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"sky130_transistors_{process}.spice"
+        if not path.is_file() or path.read_text() != text:
+            temporary = path.with_suffix(f".{os.getpid()}.tmp")
+            temporary.write_text(text)
+            os.replace(temporary, path)
+        return path.resolve()
+
     def subcircuit(self, cell: str) -> str:
         text = self.cell_netlists.read_text()
         match = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)

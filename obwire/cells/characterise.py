@@ -98,7 +98,9 @@ def session_points(job: Job, stretch: float) -> list[session.Point]:
         ramp = slew * setting.ramp_ratio
         transition = expected_transition(job, candidate.output_edge, slew, load)
         tstop = (T_START + ramp + stretch * (6.0 * transition + 0.1)) * 1e-9
-        tmax = max(min(ramp / 20.0, transition / STEPS_PER_TRANSITION), 0.0002) * 1e-9
+        # The ramp's corners are breakpoints, so ngspice shortens its step at the edge by itself and
+        # the limit follows the output alone. A limit set by a 10 ps ramp cost 80,000 steps at 5 pF.
+        tmax = max(transition / STEPS_PER_TRANSITION, 0.0002) * 1e-9
         params = {"slew_ramp": ramp * 1e-9, "load": load * 1e-12,
                   "v_start": 0.0 if candidate.input_edge == "rise" else setting.vdd,
                   "v_end": setting.vdd if candidate.input_edge == "rise" else 0.0}
@@ -224,7 +226,8 @@ def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netl
     netlist = build / "netlists" / corner.short / f"{cell}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(netlist_text)
-    setting = Setting(cell, corner.short, corner.process, corner.vdd, corner.temperature, str(kit.models),
+    models = kit.transistor_models(build / "models", corner.process)
+    setting = Setting(cell, corner.short, corner.process, corner.vdd, corner.temperature, str(models),
                       str(netlist.resolve()), dict(header.thresholds), header.slew_derate_from_library,
                       ramp_ratio(header))
     outputs = [pin.name for pin in shipped.pins.values() if pin.direction == "output"]
@@ -331,18 +334,22 @@ def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> 
             for plan in cell.arcs:
                 slew_mids = {a: (a + b) / 2 for a, b in zip(plan.slews, plan.slews[1:]) if a in plan.open_slews}
                 load_mids = {a: (a + b) / 2 for a, b in zip(plan.loads, plan.loads[1:]) if a in plan.open_loads}
-                points = all_points(plan, slew_mids.values(), plan.loads) | all_points(plan, plan.slews, load_mids.values())
+                # Each axis is probed at every other point of the other one, and at its last, because
+                # the interpolation error moves slowly across the other axis and probes were half the cost.
+                probe_loads, probe_slews = sampled(plan.loads), sampled(plan.slews)
+                points = (all_points(plan, slew_mids.values(), probe_loads)
+                          | all_points(plan, probe_slews, load_mids.values()))
                 probes[id(plan)] = points
-                plan.pending = (slew_mids, load_mids)
+                plan.pending = (slew_mids, load_mids, probe_slews, probe_loads)
         if not any(probes.values()):
             break
         simulate_points(cells, probes, build, f"probe{round_number}", workers, effort)
         fill = {}
         for cell in cells:
             for plan in cell.arcs:
-                slew_mids, load_mids = plan.pending
-                new_slews = [mid for low, mid in slew_mids.items() if slew_split(plan, low, mid)]
-                new_loads = [mid for low, mid in load_mids.items() if load_split(plan, low, mid)]
+                slew_mids, load_mids, probe_slews, probe_loads = plan.pending
+                new_slews = [mid for low, mid in slew_mids.items() if slew_split(plan, low, mid, probe_loads)]
+                new_loads = [mid for low, mid in load_mids.items() if load_split(plan, low, mid, probe_slews)]
                 plan.open_slews = set(new_slews) | {low for low, mid in slew_mids.items() if mid in new_slews}
                 plan.open_loads = set(new_loads) | {low for low, mid in load_mids.items() if mid in new_loads}
                 plan.slews = sorted(plan.slews + new_slews)
@@ -365,14 +372,19 @@ def misses(plan: ArcPlan, low: tuple, high: tuple, middle: tuple) -> bool:
     return False
 
 
-def slew_split(plan: ArcPlan, low: float, mid: float) -> bool:
+def sampled(axis: list[float]) -> list[float]:
+    """Every other point of an axis, from the first, and its last."""
+    return sorted(set(axis[::2]) | {axis[-1]})
+
+
+def slew_split(plan: ArcPlan, low: float, mid: float, loads: list[float]) -> bool:
     high = plan.slews[plan.slews.index(low) + 1]
-    return any(misses(plan, (low, load), (high, load), (mid, load)) for load in plan.loads)
+    return any(misses(plan, (low, load), (high, load), (mid, load)) for load in loads)
 
 
-def load_split(plan: ArcPlan, low: float, mid: float) -> bool:
+def load_split(plan: ArcPlan, low: float, mid: float, slews: list[float]) -> bool:
     high = plan.loads[plan.loads.index(low) + 1]
-    return any(misses(plan, (slew, low), (slew, high), (slew, mid)) for slew in plan.slews)
+    return any(misses(plan, (slew, low), (slew, high), (slew, mid)) for slew in slews)
 
 
 def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and who had only the
+specification and the plan. Each finding below is a case that breaks the plan as first written, with
+the fix and the test or run that now covers it. Where the part is not built yet, the cell names the
+part and the row of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 25 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - OpenSTA 3.1.0 stops ``prima`` and ``ccs_ceff`` with "VDD not defined in library" on the kit's
+       voltage_map, which names VPWR and VGND only, so every CCS comparison would fail to run.
+     - high
+     - The writer adds ``voltage_map("VDD", nominal)``.
+     - ``obwire check prima`` times every arc of both written libraries in ``prima`` and
+       ``ccs_ceff`` and fails on any error or warning in the OpenSTA log.
+   * - DR-2
+     - A wire read with ``read_spef -path`` annotates nothing and says nothing, so the driver keeps
+       its bare delay.
+     - high
+     - Flat SPEF naming the testbench pins as ``*I`` connections; an STA run fails unless every net
+       is annotated.
+     - Not built: the wires and SPEF issue (``release1:build:spef``).
+   * - DR-3
+     - ebufn_2's Z capacitance is both inside the netlist and added by OpenSTA, about 24 ps late on
+       the 100 um wire.
+     - high
+     - Table loads include Z and the deck capacitor is the load less Z.
+     - Not built (``release1:build:tristate``).
+   * - DR-4
+     - ebufn_2's enable and disable arcs cannot be measured: a floating Z never crosses 50 percent and
+       a disabled Z never moves.
+     - high
+     - Enable runs precharge Z; disable runs hold Z at mid-rail (changed by DR-14).
+     - Not built (``release1:build:tristate``).
+   * - DR-5
+     - C1 and C2 are swapped on falling inputs when C1 is defined from the lower slew threshold.
+     - high
+     - C1 runs from the first threshold the edge crosses to the delay threshold.
+     - Not built (``release1:build:receivers``).
+   * - DR-6
+     - On the longest, widest wire the load and nor3_1's 5 ns edge leave the axes, and OpenSTA falls
+       back to NLDM without a message.
+     - high
+     - Axes extend past the largest load (0.19 pF) and slew (5 ns); an STA comparison outside the
+       axes fails.
+     - ``tests/test_vector.py`` (``within_axes`` just past the last load and slew fails, just inside
+       passes) and the axis guard of ``obwire check prima``, tested in
+       ``tests/test_check_prima.py``. The STA check on the longest wire is not built.
+   * - DR-7
+     - A 0.5 percent bound on the crossing time cannot hold where the delay is near zero.
+     - high
+     - The bound is 0.5 percent of the 20 to 80 percent transition or 0.1 ps; a vector may grow to
+       100 points.
+     - ``tests/test_vector.py``: the committed nor3_1 vector with a 0.28 ps delay compresses within
+       its bounds.
+   * - DR-8
+     - Wire energy is never checked behind a real driver, and nor3_1's edge on the longest wire lies
+       past the sweep.
+     - medium
+     - The ramp sweep reaches 1000 time constants and the STA runs integrate i^2 R behind each
+       driver.
+     - Not built (``release1:proof:energy``).
+   * - DR-9
+     - Per-cell files with the kit's library name make OpenSTA warn when two are read together.
+     - medium
+     - Each file has its own library name, such as ``obwire_tt_025C_1v80__nor3_1``.
+     - ``signoff run``'s liberty check, which reads every written file of the corner in one
+       OpenSTA session.
+   * - DR-10
+     - The sign-off stage overran its budget: faults run twice, the arcs fault on one core, and raw
+       files pass the 3 GB copy limit.
+     - medium
+     - Reduced tables stored, raw files deleted once reduced, the nor3_1 fault narrowed to its items.
+     - The CI time and core count in ``reports/core.md``.
+   * - DR-11
+     - Five minutes of STA covers too few slews and wires, and one session per cell loads one core.
+     - medium
+     - A fixed CI sample and sessions split by arc group.
+     - Not built (``release1:proof:sta``).
+   * - DR-12
+     - The far end of one driver on one wire was held to the 10 percent path bound.
+     - medium
+     - 5 percent or 2 ps at the driver pin and far end; 10 percent only for whole paths.
+     - Not built (``release1:proof:sta``).
+   * - DR-13
+     - At ebufn_2's first load point the deck capacitor carries 0.9 fC, which OpenSTA integrates into
+       3.254 fF and reaches 0.28 V.
+     - high
+     - The written current adds Z's capacitance times the slope of Z; C_load is the table's load
+       value in the power subtraction and the charge check.
+     - ``obwire check ccs`` reads C_load as the table's load value; ebufn_2 is not built
+       (``release1:build:tristate``).
+   * - DR-14
+     - A disable delay behind a pull resistor moves by 25 ps or more when the resistor doubles, so
+       its only check cannot hold.
+     - high
+     - Z held at mid-rail by a source; delay to 10 percent of the enabled current; a second deck
+       with ``.measure``.
+     - Not built (``release1:build:tristate``).
+   * - DR-15
+     - ebufn_2's points between 3.25 and 12 fF are compared with nothing.
+     - high
+     - ``obwire check tristate`` with a plain capacitor of the load less Z.
+     - Not built (``release1:build:tristate``).
+   * - DR-16
+     - The pi model's far node crosses 50 percent after 0.28 RC where the far end takes 0.38 RC.
+     - medium
+     - Playback compared at the driver pin; far end from that pin's waveform into the full network.
+     - Not built (``release1:proof:pi_playback``).
+   * - DR-17
+     - The 10 percent disable point differs from the kit's tables by a median of 36 percent.
+     - high
+     - Median from ``signoff``'s reference CSV held to 25 percent, or a measured class bound of at
+       most 50 percent.
+     - Not built (``release1:build:tristate``).
+   * - DR-18
+     - With Z held at 0.9 V the held source draws about 190 fJ for every nanosecond of window.
+     - medium
+     - Disable power from a separate run with Z on the deck capacitor.
+     - Not built (``release1:build:power``).
+   * - DR-19
+     - The settle rule fails every disable run, so ebufn_2 is never written.
+     - high
+     - A disable run passes once the current stays below 10 percent.
+     - Not built (``release1:build:tristate``).
+   * - DR-20
+     - ``signoff``'s whole-load deck differs from ours by 31 percent at 3.25 fF, so refinement from
+       its errors never ends.
+     - medium
+     - ebufn_2's grid is refined from ``obwire check tristate``.
+     - Not built (``release1:build:tristate``).
+   * - DR-21
+     - The plan subtracted C_load VDD^2 on the rising edge only, unlike the kit's half on both.
+     - medium
+     - Half of C_load VDD^2 on both edges.
+     - Not built (``release1:build:power``).
+   * - DR-22
+     - The driver-pin slew on a resistive wire is 6 to 15 percent low in every calculator.
+     - high
+     - Driver-pin slew reported and listed; far-end arrival and slew gated.
+     - Not built (``release1:proof:sta``).
+   * - DR-23
+     - prima's effective load jumped between steps on the 100 and 500 um lines.
+     - high
+     - The STA check fails non-monotonic waveforms; a replay decides between our vectors and
+       OpenSTA.
+     - Not built (``release1:proof:sta``).
+   * - DR-24
+     - Several ports on one net crash Magic's extresist, and an edge label loses the last segment.
+     - high
+     - Only drv is a port; labels on the centre line, far 0.005 um inside the end.
+     - Not built (``release1:build:wires``).

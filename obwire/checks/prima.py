@@ -1,0 +1,857 @@
+import itertools
+import re
+import resource
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from obwire import kit as kit_module
+from obwire import measure
+from obwire.cells import arcs as arcs_module
+from obwire.cells import characterise, grid, logic
+from obwire.checks import ccs as ccs_check
+from obwire.corners import corner as find_corner
+from obwire.liberty import read as liberty_read
+from obwire.spice import raw, session
+
+CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor3_1"]
+CORNER = "tt"
+LOADS = (0.075, 0.01)        # pF, lumped on the driver output
+GRID_LOAD = 0.075            # pF, grid rows take the stored load nearest this
+FRACTION = 0.05
+ABSOLUTE = 0.002             # ns
+T_START = 0.05               # ns before the input ramp starts
+SETTLE_TRANSITIONS = 10      # stop time past the ramp, in output transitions
+STEPS_PER_EDGE = 100         # largest step is this fraction of the faster of ramp and output edge
+SMALLEST_STEP = 0.0001       # ns
+STA_TEMPLATE = Path(__file__).resolve().parents[2] / "sta" / "prima.tcl"
+CALCULATORS = {"prima": "prima", "ccs_ceff": "ccs_ceff", "dmp": "dmp_ceff_elmore"}
+GATING = ("ccs_ceff", "dmp")
+OWN = "own"                  # the written vector integrated into its own load
+INSTANCE = "u_drv"
+EDGE_MARK = {"rise": "^", "fall": "v"}
+PENDING_KEY = "prima"
+PENDING_LIST = Path("signoff/pending")
+
+
+class PrimaError(Exception):
+    pass
+
+
+class TclTemplate(Template):
+    delimiter = "@"          # Tcl already owns $
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    related: str
+    output: str
+    input_edge: str
+    output_edge: str
+    slew: float              # ns
+    load: float              # pF
+    grid: bool = False       # a stored grid slew and load, nothing interpolated
+
+
+@dataclass(frozen=True)
+class Figures:
+    delay: float             # ns
+    slew: float              # ns
+
+
+@dataclass(frozen=True)
+class Vector:
+    reference_time: float    # ns
+    times: tuple             # ns
+    rates: tuple             # V/ns, the current over its own load
+
+
+@dataclass(frozen=True)
+class Comparison:
+    name: str
+    value: float
+    reference: float
+    source: str = "prima"
+
+    @property
+    def difference(self) -> float:
+        return self.value - self.reference
+
+    @property
+    def bound(self) -> float:
+        return max(FRACTION * abs(self.reference), ABSOLUTE)
+
+    @property
+    def usage(self) -> float:
+        return abs(self.difference) / self.bound
+
+    @property
+    def passes(self) -> bool:
+        return not grid.exceeds(self.value, self.reference, FRACTION, ABSOLUTE)
+
+
+@dataclass(frozen=True)
+class Row:
+    point: Point
+    reference: Figures       # ngspice
+    figures: dict            # source -> Figures; every calculator, and own on grid rows
+
+    def comparisons(self, *sources: str) -> list[Comparison]:
+        result = []
+        for source in sources:
+            if source not in self.figures:
+                raise PrimaError(f"no {source} figures at {describe(self.point)}")
+            value = self.figures[source]
+            result += [Comparison("delay", value.delay, self.reference.delay, source),
+                       Comparison("slew", value.slew, self.reference.slew, source)]
+        return result
+
+    def agrees(self, *sources: str) -> bool:
+        return all(comparison.passes for comparison in self.comparisons(*sources))
+
+    @property
+    def passes(self) -> bool:
+        return self.agrees(*GATING)
+
+
+@dataclass
+class Verdict:
+    gate_misses: list[Row]
+    pending: list[str]       # prima misses on vectors whose own integral meets ngspice
+    vector_misses: list[str]  # prima misses that the vectors cannot clear
+
+    @property
+    def passes(self) -> bool:
+        return not self.gate_misses and not self.vector_misses
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    library: Path
+    header: liberty_read.Header
+    ports: arcs_module.Ports
+    subcircuit: str
+    sides: dict              # related pin -> {side pin: level}
+    senses: dict             # related pin -> timing sense
+    points: list[Point]
+    transitions: dict        # (related, output edge) -> written transition table
+    loads: dict = field(default_factory=dict)  # related pin -> loads in STA run order
+
+
+# CHOICES
+
+def chosen_slews(axis) -> list[float]:
+    """Midpoints of the first, a middle and the last interval of a slew axis."""
+    middles = grid.midpoints(axis) if len(axis) >= 2 else []
+    if not middles:
+        raise PrimaError(f"slew axis {list(axis)} has no interval")
+    picked = [middles[0], middles[len(middles) // 2], middles[-1]]
+    return list(dict.fromkeys(picked))
+
+
+def grid_slews(axis) -> list[float]:
+    """Lower ends of the middle and the last interval, the same intervals chosen_slews samples."""
+    if len(axis) < 2:
+        raise PrimaError(f"slew axis {list(axis)} has no interval")
+    intervals = len(axis) - 1
+    return list(dict.fromkeys([float(axis[intervals // 2]), float(axis[-2])]))
+
+
+def nearest_load(axis, target: float) -> float:
+    if not axis:
+        raise PrimaError("load axis is empty")
+    return float(min(axis, key=lambda load: abs(load - target)))
+
+
+def check_axes(table: liberty_read.Table, slew: float, load: float, where: str) -> None:
+    try:
+        grid.within_axes(table.index_1, table.index_2, slew, load)
+    except grid.AxisError as error:
+        raise PrimaError(f"{where}: {error}; OpenSTA would fall back to NLDM there") from error
+
+
+def output_edge(sense: str | None, input_edge: str) -> str:
+    if sense == "positive_unate":
+        return input_edge
+    if sense == "negative_unate":
+        return "fall" if input_edge == "rise" else "rise"
+    raise PrimaError(f"timing sense {sense!r} is not supported")
+
+
+def sensitising_sides(function: str, inputs: list[str], related: str) -> dict[str, int]:
+    """The one side state in which the related pin switches the output."""
+    tree = logic.parse_function(function)
+    others = [pin for pin in inputs if pin != related]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        held = {pin: bool(level) for pin, level in side.items()}
+        if logic.evaluate(tree, {**held, related: False}) != logic.evaluate(tree, {**held, related: True}):
+            states.append(side)
+    if len(states) != 1:
+        raise PrimaError(f"{related} switches {function} in {len(states)} side states; "
+                         f"the check holds exactly one")
+    return states[0]
+
+
+def worst(rows: list[Row], *sources: str) -> tuple[Row, Comparison]:
+    """The comparison that uses the largest share of its bound."""
+    if not rows or not sources:
+        raise PrimaError("no rows to compare")
+    pairs = [(row, comparison) for row in rows for comparison in row.comparisons(*sources)]
+    return max(pairs, key=lambda pair: pair[1].usage)
+
+
+# PLANNING
+
+def library_paths(paths, build: Path) -> list[Path]:
+    chosen = [Path(p) for p in paths] if paths else [build / "lib" / CORNER / f"{cell}.lib" for cell in CELLS]
+    missing = [str(p) for p in chosen if not p.is_file()]
+    if missing:
+        raise PrimaError(f"library missing: {', '.join(missing)}")
+    return chosen
+
+
+def plan_cell(path: Path, kit, vdd: float) -> CellPlan:
+    cell = path.stem
+    header, cells = liberty_read.read_library(path, [cell])
+    shipped = cells[cell]
+    if "VDD" not in header.voltage_map or abs(header.voltage_map["VDD"] - vdd) > 1e-9:
+        raise PrimaError(f"{path}: voltage_map VDD must be {vdd} V for prima")
+    subcircuit = kit.subcircuit(cell)
+    outputs = [pin.name for pin in shipped.pins.values() if pin.direction == "output"]
+    if len(outputs) != 1:
+        raise PrimaError(f"{path}: {cell} has {len(outputs)} outputs; the check drives one")
+    ports = arcs_module.ports(subcircuit, outputs)
+    points, sides, senses, transitions = [], {}, {}, {}
+    for arc in shipped.arcs:
+        function = shipped.pins[arc.pin].function
+        if not function:
+            raise PrimaError(f"{path}: {cell} {arc.pin} has no function")
+        if arc.related_pin in sides:
+            raise PrimaError(f"{path}: {cell} has more than one arc from {arc.related_pin}")
+        sides[arc.related_pin] = sensitising_sides(function, ports.inputs, arc.related_pin)
+        senses[arc.related_pin] = arc.timing_sense
+        where = f"{cell} {arc.related_pin}->{arc.pin}"
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if name not in arc.tables:
+                raise PrimaError(f"{path}: {where} has no {name} table")
+        for edge in ("rise", "fall"):
+            table = arc.tables[f"{edge}_transition"]
+            transitions[(arc.related_pin, edge)] = (table.index_1, table.index_2, table.values)
+        for input_edge in ("rise", "fall"):
+            edge = output_edge(arc.timing_sense, input_edge)
+            table = arc.tables[f"cell_{edge}"]
+            for load in LOADS:
+                for slew in chosen_slews(arc.tables["cell_rise"].index_1):
+                    check_axes(table, slew, load, where)
+                    points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load))
+            load = nearest_load(table.index_2, GRID_LOAD)
+            for slew in grid_slews(table.index_1):
+                check_axes(table, slew, load, where)
+                points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load, grid=True))
+    if not points:
+        raise PrimaError(f"{path}: {cell} has no timing arcs")
+    loads = {related: list(dict.fromkeys(p.load for p in points if p.related == related)) for related in sides}
+    return CellPlan(cell, path, header, ports, subcircuit, sides, senses, points, transitions, loads)
+
+
+# NGSPICE REFERENCE
+
+def expected_transition(plan: CellPlan, point: Point) -> float:
+    slews, loads, values = plan.transitions[(point.related, point.output_edge)]
+    return max(grid.bilinear(slews, loads, values, point.slew, point.load), 0.002)
+
+
+def session_points(plan: CellPlan, vdd: float, ramp_ratio: float) -> list[session.Point]:
+    points = []
+    for number, point in enumerate(plan.points):
+        ramp = point.slew * ramp_ratio
+        transition = expected_transition(plan, point)
+        tstop = T_START + ramp + SETTLE_TRANSITIONS * transition + 0.2
+        tmax = max(min(ramp, transition) / STEPS_PER_EDGE, SMALLEST_STEP)
+        params = {"slew_ramp": ramp * 1e-9, "load": point.load * 1e-12}
+        for pin in plan.ports.inputs:
+            if pin == point.related:
+                start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+            else:
+                start = end = vdd * plan.sides[point.related][pin]
+            params[f"start_{pin.lower()}"] = start
+            params[f"end_{pin.lower()}"] = end
+        points.append(session.Point(f"p{number:04d}", params, tmax * 1e-9, tstop * 1e-9, tmax * 1e-9))
+    return points
+
+
+def reference_deck(plan: CellPlan, corner, models: Path, netlist: Path, points: list[session.Point]) -> str:
+    inputs = plan.ports.inputs
+    levels = " ".join(f"start_{pin.lower()}=0 end_{pin.lower()}=0" for pin in inputs)
+    sources = "\n".join(
+        f"vin_{pin.lower()} {arcs_module.node(pin)} 0 pwl(0 {{start_{pin.lower()}}} {{t_start}} "
+        f"{{start_{pin.lower()}}} {{t_start+slew_ramp}} {{end_{pin.lower()}}})" for pin in inputs)
+    vectors = [f"v({arcs_module.node(pin)})" for pin in inputs + plan.ports.outputs]
+    return session.render(
+        "lumped.sp", cell=plan.cell, models=models, process=corner.process, netlist=netlist,
+        temperature=corner.temperature, seed=session.SEED, vdd=corner.vdd, t_start=f"{T_START}n",
+        levels=levels, sources=sources,
+        instance_nodes=" ".join(arcs_module.node(pin) for pin in plan.ports.order),
+        output_node=arcs_module.node(plan.ports.outputs[0]),
+        points=session.control_lines(points, vectors))
+
+
+def reduce_point(plot, point: Point, header: liberty_read.Header, vdd: float) -> Figures:
+    thresholds = header.thresholds
+    time = plot["time"] * 1e9
+    v_in = plot[f"v({arcs_module.node(point.related)})"]
+    v_out = plot[f"v({arcs_module.node(point.output)})"]
+    if not measure.settled(v_out, vdd, point.output_edge):
+        raise PrimaError(f"{describe(point)}: output not within 1 percent of the rail at the stop time")
+    t_in = measure.crossing(time, v_in, thresholds[f"input_threshold_pct_{point.input_edge}"] / 100 * vdd,
+                            point.input_edge)
+    edge = point.output_edge
+    times = measure.edge_times(time, v_out, vdd, edge,
+                               thresholds[f"slew_lower_threshold_pct_{edge}"] / 100,
+                               thresholds[f"output_threshold_pct_{edge}"] / 100,
+                               thresholds[f"slew_upper_threshold_pct_{edge}"] / 100)
+    return Figures(times["middle"] - t_in, measure.transition(times, edge, header.slew_derate_from_library))
+
+
+def simulate(plan: CellPlan, corner, kit, folder: Path) -> dict[Point, Figures]:
+    netlist = folder / f"{plan.cell}.spice"
+    netlist.write_text(plan.subcircuit)
+    ratio = characterise.ramp_ratio(plan.header)
+    points = session_points(plan, corner.vdd, ratio)
+    deck = reference_deck(plan, corner, kit.models, netlist.resolve(), points)
+    raws = session.run(deck, folder / "ngspice", points)
+    figures = {}
+    for point, run in zip(plan.points, points):
+        plot = raw.read_single(raws[run.name])
+        try:
+            figures[point] = reduce_point(plot, point, plan.header, corner.vdd)
+        except measure.MeasureError as error:
+            raise PrimaError(f"{describe(point)}: {error}; raw kept in {raws[run.name]}") from error
+        raws[run.name].unlink()
+    return figures
+
+
+# OWN INTEGRAL
+
+def read_vectors(path: Path, cell: str, output: str) -> dict[tuple, Vector]:
+    """Every output current vector of one cell, keyed by (related pin, output edge, slew, load)."""
+    try:
+        library = ccs_check._library(path)
+        units = ccs_check._units(library, path)
+    except liberty_read.LibertyError as error:
+        raise PrimaError(f"cannot read the vectors: {error}") from error
+    groups = [group for group in library.get_groups("cell") if liberty_read._group_name(group, str(path)) == cell]
+    if len(groups) != 1:
+        raise PrimaError(f"{path}: cell {cell} found {len(groups)} times")
+    found = {}
+    for name, pin in ccs_check._pins(groups[0], f"{path}: cell {cell}"):
+        if name != output:
+            continue
+        for timing in pin.get_groups("timing"):
+            where = f"{path}: {cell} pin {name}"
+            related = liberty_read._single(timing, "related_pin", where)
+            if related is None:
+                raise PrimaError(f"{where}: timing group without related_pin")
+            related = liberty_read._text(related)
+            for edge in ("rise", "fall"):
+                for group in timing.get_groups(f"output_current_{edge}"):
+                    for number, vector in enumerate(group.get_groups("vector"), 1):
+                        label = f"{where} arc {related} output_current_{edge} vector {number}"
+                        key, value = read_vector(vector, units, label)
+                        key = (related, edge) + key
+                        if key in found:
+                            raise PrimaError(f"{label}: a second vector at slew {key[2]:g} ns, load {key[3]:g} pF")
+                        found[key] = value
+    if not found:
+        raise PrimaError(f"{path}: {cell} pin {output} holds no output current vectors")
+    return found
+
+
+def read_vector(vector, units: ccs_check.Units, where: str) -> tuple[tuple, Vector]:
+    reference = liberty_read._single(vector, "reference_time", where)
+    if reference is None:
+        raise PrimaError(f"{where}: reference_time is missing")
+    slew = ccs_check._point(vector, "index_1", where) * units.time / 1e-9
+    load = ccs_check._point(vector, "index_2", where) * units.capacitance
+    times = ccs_check._axis(vector, "index_3", where)
+    currents = ccs_check._axis(vector, "values", where)
+    if len(times) != len(currents) or len(times) < 2:
+        raise PrimaError(f"{where}: {len(currents)} values for {len(times)} index_3 times")
+    if load <= 0:
+        raise PrimaError(f"{where}: load is not positive")
+    to_ns = units.time / 1e-9
+    rates = tuple(current * units.current / load * 1e-9 for current in currents)
+    value = Vector(liberty_read._number(reference, where) * to_ns, tuple(t * to_ns for t in times), rates)
+    return (slew, load / 1e-12), value
+
+
+def vector_at(vectors: dict, point: Point) -> Vector:
+    matches = [vector for (related, edge, slew, load), vector in vectors.items()
+               if (related, edge) == (point.related, point.output_edge)
+               and abs(slew - point.slew) <= 1e-7 * point.slew and abs(load - point.load) <= 1e-7 * point.load]
+    if len(matches) != 1:
+        raise PrimaError(f"{len(matches)} written {point.output_edge} vectors at this grid point")
+    return matches[0]
+
+
+def swing_time(times, rates, target: float) -> float:
+    """First time the integrated voltage has moved `target` volts off its rail."""
+    times = np.asarray(times, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    steps = np.diff(times)
+    if np.any(steps < 0):
+        raise PrimaError("vector times go backwards")
+    swept = np.concatenate(([0.0], np.cumsum(0.5 * (rates[1:] + rates[:-1]) * steps)))
+    hits = np.flatnonzero(swept[1:] >= target)
+    if hits.size == 0:
+        raise PrimaError(f"the integral reaches {swept.max():.3f} V and never {target:.3f} V")
+
+    # The current is linear inside a segment, so the voltage is quadratic and solved exactly.
+    k = int(hits[0])
+    short = target - swept[k]
+    slope = (rates[k + 1] - rates[k]) / steps[k] if steps[k] > 0 else 0.0
+    root = np.sqrt(max(rates[k] ** 2 + 2.0 * slope * short, 0.0))
+    offset = 2.0 * short / (rates[k] + root) if rates[k] + root > 0 else steps[k]
+    return float(times[k] + min(max(offset, 0.0), steps[k]))
+
+
+def own_figures(vector: Vector, edge: str, vdd: float, header: liberty_read.Header) -> Figures:
+    """Delay and slew of a vector integrated into its own load, from its first sample on the rail."""
+    thresholds = header.thresholds
+    sign = 1.0 if edge == "rise" else -1.0
+    rates = [sign * rate for rate in vector.rates]
+
+    def at(name: str) -> float:
+        fraction = thresholds[f"{name}_pct_{edge}"] / 100
+        return swing_time(vector.times, rates, (fraction if edge == "rise" else 1.0 - fraction) * vdd)
+
+    middle = at("output_threshold")
+    slew = abs(at("slew_upper_threshold") - at("slew_lower_threshold")) / header.slew_derate_from_library
+    return Figures(middle - vector.reference_time, slew)
+
+
+def integrate_grid(plan: CellPlan, vdd: float) -> dict[Point, Figures]:
+    vectors = read_vectors(plan.library, plan.cell, plan.ports.outputs[0])
+    figures = {}
+    for point in plan.points:
+        if point.grid:
+            try:
+                figures[point] = own_figures(vector_at(vectors, point), point.output_edge, vdd, plan.header)
+            except PrimaError as error:
+                raise PrimaError(f"{plan.library}: {describe(point)}: {error}") from error
+    return figures
+
+
+# OPENSTA
+
+def verilog_text(design: str, cell: str, ports: arcs_module.Ports, related: str, sides: dict) -> str:
+    # Side inputs are tied off here. The output pin carries the worst slew over every arc into it,
+    # and a case analysis on the other inputs does not remove theirs.
+    output = ports.outputs[0]
+    connections = []
+    for pin in ports.inputs + ports.outputs:
+        connections.append(f".{pin}(1'b{sides[pin]})" if pin in sides else f".{pin}({pin})")
+    return "\n".join([f"module {design} ({related}, {output});", f"  input {related};", f"  output {output};",
+                      f"  {cell} {INSTANCE} ({', '.join(connections)});", "endmodule", ""])
+
+
+def spef_text(design: str, output: str, load: float) -> str:
+    return "\n".join([
+        '*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE ""', '*VENDOR "obwire"', '*PROGRAM "obwire"',
+        '*VERSION "0.1.0"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /", "*DELIMITER :",
+        "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+        f"*D_NET {output} {load:.9g}", "*CONN", f"*P {output} O", f"*I {INSTANCE}:{output} O", "*CAP",
+        f"1 {INSTANCE}:{output} {load:.9g}", "*END", ""])
+
+
+def sta_script(plan: CellPlan, related: str, load: float, files: dict) -> str:
+    if not STA_TEMPLATE.is_file():
+        raise PrimaError(f"OpenSTA template missing: {STA_TEMPLATE}")
+    lines = [f"report_point {calculator} {point.input_edge} {point.slew:.9g}"
+             for calculator in CALCULATORS.values() for point in plan.points
+             if point.related == related and point.load == load]
+    try:
+        return TclTemplate(STA_TEMPLATE.read_text()).substitute(
+            cell=plan.cell, related=related, load=f"{load:g}", liberty=plan.library.resolve(),
+            output=plan.ports.outputs[0], points="\n".join(lines), **files)
+    except (KeyError, ValueError) as error:
+        raise PrimaError(f"OpenSTA template: placeholder {error} has no value") from error
+
+
+# OPENSTA LOG
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MARKER = re.compile(r"POINT (\S+) (\S+) (rise|fall) (\S+)")
+INPUT_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) (\S+) \(in\)\s*")
+DRIVER_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) "
+                         rf"{INSTANCE}/(\S+) \((\S+)\)\s*")
+BOILERPLATE = [re.compile(pattern) for pattern in (
+    r"", r"Startpoint: .*", r"Endpoint: .*", r"Path Group: .*", r"Path Type: .*",
+    r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*", r"-+",
+    rf"\s*{NUMBER}\s+{NUMBER}\s+[\^v] input external delay\s*",
+    rf"\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+[\^v] \S+ \(out\)\s*",
+    rf"\s*{NUMBER}\s+data arrival time\s*", r"\(Path is unconstrained\)")]
+COMPLAINT = re.compile(r"\b(error|warning)\b", re.I)
+
+
+def same(reported: float, wanted: float) -> bool:
+    """Equal to the six decimals of a report, allowing for OpenSTA's single-precision floats."""
+    return abs(reported - wanted) <= 5e-7 + 1e-6 * abs(wanted)
+
+
+def parse_log(text: str, cell: str, output: str, load: float, senses: dict[str, str]) -> dict[tuple, Figures]:
+    """Delay and slew per (calculator, pin, input edge, slew) from an OpenSTA log."""
+    complaints = [line.strip() for line in text.splitlines() if COMPLAINT.search(line)]
+    if complaints:
+        raise PrimaError(f"OpenSTA complained: {'; '.join(complaints[:5])}")
+    found, key, inputs = {}, None, 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.rstrip()
+        where = f"log line {number}"
+        marker = MARKER.fullmatch(line)
+        if marker:
+            close_point(found, key, inputs)
+            calculator, pin, edge, slew = marker.groups()
+            if calculator not in CALCULATORS.values():
+                raise PrimaError(f"{where}: calculator {calculator} was not asked for")
+            if pin not in senses:
+                raise PrimaError(f"{where}: no arc from {pin}")
+            key, inputs = (calculator, pin, edge, float(slew)), 0
+            if key in found:
+                raise PrimaError(f"{where}: point reported twice: {line}")
+            continue
+        driver = DRIVER_LINE.fullmatch(line)
+        if driver and key is not None:
+            cap, slew, delay, _, mark, pin, cell_name = driver.groups()
+            if (pin, cell_name) != (output, cell) or key in found:
+                raise PrimaError(f"{where}: unexpected driver line: {line.strip()}")
+            if not same(float(cap), load):
+                raise PrimaError(f"{where}: OpenSTA sees {cap} pF, not the {load:g} pF load")
+            if mark != EDGE_MARK[output_edge(senses[key[1]], key[2])]:
+                raise PrimaError(f"{where}: output edge {mark} does not follow the arc sense")
+            found[key] = Figures(float(delay), float(slew))
+            continue
+        source = INPUT_LINE.fullmatch(line)
+        if source and key is not None:
+            _, slew, _, time, mark, pin = source.groups()
+            if pin != key[1] or mark != EDGE_MARK[key[2]] or not same(float(slew), key[3]) or float(time) != 0:
+                raise PrimaError(f"{where}: input is not the requested edge: {line.strip()}")
+            inputs += 1
+            continue
+        if any(pattern.fullmatch(line) for pattern in BOILERPLATE):
+            continue
+        raise PrimaError(f"{where}: cannot parse: {line.strip()}")
+    close_point(found, key, inputs)
+    return found
+
+
+def close_point(found: dict, key: tuple | None, inputs: int) -> None:
+    if key is None:
+        return
+    if key not in found:
+        raise PrimaError(f"no driver line for {' '.join(map(str, key))}")
+    if inputs != 1:
+        raise PrimaError(f"{inputs} input lines for {' '.join(map(str, key))}")
+
+
+def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: float) -> dict[tuple, Figures]:
+    executable = shutil.which("sta")
+    if executable is None:
+        raise PrimaError("OpenSTA (sta) is not on PATH")
+    design = f"prima_{plan.cell.removeprefix(kit_module.LIBRARY + '__')}_{related.lower()}"
+    files = {"design": design, "verilog": f"{design}.v", "spef": f"{design}_{load_number}.spef"}
+    (folder / files["verilog"]).write_text(verilog_text(design, plan.cell, plan.ports, related, plan.sides[related]))
+    (folder / files["spef"]).write_text(spef_text(design, plan.ports.outputs[0], load))
+    script = folder / f"{design}_{load_number}.tcl"
+    script.write_text(sta_script(plan, related, load, files))
+    log = script.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise PrimaError(f"OpenSTA exited with {result.returncode}; see {log}")
+    try:
+        return parse_log(log.read_text(errors="replace"), plan.cell, plan.ports.outputs[0], load, plan.senses)
+    except PrimaError as error:
+        raise PrimaError(f"{log}: {error}") from error
+
+
+def sta_figures(plan: CellPlan, folder: Path) -> dict[tuple, Figures]:
+    """One OpenSTA run per related pin and load."""
+    figures = {}
+    for related in plan.sides:
+        for load_number, load in enumerate(plan.loads[related]):
+            for (calculator, pin, edge, slew), value in run_sta(plan, folder, related, load_number, load).items():
+                figures[(calculator, pin, edge, slew, load)] = value
+    return figures
+
+
+def lookup(figures: dict, calculator: str, point: Point) -> Figures:
+    key = (CALCULATORS[calculator], point.related, point.input_edge, float(f"{point.slew:.9g}"), point.load)
+    if key not in figures:
+        raise PrimaError(f"OpenSTA reported nothing for {calculator} at {describe(point)}")
+    return figures[key]
+
+
+# VERDICT
+
+def group_key(point: Point) -> tuple:
+    return point.cell, point.related, point.input_edge
+
+
+def groups(rows: list[Row]) -> dict[tuple, list[Row]]:
+    result = {}
+    for row in rows:
+        result.setdefault(group_key(row.point), []).append(row)
+    return result
+
+
+def spoken(values: list[str]) -> str:
+    return values[0] if len(values) == 1 else f"{', '.join(values[:-1])} and {values[-1]}"
+
+
+def pending_reason(rows: list[Row]) -> str:
+    misses = [row for row in rows if not row.agrees("prima")]
+    slews = sorted({row.point.slew for row in misses})
+    if all(not row.agrees("prima") for row in rows if row.point.slew >= slews[0]):
+        where = f"at slews of {slews[0]:.3g} ns and over"
+    else:
+        where = f"at slews of {spoken([f'{slew:.3g}' for slew in slews])} ns"
+    row, comparison = worst(misses, "prima")
+    return (f"tool: OpenSTA prima misses {100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps {where} "
+            f"(worst {comparison.name} {1000 * comparison.difference:+.0f} ps at {row.point.slew:.3g} ns, "
+            f"{1000 * row.point.load:.3g} fF), also at grid points where the written vector integrated into its "
+            f"own load meets ngspice; NLDM stands in, because ccs_ceff reads NLDM on a lumped load")
+
+
+def pending_key(key: tuple) -> str:
+    cell, related, input_edge = key
+    return f"{PENDING_KEY}:{cell}/{related}/{input_edge}"
+
+
+def judge(rows: list[Row]) -> Verdict:
+    """ccs_ceff and dmp gate. A prima miss is held against the tool only where our own vectors are good."""
+    gate_misses = [row for row in rows if not row.passes]
+    tool, vectors = [], []
+    for key, members in groups(rows).items():
+        if all(row.agrees("prima") for row in members):
+            continue
+        gridded = [row for row in members if row.point.grid]
+        bad = [row for row in gridded if not row.agrees(OWN)]
+        if gridded and not bad:
+            tool.append((pending_key(key), pending_reason(members)))
+        elif not gridded:
+            vectors.append(f"{pending_key(key)}: prima misses and there is no grid row to test the vectors")
+        else:
+            row, comparison = worst(bad, OWN)
+            vectors.append(f"{pending_key(key)}: prima misses and the written vector's own integral misses "
+                           f"ngspice by {error_text(comparison)} ({comparison.name}) at {describe(row.point)}")
+    width = max((len(key) for key, _ in tool), default=0)
+    return Verdict(gate_misses, [f"{key.ljust(width)}   {reason}" for key, reason in tool], vectors)
+
+
+# REPORT
+
+def describe(point: Point) -> str:
+    return (f"{point.cell} {point.related}->{point.output} {point.input_edge} "
+            f"slew {point.slew:g} ns load {point.load:g} pF")
+
+
+def error_text(comparison: Comparison) -> str:
+    percent = 100 * comparison.difference / comparison.reference if comparison.reference else float("inf")
+    flag = "" if comparison.passes else " MISS"
+    return f"{1000 * comparison.difference:+.1f} ps {percent:+.1f}%{flag}"
+
+
+def figure_text(comparison: Comparison) -> str:
+    flag = "" if comparison.passes else " MISS"
+    difference = round(1000 * comparison.difference, 1) + 0.0     # no "-0.0"
+    return f"{1000 * comparison.value:.1f} ({difference:+.1f}){flag}"
+
+
+SOURCES = (OWN, "ccs_ceff", "dmp", "prima")
+COLUMNS = ["cell", "arc", "input", "point", "slew (ns)", "load (pF)", "ngspice delay", "ngspice slew"] + [
+    f"{source} {name}" for source in SOURCES for name in ("delay", "slew")]
+
+
+def row_cells(row: Row) -> list[str]:
+    point = row.point
+    cells = [point.cell.removeprefix(kit_module.LIBRARY + "__"), f"{point.related}->{point.output}",
+             point.input_edge, "grid" if point.grid else "mid", f"{point.slew:.6g}", f"{point.load:.6g}",
+             f"{1000 * row.reference.delay:.1f}", f"{1000 * row.reference.slew:.1f}"]
+    for source in SOURCES:
+        if source in row.figures:
+            cells += [figure_text(comparison) for comparison in row.comparisons(source)]
+        else:
+            cells += ["-", "-"]
+    return cells
+
+
+def text_table(rows: list[Row]) -> str:
+    body = [COLUMNS] + [row_cells(row) for row in rows]
+    widths = [max(len(line[k]) for line in body) for k in range(len(COLUMNS))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in body)
+
+
+def fallback_note(rows: list[Row]) -> str:
+    equal = sum(row.figures["ccs_ceff"] == row.figures["dmp"] for row in rows)
+    if equal == len(rows):
+        return ("ccs_ceff reported exactly the dmp figures on every row. OpenSTA's ccs_ceff reads the current "
+                "vectors only when the reduced pi model has a resistance, and a one-capacitor SPEF has none, "
+                "so on this load it is a second NLDM reading and not a CCS one.")
+    return f"ccs_ceff reported exactly the dmp figures on {equal} of {len(rows)} rows."
+
+
+def summary_lines(rows: list[Row], verdict: Verdict) -> list[str]:
+    lines = [f"{len(rows) - len(verdict.gate_misses)} of {len(rows)} rows pass on ccs_ceff and dmp.",
+             f"prima agrees on {sum(row.agrees('prima') for row in rows)} of {len(rows)} rows."]
+    row, comparison = worst(rows, *GATING)
+    lines.append(f"The largest gating error is the {comparison.source} {comparison.name} at {describe(row.point)}, "
+                 f"{error_text(comparison)}.")
+    gridded = [row for row in rows if row.point.grid]
+    if gridded:
+        row, comparison = worst(gridded, OWN)
+        lines.append(f"The largest own-integral error is the {comparison.name} at {describe(row.point)}, "
+                     f"{error_text(comparison)}.")
+    lines.append(fallback_note(rows))
+    return lines
+
+
+def gate_miss(row: Row) -> str:
+    misses = [comparison for comparison in row.comparisons(*GATING) if not comparison.passes]
+    return f"{describe(row.point)}: " + ", ".join(
+        f"{comparison.source} {comparison.name} {error_text(comparison)}" for comparison in misses)
+
+
+def markdown(rows: list[Row], verdict: Verdict) -> str:
+    lines = ["# prima check", "",
+             "OpenSTA times each written CCS library on a one-capacitor SPEF with three delay calculators "
+             "(prima, ccs_ceff and dmp_ceff_elmore), and ngspice runs the kit netlist of the same cell on the "
+             "same capacitor with the library's input ramp. Mid rows sit at the midpoints of the first, a middle "
+             "and the last interval of the slew axis. Grid rows sit on a stored slew and the stored load nearest "
+             f"{1000 * GRID_LOAD:g} fF, where nothing is interpolated, and there we also integrate the written "
+             "vector into its own load (own).", "",
+             "## Bound and verdict", "",
+             f"- A figure agrees when it is within {100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps of "
+             "ngspice, whichever is larger.",
+             "- ccs_ceff and dmp gate. Any miss of theirs fails the check.",
+             "- A prima miss is held against OpenSTA only where the own integral agrees with ngspice on every "
+             "grid row of the same arc and input edge. It then goes on the pending list and does not fail the "
+             "check. Otherwise it is a miss of our vectors and fails the check.", "",
+             "## Results", "",
+             "Each figure is in ps, with its error against ngspice in parentheses.", "",
+             "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    lines += ["| " + " | ".join(row_cells(row)) + " |" for row in rows]
+    lines += [""] + summary_lines(rows, verdict)
+    lines += ["", "## Pending rows", ""]
+    if verdict.pending:
+        lines += ["These prima misses stand on the pending list:", "", "```"] + verdict.pending + ["```"]
+    else:
+        lines.append("prima raised no pending row.")
+    if verdict.gate_misses or verdict.vector_misses:
+        lines += ["", "## Failures", ""]
+        lines += [f"- {gate_miss(row)}" for row in verdict.gate_misses]
+        lines += [f"- {miss}" for miss in verdict.vector_misses]
+    return "\n".join(lines) + "\n"
+
+
+# MAIN
+
+def compare(paths, kit_name: str, build: Path) -> list[Row]:
+    libraries = library_paths(paths, build)
+    session.ngspice()
+    if shutil.which("sta") is None:
+        raise PrimaError("OpenSTA (sta) is not on PATH")
+    kit = kit_module.open_kit(kit_name)
+    corner = find_corner(CORNER)
+    plans = [plan_cell(path, kit, corner.vdd) for path in libraries]
+    owns = {plan.cell: integrate_grid(plan, corner.vdd) for plan in plans}
+    folders = {}
+    for plan in plans:
+        folder = build / "runs" / corner.short / plan.cell / "prima"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        folders[plan.cell] = folder
+    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        references = list(pool.map(lambda plan: simulate(plan, corner, kit, folders[plan.cell]), plans))
+    rows = []
+    for plan, reference in zip(plans, references):
+        figures = sta_figures(plan, folders[plan.cell])
+        for point in plan.points:
+            found = {name: lookup(figures, name, point) for name in CALCULATORS}
+            if point.grid:
+                found[OWN] = owns[plan.cell][point]
+            rows.append(Row(point, reference[point], found))
+    return rows
+
+
+def cpu_seconds() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def write_reports(rows: list[Row], verdict: Verdict, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    report = folder / "prima.md"
+    report.write_text(markdown(rows, verdict))
+    (folder / "prima_pending.txt").write_text("".join(line + "\n" for line in verdict.pending))
+    return report
+
+
+def listing_errors(pending: list[str], listing: Path) -> list[str]:
+    """Every prima miss held against OpenSTA must stand on the pending list, and no other prima row."""
+    if not listing.is_file():
+        return [f"{listing} is missing"]
+    listed = set()
+    for line in listing.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#") and words[0].startswith(PENDING_KEY + ":"):
+            listed.add(words[0])
+    found = {line.split()[0] for line in pending}
+    errors = [f"{key} misses but is not listed" for key in sorted(found - listed)]
+    errors += [f"{key} is listed but no longer misses; remove the row" for key in sorted(listed - found)]
+    return errors
+
+
+def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("build")) -> int:
+    try:
+        rows = compare(paths, kit_name, Path(build))
+        verdict = judge(rows)
+        summary = summary_lines(rows, verdict)
+        report = write_reports(rows, verdict, Path(build) / "reports")
+    except (PrimaError, kit_module.KitError, liberty_read.LibertyError, session.SimulationError,
+            raw.RawError, measure.MeasureError, characterise.CharacterisationError, arcs_module.ArcError,
+            logic.LogicError, OSError) as error:
+        print(f"prima: FAIL: {error}")
+        return 1
+    print(text_table(rows))
+    print()
+    print("\n".join(summary))
+    print()
+    print(f"prima misses held against OpenSTA ({len(verdict.pending)}), ready for signoff/pending:")
+    for line in verdict.pending:
+        print(f"  {line}")
+    for row in verdict.gate_misses:
+        print(f"gate miss: {gate_miss(row)}")
+    for miss in verdict.vector_misses:
+        print(f"vector miss: {miss}")
+    listing = listing_errors(verdict.pending, PENDING_LIST)
+    for error in listing:
+        print(f"pending list: {error}")
+    passes = verdict.passes and not listing
+    print(f"prima: {'PASS' if passes else 'FAIL'}, {len(rows) - len(verdict.gate_misses)} of {len(rows)} "
+          f"rows within {100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps on ccs_ceff and dmp, "
+          f"{len(verdict.vector_misses)} prima misses on our vectors, {len(verdict.pending)} pending rows; "
+          f"table in {report}; cpu {cpu_seconds():.1f} s")
+    return 0 if passes else 1
