@@ -1,4 +1,4 @@
-"""Points per CPU-second of alterparam sessions against one ngspice process per point.
+"""Points per CPU-second of sessions that loop with alter against one ngspice process per point.
 
 Run from the repository root: .venv/bin/python bench/sessions.py [--models combined|transistors]
 """
@@ -47,7 +47,9 @@ def main() -> None:
         shutil.rmtree(FOLDER)
     cell = characterise.plan_cell(kit, corner, header, shipped[CELL], FOLDER, kit.subcircuit(CELL))
     if args.models == "combined":
-        cell.setting = replace(cell.setting, models=str(kit.models))
+        wrapper = FOLDER / f"combined_{corner.process}.spice"
+        wrapper.write_text(f'.lib "{kit.models}" {corner.process}\n')
+        cell.setting = replace(cell.setting, models=str(wrapper.resolve()))
 
     # Same points both ways: the starting grid of every arc and edge
     sessions, singles = [], []
@@ -68,7 +70,7 @@ def main() -> None:
     print(f"bench/sessions.py --models {args.models} --workers {args.workers} at {commit or 'no commit'}")
     print("| run | processes | points | CPU s | wall s | points per CPU-second |")
     print("|---|---|---|---|---|---|")
-    print(f"| alterparam sessions | {len(sessions)} | {session_points} | {session_cpu:.1f} | {session_wall:.1f} "
+    print(f"| sessions with alter | {len(sessions)} | {session_points} | {session_cpu:.1f} | {session_wall:.1f} "
           f"| {session_rate:.2f} |")
     print(f"| one process per point | {len(singles)} | {single_points} | {single_cpu:.1f} | {single_wall:.1f} "
           f"| {single_rate:.2f} |")

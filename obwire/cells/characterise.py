@@ -16,8 +16,8 @@ from obwire.spice import raw, session
 
 T_START = 0.05              # ns before the input edge starts
 REFINE_ROUNDS = 3           # bisection rounds of the grid
-REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
-REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, well inside the 5 percent or 2 ps arcs bound
+REFINE_FRACTION = 0.03      # an interval is split where interpolation misses by more than
+REFINE_ABSOLUTE = 0.0012    # 3 percent or 1.2 ps, 60 percent of the 5 percent or 2 ps arcs bound
 SETTLE_RETRIES = 2
 STEPS_PER_TRANSITION = 40    # largest step is this fraction of the expected output transition
 VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
@@ -101,12 +101,14 @@ def session_points(job: Job, stretch: float) -> list[session.Point]:
         # The ramp's corners are breakpoints, so ngspice shortens its step at the edge by itself and
         # the limit follows the output alone. A limit set by a 10 ps ramp cost 80,000 steps at 5 pF.
         tmax = max(transition / STEPS_PER_TRANSITION, 0.0002) * 1e-9
-        params = {"slew_ramp": ramp * 1e-9, "load": load * 1e-12,
-                  "v_start": 0.0 if candidate.input_edge == "rise" else setting.vdd,
-                  "v_end": setting.vdd if candidate.input_edge == "rise" else 0.0}
+        start = 0.0 if candidate.input_edge == "rise" else setting.vdd
+        end = setting.vdd - start
+        ramp_points = [0.0, start, T_START * 1e-9, start, (T_START + ramp) * 1e-9, end]
+        alters = [f"alter @vin[pwl]=[ {' '.join(f'{value:.9g}' for value in ramp_points)} ]",
+                  f"alter cload c={load * 1e-12:.9g}"]
         for pin, level in candidate.side:
-            params[f"side_{pin.lower()}"] = setting.vdd * level
-        points.append(session.Point(f"p{number:04d}", params, tmax, tstop, tmax))
+            alters.append(f"alter vside_{pin.lower()} dc={setting.vdd * level:.9g}")
+        points.append(session.Point(f"p{number:04d}", {}, tmax, tstop, tmax, alters))
     return points
 
 

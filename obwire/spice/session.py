@@ -30,6 +30,7 @@ class Point:
     tstep: float
     tstop: float
     tmax: float
+    alters: list[str] = field(default_factory=list)   # alter commands, which need no reset
 
 
 @dataclass
@@ -61,9 +62,13 @@ def render(template_name: str, **values) -> str:
 def control_lines(points: list[Point], vectors: list[str]) -> str:
     lines = []
     for point in points:
+        # alterparam needs a reset, which parses the whole deck and its models again (about 65 ms
+        # a point with the transistor models), so sessions that loop over many points use alter.
         for key, value in point.params.items():
             lines.append(f"alterparam {key}={value:.9g}")
-        lines.append("reset")
+        if point.params:
+            lines.append("reset")
+        lines.extend(point.alters)
         lines.append(f"tran {point.tstep:.6g} {point.tstop:.6g} 0 {point.tmax:.6g}")
         lines.append(f"write {point.name}.raw {' '.join(vectors)}")
         lines.append("destroy all")
