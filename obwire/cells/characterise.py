@@ -16,8 +16,8 @@ from obwire.spice import raw, session
 
 T_START = 0.05              # ns before the input edge starts
 REFINE_ROUNDS = 3           # bisection rounds of the grid
-REFINE_FRACTION = 0.03      # an interval is split where interpolation misses by more than
-REFINE_ABSOLUTE = 0.0012    # 3 percent or 1.2 ps, 60 percent of the 5 percent or 2 ps arcs bound
+REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
+REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, 40 percent of the 5 percent or 2 ps arcs bound
 SETTLE_RETRIES = 2
 STEPS_PER_TRANSITION = 40    # largest step is this fraction of the expected output transition
 VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
