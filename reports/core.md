@@ -1,0 +1,64 @@
+# Characterisation core: buf_8 and nor3_1 at tt
+
+All figures below come from one run of `.ci/run` on a clean clone of commit 29022a3, with an empty HOME, on a machine with 8 cores, unless a row names another command. That run passed in 311 s and ended with `SIGNOFF PASS obwire`.
+
+## Sign-off
+
+| Figure | Value | Source |
+|---|---|---|
+| kit median error, tt, plain netlists | 10.33 percent (limit 25) | `signoff run`, reference check |
+| worst relative arc error | 0.99 percent (1.13 ps), buf_8 A to X delay rise between grid points | `signoff run`, arcs check, 36 of 36 items |
+| worst absolute arc error | 17.1 ps (0.45 percent), nor3_1 A to Y slew rise at a grid point | same |
+| planted faults | 2 of 2 caught | `signoff run`, faults check |
+
+The current scaled by 1000 is caught by `obwire check ccs` (every one of the 3584 vectors misses). One series PMOS doubled in length in the characterised nor3_1 netlist is caught by the arcs check on nor3_1 A to Y delay rise, where the table gives 5336 ps against 4696 ps from ngspice (13.6 percent).
+
+## CCS vectors
+
+`obwire check ccs` integrated all 3584 vectors of the two libraries into their table loads. The worst charge errors were +0.65 percent (buf_8 A rise, 28 ps, 232 fF) and -0.94 percent (nor3_1 B rise, 6.84 ns, 390 fF), against a limit of 2 percent, and no vector left its rail in the wrong direction.
+
+## OpenSTA against ngspice on a lumped load
+
+`obwire check prima` timed each arc and input edge at the midpoints of the first, a middle and the last slew interval on 10 and 75 fF, and at two grid points, 64 rows in all. The table gives the worst error of each calculator against ngspice for each arc and input edge. The bound is 5 percent or 2 ps, whichever is larger.
+
+| Cell | Arc | Input | Rows | prima misses | Worst prima error | Worst NLDM error |
+|---|---|---|---|---|---|---|
+| buf_8 | A to X | rise | 8 | 3 | +46.1 ps delay at 11.8 ns, 72.8 fF | -1.9 ps delay at 2.18 ns, 10 fF |
+| buf_8 | A to X | fall | 8 | 0 | +2.5 ps delay at 0.019 ns, 10 fF | -0.3 ps slew at 2.18 ns, 10 fF |
+| nor3_1 | A to Y | rise | 8 | 6 | -954.6 ps delay at 7.41 ns, 10 fF | -1.1 ps delay at 7.41 ns, 10 fF |
+| nor3_1 | A to Y | fall | 8 | 3 | +234.1 ps delay at 7.41 ns, 10 fF | -10.4 ps delay at 7.41 ns, 75 fF |
+| nor3_1 | B to Y | rise | 8 | 6 | -901.9 ps delay at 7.41 ns, 10 fF | -1.2 ps delay at 7.41 ns, 10 fF |
+| nor3_1 | B to Y | fall | 8 | 6 | +613.7 ps delay at 7.41 ns, 75 fF | -15.7 ps delay at 7.41 ns, 75 fF |
+| nor3_1 | C to Y | rise | 8 | 5 | -820.6 ps delay at 7.41 ns, 10 fF | -2.9 ps delay at 7.41 ns, 10 fF |
+| nor3_1 | C to Y | fall | 8 | 6 | +677.5 ps delay at 7.41 ns, 10 fF | -3.7 ps delay at 1.29 ns, 10 fF |
+
+NLDM (`dmp_ceff_elmore`) met the bound on all 64 rows. `ccs_ceff` gave the NLDM figures on every row, because it reads the current vectors only when the reduced load has a resistance, so on a lumped load it is not a CCS reading. A probe with 1 ohm between two half capacitors made it read the vectors, and it then missed slew by 8 to 14 percent on nor3_1 A at 1.74 and 7.41 ns. That probe is not part of the check, and the miss stands on `signoff/pending`.
+
+`prima` met the bound at the fastest slews, and missed at 1 ns and over by up to 955 ps. It also missed at stored grid points, where nothing is interpolated, while the written vector integrated into its own load met ngspice within 0.5 percent on delay and slew. Those misses stand on `signoff/pending` with reasons starting 'tool: OpenSTA prima'. One weakness of our vectors was found on the way: read as current linear in voltage between samples, as an I(V) reader does, a compressed slow-slew vector crosses 50 percent tens to hundreds of ps late (nor3_1 A at 6.84 ns and 52 fF: +41 ps with 47 points, against +2 ps for the 429 simulated samples). The compression bounds hold the crossing only as read linearly in time.
+
+## Cost
+
+| Run | Sessions | Points | CPU-minutes | Wall |
+|---|---|---|---|---|
+| `obwire lib` in the CI run above, 8 workers | 56 | 5882 | 5.0 | 97 s |
+| `obwire lib --cells buf_8 nor3_1`, 8 workers, same commit | 56 | 5882 | 5.7 | 106 s |
+| `obwire --jobs 2 lib --cells buf_8 nor3_1`, 2 workers, same commit | 56 | 5882 | 4.7 | 146 s |
+| first probe of the core, 8 workers | 56 | about 6000 | 18.7 | 238 s |
+
+Three changes brought the cost down:
+- Decks include only the MOSFET part of the combined library's section (its parameters, global and FET model files, unchanged), which loads in 0.15 s instead of 3.5 s.
+- Sessions set each point with `alter` instead of `alterparam` and `reset`, because every reset parses the deck and its models again (65 ms a point).
+- Refinement probes each axis at every other point of the other one and at its last.
+
+CPU time grows with the number of workers on this machine, so the same run on 2 workers is the one to compare with the CI budget. The CI time with 8 cores was 311 s for `make test` in all.
+
+## Session benchmark
+
+`bench/sessions.py` characterises buf_8's starting grid (112 points) once as two sessions that loop with `alter` and once as one ngspice process per point, with 8 workers, at commit 29022a3. It is a benchmark and not a test.
+
+| Models | Sessions, points per CPU-second | One process per point, points per CPU-second | Ratio |
+|---|---|---|---|
+| the whole combined library (`--models combined`) | 5.04 | 0.22 | 22.5 |
+| the MOSFET part only (the default) | 7.49 | 2.69 | 2.8 |
+
+The goal of a ratio of 20 holds against the whole combined library, where a process spends 3.5 s loading models. With the MOSFET part only, loading costs 0.15 s and the simulation itself dominates, so the ratio is 2.8. Both runs shared the machine with other work, and the session figures of two runs an hour apart differed by half, so the ratios are good to about that.
