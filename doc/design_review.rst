@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who had only the
-specification and the plan. Each finding below is a case that breaks the plan as first written, with
-the fix and the test or run that now covers it. Where the part is not built yet, the cell names the
+Before design work, readers who had no part in the plan and who had only the specification and the
+plan worked concrete cases through it. Each finding below is a case that breaks the plan as first
+written, with the fix and the test or run that now covers it. Where the part is not built yet, the cell names the
 part and the row of ``signoff/pending`` that stands for it.
 
 .. list-table::
