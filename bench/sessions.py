@@ -26,6 +26,23 @@ def children_cpu() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
+def alterparam_points(job, stretch: float):
+    """The same points set with alterparam and reset, the loop that sessions ran before alter."""
+    points = []
+    for point, (index, slew, load) in zip(characterise_points(job, stretch), job.points):
+        candidate = job.arc.candidates[index]
+        start = 0.0 if candidate.input_edge == "rise" else job.setting.vdd
+        params = {"slew_ramp": slew * job.setting.ramp_ratio * 1e-9, "load": load * 1e-12,
+                  "v_start": start, "v_end": job.setting.vdd - start}
+        for pin, level in candidate.side:
+            params[f"side_{pin.lower()}"] = job.setting.vdd * level
+        points.append(replace(point, params=params, alters=[]))
+    return points
+
+
+characterise_points = characterise.session_points
+
+
 def run(jobs, workers: int) -> tuple[float, float, int]:
     cpu_before, wall_before = children_cpu(), time.monotonic()
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -63,6 +80,12 @@ def main() -> None:
 
     session_cpu, session_wall, session_points = run(sessions, args.workers)
     single_cpu, single_wall, single_points = run(singles, args.workers)
+
+    # The pool forks, so its workers see the replaced point builder
+    characterise.session_points = alterparam_points
+    reset_cpu, reset_wall, reset_points = run(
+        [replace(job, folder=job.folder + "_alterparam") for job in sessions], args.workers)
+    characterise.session_points = characterise_points
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
 
     session_rate = session_points / session_cpu
@@ -72,6 +95,8 @@ def main() -> None:
     print("|---|---|---|---|---|---|")
     print(f"| sessions with alter | {len(sessions)} | {session_points} | {session_cpu:.1f} | {session_wall:.1f} "
           f"| {session_rate:.2f} |")
+    print(f"| sessions with alterparam and reset | {len(sessions)} | {reset_points} | {reset_cpu:.1f} "
+          f"| {reset_wall:.1f} | {reset_points / reset_cpu:.2f} |")
     print(f"| one process per point | {len(singles)} | {single_points} | {single_cpu:.1f} | {single_wall:.1f} "
           f"| {single_rate:.2f} |")
     print(f"ratio {session_rate / single_rate:.1f}")

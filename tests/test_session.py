@@ -151,3 +151,25 @@ def test_template_from_deck_folder(tmp_path, monkeypatch):
 def test_unfilled_placeholder_raises():
     with pytest.raises(SimulationError, match="placeholder"):
         session.render("truth.sp", cell="x")
+
+
+# ALTER LOOP
+
+def test_alter_sets_each_point(tmp_path):
+    points = [Point("p0000", {}, 1e-12, 1e-10, 1e-12, ["alter c1 c=10f"]),
+              Point("p0001", {}, 1e-12, 1e-10, 1e-12, ["alter c1 c=20f"])]
+    raws = session.run(rc_deck(points), tmp_path, points)
+
+    # At 100 ps the node is still charging (RC of 10 and 20 ps), so the larger capacitor sits lower
+    levels = []
+    for point in points:
+        plot = raw.read_single(raws[point.name])
+        levels.append(float(plot["v(y)"][-1]))
+    assert levels[0] > levels[1] > 0.0
+
+
+def test_misspelt_alter_fails_the_session(tmp_path):
+    # ngspice prints an error for an unknown device and goes on with the old value, exiting 0
+    points = [Point("p0000", {}, 1e-12, 1e-10, 1e-12, ["alter c9 c=20f"])]
+    with pytest.raises(SimulationError, match="no such device"):
+        session.run(rc_deck(points), tmp_path, points)

@@ -19,6 +19,7 @@ REFINE_ROUNDS = 3           # bisection rounds of the grid
 REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
 REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, 40 percent of the 5 percent or 2 ps arcs bound
 SETTLE_RETRIES = 2
+INPUT_SLEW_TOLERANCE = 0.001
 STEPS_PER_TRANSITION = 40    # largest step is this fraction of the expected output transition
 VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
 
@@ -126,6 +127,16 @@ def reduce_point(job: Job, point: tuple[int, float, float], plot) -> Result:
     if not measure.settled(v_out, setting.vdd, edge_out):
         raise measure.MeasureError("output not settled")
     t_in = measure.crossing(time, v_in, thresholds[f"input_threshold_pct_{edge_in}"] / 100 * setting.vdd, edge_in)
+
+    # Input slew
+    # An alter that ngspice refuses leaves the last point's ramp in place, so the ramp is measured.
+    ramp_times = measure.edge_times(time, v_in, setting.vdd, edge_in,
+                                    thresholds[f"slew_lower_threshold_pct_{edge_in}"] / 100,
+                                    thresholds[f"input_threshold_pct_{edge_in}"] / 100,
+                                    thresholds[f"slew_upper_threshold_pct_{edge_in}"] / 100)
+    input_slew = measure.transition(ramp_times, edge_in, setting.derate)
+    if abs(input_slew - slew) > INPUT_SLEW_TOLERANCE * slew:
+        raise measure.MeasureError(f"input slew {input_slew:.6g} ns, the table asks for {slew:.6g} ns")
     times = measure.edge_times(time, v_out, setting.vdd, edge_out,
                                thresholds[f"slew_lower_threshold_pct_{edge_out}"] / 100,
                                thresholds[f"output_threshold_pct_{edge_out}"] / 100,
