@@ -159,3 +159,69 @@ part and the row of ``signoff/pending`` that stands for it.
      - high
      - Only drv is a port; labels on the centre line, far 0.005 um inside the end.
      - Not built (``release1:build:wires``).
+
+Review of the core's changes
+----------------------------
+
+Four changes to the plan came with the characterisation core: sessions set each point with ``alter``
+instead of ``alterparam`` and ``reset``, decks include only the MOSFET part of the combined library,
+refinement probes every other point of the other axis, and the lumped-load check in OpenSTA gates
+NLDM while prima's slow-slew misses stand on the pending list. One reader who had no part in the
+work read the specification, the plan and a description of these changes, and ran ngspice and
+OpenSTA on cases of its own. It found the mechanism of the first three sound (the reduced model file
+gave the full library's nor3_1 delays at tt, ss and ff, and no interval of nor3_1 A to Y or fa_1 A to
+SUM needed a split only at a skipped row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 25 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - Every ``reference_time`` moved by 100 ps at slews of 1 ns and over passes every gate: the charge
+       is unchanged, ``ccs_ceff`` reads NLDM on a lumped load and on a light RC load, and prima's rows
+       there stand on the pending list.
+     - high
+     - ``obwire check ccs`` also integrates each vector into its load and holds its delay and slew to
+       the written NLDM entry of the same point, 5 percent or 2 ps. The lumped check is described as
+       NLDM only.
+     - ``obwire check ccs`` and the planted ``reference_time`` shift in ``signoff/obwire.toml``.
+   * - R-2
+     - The measured 5.7 CPU-minutes covers 4 of about 39 tables. At about 295 points a table the eight
+       cells need about 100 CPU-minutes, fa_1 about 70, against 12 minutes on 2 cores.
+     - high
+     - Measure the eight cells on 2 cores before they land, and shrink the CI sample or the side
+       states where the budget needs it.
+     - Open: ``release1:budget:eight_cells``.
+   * - R-3
+     - A refused ``alter`` prints an error, leaves the last point's value in place and exits 0, so the
+       next point runs at the wrong slew with a complete raw file.
+     - medium
+     - Any error line in the log fails the session, and each point's input slew is measured against
+       the table's within 0.1 percent.
+     - ``tests/test_session.py`` (a misspelt ``alter`` fails the session) and the input slew check in
+       the characteriser.
+   * - R-4
+     - The benchmark and the budget text still describe the ``alterparam`` loop, and the departure
+       from the specification's wording was not written down.
+     - low
+     - The benchmark measures ``alter``, ``alterparam`` with ``reset`` and one process per point; the
+       README records the departure.
+     - ``bench/sessions.py`` and ``reports/core.md``.
+   * - R-5
+     - The model file was compared only at a tt operating point, so an ss file built from tt's
+       parameters would pass while nor3_1 reads 607 ps instead of 749 ps.
+     - low
+     - A nor3_1 edge per corner against the whole library.
+     - ``tests/test_kit.py`` at tt, ss and ff, within 1e-6 on delay and input charge.
+   * - R-6
+     - A one-capacitor SPEF whose capacitor sits on a node with no resistor to the driver pin makes
+       ``dmp_ceff_elmore`` and ``ccs_ceff`` time no load (403 ps against 637 ps) and ``ccs_ceff``
+       crash in ``report_dcalc``.
+     - medium
+     - The STA check fails a net that ``report_parasitic_annotation`` calls partially unannotated.
+     - Not built (``release1:proof:sta``).
