@@ -54,11 +54,11 @@ CPU time grows with the number of workers on this machine, so the same run on 2 
 
 ## Session benchmark
 
-`bench/sessions.py` characterises buf_8's starting grid (112 points) once as two sessions that loop with `alter` and once as one ngspice process per point, with 8 workers, at commit 29022a3. It is a benchmark and not a test.
+`bench/sessions.py` characterises buf_8's starting grid (112 points) three ways with 8 workers: as two sessions that loop with `alter`, as two sessions that loop with `alterparam` and `reset`, and as one ngspice process per point. It is a benchmark and not a test. Both runs below are of commit ee7ea00.
 
-| Models | Sessions, points per CPU-second | One process per point, points per CPU-second | Ratio |
-|---|---|---|---|
-| the whole combined library (`--models combined`) | 5.04 | 0.22 | 22.5 |
-| the MOSFET part only (the default) | 7.49 | 2.69 | 2.8 |
+| Models | Sessions with alter | Sessions with alterparam and reset | One process per point | Ratio, alter sessions to processes |
+|---|---|---|---|---|
+| the whole combined library (`--models combined`) | 4.27 | 3.90 | 0.24 | 17.8 |
+| the MOSFET part only (the default) | 7.52 | 4.83 | 3.07 | 2.4 |
 
-The goal of a ratio of 20 holds against the whole combined library, where a process spends 3.5 s loading models. With the MOSFET part only, loading costs 0.15 s and the simulation itself dominates, so the ratio is 2.8. Both runs shared the machine with other work, and the session figures of two runs an hour apart differed by half, so the ratios are good to about that.
+Figures are points per CPU-second. The goal of a ratio of 20 is not met. Against the whole combined library, where a process spends 3.5 s loading models, the ratio is 17.8; an earlier run of the same benchmark at commit 29022a3 gave 22.5, and the session figures of runs an hour apart differed by up to half, because the machine was shared with other work. With the MOSFET part only, a process loads in 0.15 s and the simulation itself dominates, so the ratio falls to 2.4, while the sessions themselves run faster.
