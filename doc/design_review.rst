@@ -225,3 +225,11 @@ SUM needed a split only at a skipped row).
      - medium
      - The STA check fails a net that ``report_parasitic_annotation`` calls partially unannotated.
      - Not built (``release1:proof:sta``).
+   * - R-7
+     - Found by the delay part of ``obwire check ccs`` (R-1): on a 0.8 ns edge, 0.5 percent of the
+       transition lets compression move a near-zero delay by 4 ps, and six nor3_1 vectors read 2.0 to
+       2.6 ps away from their table.
+     - high
+     - The crossing bound of compression is capped at 2.5 percent of the delay or 1 ps, and a crossing
+       that misses is mended by splitting the kept interval ahead of it with the largest signed error.
+     - ``obwire check ccs`` (worst -1.82 ps) and ``tests/test_vector.py``.

@@ -5,6 +5,11 @@ EDGE_SIGN = {"rise": 1.0, "fall": -1.0}
 CHARGE_BOUND = 0.005          # of the full charge
 TIME_BOUND = 0.005            # of the output transition
 TIME_FLOOR = 1e-4             # ns
+# A slow edge would let 0.5 percent of its transition move a near-zero delay past the 2 ps arcs bound
+# (4 ps on a 0.8 ns edge of nor3_1), so the crossing bound is capped at half of the arcs bound,
+# 2.5 percent of the delay or 1 ps.
+TIME_CAP = 1e-3               # ns
+DELAY_SHARE = 0.025
 CURRENT_BOUND = 0.01          # of the current peak
 
 
@@ -175,7 +180,7 @@ def crossings(time, current, load, vdd, edge, fractions):
 
 def compress_vector(time, current, load: float, vdd: float, edge: str, transition: float,
                     lower: float = 0.2, middle: float = 0.5, upper: float = 0.8,
-                    target_points: int = 40, max_points: int = 100):
+                    target_points: int = 40, max_points: int = 100, delay: float | None = None):
     sign = _edge_sign(edge)
     _require_positive(load=load, vdd=vdd, transition=transition)
     if not 0.0 < lower < middle < upper < 1.0:
@@ -194,6 +199,8 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
     fractions = (lower, middle, upper)
     full_times = np.array(_crossing_times(time, current, sign, load, vdd, fractions))
     time_bound = max(TIME_BOUND * transition, TIME_FLOOR)
+    if delay is not None:
+        time_bound = max(min(time_bound, max(TIME_CAP, DELAY_SHARE * abs(delay))), TIME_FLOOR)
     charge_bound = CHARGE_BOUND * abs(full_charge)
     peak_index = int(np.argmax(np.abs(current)))
     current_bound = CURRENT_BOUND * abs(current[peak_index])
@@ -212,9 +219,11 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         charge_error = abs(_charge(kept_time, kept_current) - full_charge)
         try:
             kept_times = np.array(_crossing_times(kept_time, kept_current, sign, load, vdd, fractions))
-            time_error = float(np.max(np.abs(kept_times - full_times)))
+            time_errors = np.abs(kept_times - full_times)
+            time_error = float(np.max(time_errors))
+            late_crossing = float(max(kept_times[int(np.argmax(time_errors))], full_times[int(np.argmax(time_errors))]))
         except CompressionError:
-            time_error = np.inf
+            time_error, late_crossing = np.inf, time[-1]
         bounds_hold = charge_error <= charge_bound and time_error <= time_bound
         worst = int(np.argmax(error))
 
@@ -227,18 +236,29 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
                 f"{100 * CHARGE_BOUND:.1f}), crossing error {time_error * 1e3:.4f} ps (bound "
                 f"{time_bound * 1e3:.4f} ps), current error {100 * error[worst] / abs(current[peak_index]):.2f} "
                 f"percent of peak")
-        if not bounds_hold:
+        if charge_error > charge_bound:
             worst = _worst_interval_sample(time, error, index)
+        elif time_error > time_bound:
+            # A crossing moves with the charge gained before it, so the kept interval ahead of the
+            # crossing whose signed error area is largest is split.
+            signed = np.interp(time, kept_time, kept_current) - current
+            worst = _worst_interval_sample(time, signed, index, late_crossing)
         keep[worst] = True
 
 
-def _worst_interval_sample(time, error, index) -> int:
-    """The sample of largest error inside the kept interval of largest error area."""
+def _worst_interval_sample(time, error, index, before: float | None = None) -> int:
+    """The sample of largest error inside the kept interval of largest error area.
+
+    With a signed error the areas keep their sign, and only intervals that start before
+    `before` are taken.
+    """
     area = np.concatenate(([0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * np.diff(time))))
-    spans = area[index[1:]] - area[index[:-1]]
+    spans = np.abs(area[index[1:]] - area[index[:-1]])
+    if before is not None:
+        spans = np.where(time[index[:-1]] < before, spans, -1.0)
     for interval in np.argsort(spans)[::-1]:
         low, high = index[interval], index[interval + 1]
-        if high - low < 2:
+        if high - low < 2 or spans[interval] < 0:
             continue
-        return int(low + 1 + np.argmax(error[low + 1:high]))
-    return int(np.argmax(error))
+        return int(low + 1 + np.argmax(np.abs(error[low + 1:high])))
+    return int(np.argmax(np.abs(error)))

@@ -148,7 +148,8 @@ def reduce_point(job: Job, point: tuple[int, float, float], plot) -> Result:
                                          transition * setting.derate,
                                          thresholds[f"slew_lower_threshold_pct_{edge_out}"] / 100,
                                          thresholds[f"output_threshold_pct_{edge_out}"] / 100,
-                                         thresholds[f"slew_upper_threshold_pct_{edge_out}"] / 100)
+                                         thresholds[f"slew_upper_threshold_pct_{edge_out}"] / 100,
+                                         delay=times["middle"] - t_in)
     input_charge = -measure.charge(time, plot["i(vin)"] * 1e3)
     return Result(index, slew, load, times["middle"] - t_in, transition, t_in,
                   [float(f"{t:.6g}") for t in kept_t], [float(f"{i:.6g}") for i in kept_i], input_charge)

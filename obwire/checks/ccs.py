@@ -1,18 +1,51 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import Group
 
-from obwire.liberty.read import LibertyError, _group_name, _number, _numbers, _single, _text
+from obwire.liberty.read import LibertyError, _group_name, _number, _numbers, _single, _table, _templates, _text
 
 CHARGE_LIMIT = 2.0  # percent of C_load VDD
+TIMING_LIMIT = 5.0  # percent of the NLDM value
+TIMING_FLOOR = 0.002  # ns, the bound where it is larger than TIMING_LIMIT
 LISTED_FAILURES = 20
 EDGE_SIGN = {"rise": 1.0, "fall": -1.0}
+NLDM = {"rise": {"delay": "cell_rise", "slew": "rise_transition"},
+        "fall": {"delay": "cell_fall", "slew": "fall_transition"}}
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+@dataclass
+class Timing:
+    name: str       # delay or slew
+    table: str      # NLDM table at the same grid point
+    vector: float   # ns, from the integrated vector
+    written: float  # ns, the table value
+
+    @property
+    def error(self) -> float:
+        return self.vector - self.written
+
+    @property
+    def percent(self) -> float:
+        if self.written == 0.0:
+            return math.copysign(math.inf, self.error)
+        return self.error / abs(self.written) * 100.0
+
+    @property
+    def bound(self) -> float:
+        return max(TIMING_LIMIT / 100.0 * abs(self.written), TIMING_FLOOR)
+
+    @property
+    def usage(self) -> float:
+        return abs(self.error) / self.bound
+
+    def describe(self) -> str:
+        return f"{self.error * 1e3:+.3f} ps ({self.percent:+.2f} %) against {self.table}"
 
 
 @dataclass
@@ -27,10 +60,19 @@ class VectorCharge:
     swing: float      # V, integrated current over the load
     error: float      # percent, swing against VDD
     wrong_way: float  # V, furthest the running integral goes past the rail the wrong way
+    timings: list[Timing] = field(default_factory=list)
+    timing_problems: list[str] = field(default_factory=list)  # reasons a figure could not be compared
 
     def place(self) -> str:
         return (f"{self.cell} pin {self.pin} arc {self.arc} {self.edge}, "
                 f"slew {self.slew:.6g} ns, load {self.load:.6g} pF")
+
+
+@dataclass
+class Levels:
+    lower: float   # fractions of VDD
+    middle: float
+    upper: float
 
 
 @dataclass
@@ -113,6 +155,35 @@ def _supply(library: Group, path) -> float:
     return vdd
 
 
+def _levels(library: Group, path) -> tuple[dict[str, Levels], float]:
+    where = str(path)
+
+    def fraction(key: str) -> float:
+        value = _single(library, key, where)
+        if value is None:
+            raise LibertyError(f"{path}: library attribute {key} is missing")
+        percent = _number(value, f"{path}: {key}")
+        if not 0.0 < percent < 100.0:
+            raise LibertyError(f"{path}: {key} {percent:g} is not between 0 and 100")
+        return percent / 100.0
+
+    levels = {}
+    for edge in EDGE_SIGN:
+        levels[edge] = Levels(fraction(f"slew_lower_threshold_pct_{edge}"),
+                              fraction(f"output_threshold_pct_{edge}"),
+                              fraction(f"slew_upper_threshold_pct_{edge}"))
+        if levels[edge].lower >= levels[edge].upper:
+            raise LibertyError(f"{path}: slew_lower_threshold_pct_{edge} is not below slew_upper_threshold_pct_{edge}")
+
+    derate = _single(library, "slew_derate_from_library", where)
+    if derate is None:
+        raise LibertyError(f"{path}: library attribute slew_derate_from_library is missing")
+    derate = _number(derate, f"{path}: slew_derate_from_library")
+    if not (math.isfinite(derate) and derate > 0.0):
+        raise LibertyError(f"{path}: slew_derate_from_library {derate:g} is not positive")
+    return levels, derate
+
+
 # VECTORS
 
 def _pins(cell: Group, where: str) -> list[tuple[str, Group]]:
@@ -163,11 +234,86 @@ def _running_charge(times: list[float], drive: list[float]) -> tuple[float, floa
     return total, lowest
 
 
-def _vector_charge(vector: Group, edge: str, units: Units, vdd: float, names: dict, where: str) -> VectorCharge:
+def _crossing(times: list[float], drive: list[float], target: float) -> float | None:
+    """First time the running integral of the drive reaches a positive target, or None."""
+    swept = 0.0
+    for k in range(len(times) - 1):
+        step = times[k + 1] - times[k]
+        start, end = drive[k], drive[k + 1]
+        after = swept + 0.5 * (start + end) * step
+
+        # Peak inside a segment
+        # Where the drive turns from positive to negative, the integral peaks between the
+        # samples and can reach the target there although neither end point does.
+        highest = after
+        if start > 0.0 > end:
+            highest = max(highest, swept + 0.5 * start * step * start / (start - end))
+
+        # Root in the segment
+        # The integral is quadratic here. The root is taken as 2c / (b + sqrt(b^2 + 4ac)),
+        # which stays accurate where the current hardly changes across the segment.
+        if highest >= target:
+            short = target - swept
+            slope = (end - start) / step
+            root = math.sqrt(max(start * start + 2.0 * slope * short, 0.0))
+            return times[k] + min(max(2.0 * short / (start + root), 0.0), step)
+        swept = after
+    return None
+
+
+def _point_tables(timing: Group, edge: str, templates: dict, where: str) -> dict[str, dict]:
+    """The NLDM delay and slew tables of one timing group, keyed by written slew and load."""
+    tables = {}
+    for name in NLDM[edge].values():
+        groups = timing.get_groups(name)
+        if len(groups) != 1:
+            raise LibertyError(f"{where}: {name} table found {len(groups)} times, expected one")
+        table = _table(groups[0], templates, where)
+        if not all(math.isfinite(value) for row in table.values for value in row):
+            raise LibertyError(f"{where}: {name} holds a non-finite number")
+        points = {}
+        for slew, row in zip(table.index_1, table.values):
+            for load, value in zip(table.index_2, row):
+                points[(_written(slew), _written(load))] = value
+        tables[name] = points
+    return tables
+
+
+def _written(value: float) -> float:
+    return float(f"{value:.7g}")
+
+
+def _vector_timing(record: VectorCharge, times: list[float], drive: list[float], reference: float,
+                   levels: Levels, derate: float, vdd: float, tables: dict, point: tuple, to_ns: float) -> None:
+    crossings = {}
+    for name, fraction in (("lower", levels.lower), ("middle", levels.middle), ("upper", levels.upper)):
+        target = (fraction if record.edge == "rise" else 1.0 - fraction) * vdd
+        crossings[name] = _crossing(times, drive, target)
+        if crossings[name] is None:
+            record.timing_problems.append(f"integrated voltage never reaches {fraction * 100:g} % of VDD")
+
+    figures = {}
+    if crossings["middle"] is not None:
+        figures["delay"] = (crossings["middle"] - reference) * to_ns
+    if crossings["lower"] is not None and crossings["upper"] is not None:
+        figures["slew"] = abs(crossings["upper"] - crossings["lower"]) / derate * to_ns
+
+    for name, value in figures.items():
+        table = NLDM[record.edge][name]
+        written = tables[table].get(point)
+        if written is None:
+            record.timing_problems.append(f"{table} has no point at this slew and load")
+            continue
+        record.timings.append(Timing(name, table, value, written * to_ns))
+
+
+def _vector_charge(vector: Group, edge: str, units: Units, vdd: float, names: dict, where: str,
+                   levels: Levels, derate: float, tables: dict) -> VectorCharge:
     reference = _single(vector, "reference_time", where)
     if reference is None:
         raise LibertyError(f"{where}: reference_time is missing")
-    if not math.isfinite(_number(reference, f"{where} reference_time")):
+    reference = _number(reference, f"{where} reference_time")
+    if not math.isfinite(reference):
         raise LibertyError(f"{where}: reference_time is not finite")
 
     slew = _point(vector, "index_1", where)
@@ -191,7 +337,7 @@ def _vector_charge(vector: Group, edge: str, units: Units, vdd: float, names: di
     swing = total * volts_per_charge
     vdd_volts = vdd * units.voltage
 
-    return VectorCharge(
+    record = VectorCharge(
         edge=edge,
         slew=slew * units.time / 1e-9,
         load=load_farads / 1e-12,
@@ -201,12 +347,20 @@ def _vector_charge(vector: Group, edge: str, units: Units, vdd: float, names: di
         **names,
     )
 
+    # Delay and slew against NLDM
+    drive = [sign * current * volts_per_charge for current in currents]
+    _vector_timing(record, times, drive, reference, levels, derate, vdd_volts, tables,
+                   (_written(slew), _written(load)), units.time / 1e-9)
+    return record
+
 
 def charge_errors(path) -> list[VectorCharge]:
     """One record per output current vector of a written library, or LibertyError if it can't be checked."""
     library = _library(path)
     units = _units(library, path)
     vdd = _supply(library, path)
+    levels, derate = _levels(library, path)
+    templates = _templates(library, path)
 
     records = []
     for cell in library.get_groups("cell"):
@@ -223,14 +377,19 @@ def charge_errors(path) -> list[VectorCharge]:
                     arc += f" when {_text(when)}"
 
                 for edge in EDGE_SIGN:
-                    for group in timing.get_groups(f"output_current_{edge}"):
+                    groups = timing.get_groups(f"output_current_{edge}")
+                    if not groups:
+                        continue
+                    tables = _point_tables(timing, edge, templates, f"{where} arc {arc}")
+                    for group in groups:
                         label = f"{where} arc {arc} output_current_{edge}"
                         vectors = group.get_groups("vector")
                         if not vectors:
                             raise LibertyError(f"{label}: group holds no vector")
                         for number, vector in enumerate(vectors, 1):
                             names = {"path": str(path), "cell": cell_name, "pin": pin_name, "arc": arc}
-                            records.append(_vector_charge(vector, edge, units, vdd, names, f"{label} vector {number}"))
+                            records.append(_vector_charge(vector, edge, units, vdd, names, f"{label} vector {number}",
+                                                          levels[edge], derate, tables))
 
     if not records:
         raise LibertyError(f"{path}: library holds no output_current vectors")
@@ -243,12 +402,26 @@ def worst(records: list[VectorCharge]) -> VectorCharge:
     return max(records, key=lambda record: abs(record.error))
 
 
+def worst_timing(records: list[VectorCharge], name: str) -> tuple[VectorCharge, Timing] | None:
+    """The delay or slew that uses most of its bound."""
+    found = [(record, timing) for record in records for timing in record.timings if timing.name == name]
+    if not found:
+        return None
+    return max(found, key=lambda pair: pair[1].usage)
+
+
 def vector_failure(record: VectorCharge) -> str | None:
     problems = []
     if abs(record.error) > CHARGE_LIMIT:
         problems.append(f"charge error {record.error:+.3f} % is past {CHARGE_LIMIT:g} %")
     if record.wrong_way > 0.0:
         problems.append(f"running integral passes the rail the wrong way by {record.wrong_way:.4g} V")
+    for timing in record.timings:
+        if timing.usage > 1.0:
+            problems.append(f"{timing.name} misses {timing.table} by {timing.error * 1e3:+.3f} ps "
+                            f"({timing.percent:+.2f} %, bound {timing.bound * 1e3:.4g} ps), "
+                            f"vector {timing.vector:.6g} ns, table {timing.written:.6g} ns")
+    problems.extend(record.timing_problems)
     if not problems:
         return None
     return f"{record.path}: {record.place()}: " + ", ".join(problems)
@@ -287,6 +460,12 @@ def main(paths) -> int:
             chosen = worst(records)
             print(f"{path}: {len(records)} vectors, worst charge error {chosen.error:+.3f} % "
                   f"at {chosen.place()}")
+            for name in ("delay", "slew"):
+                pair = worst_timing(records, name)
+                if pair is None:
+                    print(f"{path}: no vector {name} compared")
+                else:
+                    print(f"{path}: worst {name} error {pair[1].describe()} at {pair[0].place()}")
         else:
             print(f"{path}: not checked")
 
@@ -298,5 +477,6 @@ def main(paths) -> int:
     if failures:
         print(f"ccs: FAIL, {len(failures)} failures in {len(paths)} libraries")
         return 1
-    print(f"ccs: PASS, {vector_count} vectors in {len(paths)} libraries within {CHARGE_LIMIT:g} %")
+    print(f"ccs: PASS, {vector_count} vectors in {len(paths)} libraries within {CHARGE_LIMIT:g} % of charge "
+          f"and {TIMING_LIMIT:g} % or {TIMING_FLOOR * 1e3:g} ps of NLDM delay and slew")
     return 0

@@ -16,7 +16,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `make lib CELLS="buf_8 nor3_1"` | characterises the named cells at tt and writes their Liberty |
 | `make write` | writes Liberty again from the stored tables in `build/tables/`, without simulation |
 | `make check` | every own check (`obwire check all`) on the written libraries |
-| `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD, within 2 percent |
+| `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire sample` | the committed CCS sample in `samples/`, cut from the stored tables |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |

@@ -15,7 +15,15 @@ The current scaled by 1000 is caught by `obwire check ccs` (every one of the 358
 
 ## CCS vectors
 
-`obwire check ccs` integrated all 3584 vectors of the two libraries into their table loads. The worst charge errors were +0.65 percent (buf_8 A rise, 28 ps, 232 fF) and -0.94 percent (nor3_1 B rise, 6.84 ns, 390 fF), against a limit of 2 percent, and no vector left its rail in the wrong direction.
+`obwire check ccs` integrated all 3584 vectors of the two libraries into their table loads. Figures from the run of `obwire check all` on libraries characterised at the commit that follows ee7ea00 (the compression cap below):
+
+| Figure | buf_8 | nor3_1 | Bound |
+|---|---|---|---|
+| worst charge error | +0.65 percent | +0.87 percent | 2 percent |
+| worst delay against the written cell_rise or cell_fall | -0.30 ps (-0.88 percent) | -1.82 ps (-2.12 percent), A fall at 7.97 ns and 8.1 fF | 5 percent or 2 ps |
+| worst slew against the written transition | +1.53 ps (+0.68 percent) | +1.65 ps (+0.89 percent) | 5 percent or 2 ps |
+
+No vector left its rail in the wrong direction. The delay check first failed six nor3_1 vectors (A and B fall at 6.84 and 7.97 ns, 8 to 13 fF) by 2.0 to 2.6 ps, where delays lie near zero and the compression bound of 0.5 percent of the transition allowed 4 ps. The crossing bound is now capped at half of the arcs bound (2.5 percent of the delay or 1 ps), which leaves the worst of them at 1.82 ps.
 
 ## OpenSTA against ngspice on a lumped load
 
