@@ -283,3 +283,31 @@ def test_within_axes_inside(slew, load):
 def test_within_axes_outside(slew, load, name):
     with pytest.raises(grid.AxisError, match=name):
         grid.within_axes(SLEWS, LOADS, slew, load)
+
+
+# CROSSING CAP
+
+def slow_vector():
+    # A smooth, skewed edge about 1 ns long: 0.5 percent of it is some 5 ps, past the 1 ps cap
+    time = np.linspace(0.0, 3.0, 3001)
+    current = 0.05 * time ** 2 * np.exp(-2.5 * time)
+    return time, current
+
+
+def test_near_zero_delay_caps_the_crossing_bound():
+    time, current = slow_vector()
+    load = charge(time, current) / 1.8
+    kept_time, kept_current = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0)
+
+    for fraction in (0.2, 0.5, 0.8):
+        reference = first_reach(time, current, 1.0, fraction * load * 1.8)
+        assert abs(first_reach(kept_time, kept_current, 1.0, fraction * load * 1.8) - reference) <= 0.001
+
+
+def test_large_delay_keeps_its_share():
+    # 2.5 percent of a 0.4 ns delay is 10 ps, so 0.5 percent of the transition (5 ps) stands
+    time, current = slow_vector()
+    load = charge(time, current) / 1.8
+    capped = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0)[0].size
+    shared = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.4)[0].size
+    assert shared <= capped

@@ -15,7 +15,7 @@ The current scaled by 1000 is caught by `obwire check ccs` (every one of the 358
 
 ## CCS vectors
 
-`obwire check ccs` integrated all 3584 vectors of the two libraries into their table loads. Figures from the run of `obwire check all` on libraries characterised at the commit that follows ee7ea00 (the compression cap below):
+`obwire check ccs` integrated all 3584 vectors of the two libraries into their table loads. Figures from the run of `obwire check all` on libraries characterised at commit ad6aef5:
 
 | Figure | buf_8 | nor3_1 | Bound |
 |---|---|---|---|
