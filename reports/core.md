@@ -1,6 +1,6 @@
 # Characterisation core: buf_8 and nor3_1 at tt
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 29022a3, with an empty HOME, on a machine with 8 cores, unless a row names another command. That run passed in 311 s and ended with `SIGNOFF PASS obwire`.
+All figures below come from one run of `.ci/run` on a clean clone of commit ad6aef5, with an empty HOME, on a machine with 8 cores, unless a row names another command or commit. That run passed in 345 s and ended with `SIGNOFF PASS obwire`. An earlier run of commit 29022a3 passed in 311 s.
 
 ## Sign-off
 
@@ -9,9 +9,9 @@ All figures below come from one run of `.ci/run` on a clean clone of commit 2902
 | kit median error, tt, plain netlists | 10.33 percent (limit 25) | `signoff run`, reference check |
 | worst relative arc error | 0.99 percent (1.13 ps), buf_8 A to X delay rise between grid points | `signoff run`, arcs check, 36 of 36 items |
 | worst absolute arc error | 17.1 ps (0.45 percent), nor3_1 A to Y slew rise at a grid point | same |
-| planted faults | 2 of 2 caught | `signoff run`, faults check |
+| planted faults | 3 of 3 caught | `signoff run`, faults check |
 
-The current scaled by 1000 is caught by `obwire check ccs` (every one of the 3584 vectors misses). One series PMOS doubled in length in the characterised nor3_1 netlist is caught by the arcs check on nor3_1 A to Y delay rise, where the table gives 5336 ps against 4696 ps from ngspice (13.6 percent).
+The current scaled by 1000 is caught by `obwire check ccs` (every one of the 3584 vectors misses), and so is a `reference_time` moved 5 percent of the way to the vector's half-charge time at slews of 1 ns and over (930 of 2012 such vectors miss their table delay). One series PMOS doubled in length in the characterised nor3_1 netlist is caught by the arcs check on nor3_1 A to Y delay rise, where the table gives 5336 ps against 4696 ps from ngspice (13.6 percent).
 
 ## CCS vectors
 
@@ -32,13 +32,13 @@ No vector left its rail in the wrong direction. The delay check first failed six
 | Cell | Arc | Input | Rows | prima misses | Worst prima error | Worst NLDM error |
 |---|---|---|---|---|---|---|
 | buf_8 | A to X | rise | 8 | 3 | +46.1 ps delay at 11.8 ns, 72.8 fF | -1.9 ps delay at 2.18 ns, 10 fF |
-| buf_8 | A to X | fall | 8 | 0 | +2.5 ps delay at 0.019 ns, 10 fF | -0.3 ps slew at 2.18 ns, 10 fF |
-| nor3_1 | A to Y | rise | 8 | 6 | -954.6 ps delay at 7.41 ns, 10 fF | -1.1 ps delay at 7.41 ns, 10 fF |
+| buf_8 | A to X | fall | 8 | 0 | +2.5 ps delay at 0.0191 ns, 10 fF | -0.3 ps slew at 2.18 ns, 10 fF |
+| nor3_1 | A to Y | rise | 8 | 6 | -958.1 ps delay at 7.41 ns, 10 fF | -1.1 ps delay at 7.41 ns, 10 fF |
 | nor3_1 | A to Y | fall | 8 | 3 | +234.1 ps delay at 7.41 ns, 10 fF | -10.4 ps delay at 7.41 ns, 75 fF |
-| nor3_1 | B to Y | rise | 8 | 6 | -901.9 ps delay at 7.41 ns, 10 fF | -1.2 ps delay at 7.41 ns, 10 fF |
+| nor3_1 | B to Y | rise | 8 | 6 | -904.0 ps delay at 7.41 ns, 10 fF | -1.2 ps delay at 7.41 ns, 10 fF |
 | nor3_1 | B to Y | fall | 8 | 6 | +613.7 ps delay at 7.41 ns, 75 fF | -15.7 ps delay at 7.41 ns, 75 fF |
-| nor3_1 | C to Y | rise | 8 | 5 | -820.6 ps delay at 7.41 ns, 10 fF | -2.9 ps delay at 7.41 ns, 10 fF |
-| nor3_1 | C to Y | fall | 8 | 6 | +677.5 ps delay at 7.41 ns, 10 fF | -3.7 ps delay at 1.29 ns, 10 fF |
+| nor3_1 | C to Y | rise | 8 | 5 | -804.1 ps delay at 7.41 ns, 10 fF | -2.9 ps delay at 7.41 ns, 10 fF |
+| nor3_1 | C to Y | fall | 8 | 6 | +700.2 ps delay at 7.41 ns, 10 fF | -3.7 ps delay at 1.29 ns, 10 fF |
 
 NLDM (`dmp_ceff_elmore`) met the bound on all 64 rows. `ccs_ceff` gave the NLDM figures on every row, because it reads the current vectors only when the reduced load has a resistance, so on a lumped load it is not a CCS reading. A probe with 1 ohm between two half capacitors made it read the vectors, and it then missed slew by 8 to 14 percent on nor3_1 A at 1.74 and 7.41 ns. That probe is not part of the check, and the miss stands on `signoff/pending`.
 
@@ -48,9 +48,10 @@ NLDM (`dmp_ceff_elmore`) met the bound on all 64 rows. `ccs_ceff` gave the NLDM 
 
 | Run | Sessions | Points | CPU-minutes | Wall |
 |---|---|---|---|---|
-| `obwire lib` in the CI run above, 8 workers | 56 | 5882 | 5.0 | 97 s |
-| `obwire lib --cells buf_8 nor3_1`, 8 workers, same commit | 56 | 5882 | 5.7 | 106 s |
-| `obwire --jobs 2 lib --cells buf_8 nor3_1`, 2 workers, same commit | 56 | 5882 | 4.7 | 146 s |
+| `obwire lib` in the CI run above, 8 workers | 56 | 5882 | 5.9 | 125 s |
+| `obwire lib` in the CI run of 29022a3, 8 workers | 56 | 5882 | 5.0 | 97 s |
+| `obwire lib --cells buf_8 nor3_1`, 8 workers, 29022a3 | 56 | 5882 | 5.7 | 106 s |
+| `obwire --jobs 2 lib --cells buf_8 nor3_1`, 2 workers, 29022a3 | 56 | 5882 | 4.7 | 146 s |
 | first probe of the core, 8 workers | 56 | about 6000 | 18.7 | 238 s |
 
 Three changes brought the cost down:
@@ -58,7 +59,7 @@ Three changes brought the cost down:
 - Sessions set each point with `alter` instead of `alterparam` and `reset`, because every reset parses the deck and its models again (65 ms a point).
 - Refinement probes each axis at every other point of the other one and at its last.
 
-CPU time grows with the number of workers on this machine, so the same run on 2 workers is the one to compare with the CI budget. The CI time with 8 cores was 311 s for `make test` in all.
+CPU time grows with the number of workers and with other load on this machine (5.0 to 5.9 CPU-minutes for the same points on 8 workers), so the margin under 6 CPU-minutes is thin. The CI time with 8 cores was 345 s for `make test` in all.
 
 ## Session benchmark
 
