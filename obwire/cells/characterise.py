@@ -100,7 +100,7 @@ def session_points(job: Job, stretch: float) -> list[session.Point]:
         transition = expected_transition(job, candidate.output_edge, slew, load)
         tstop = (T_START + ramp + stretch * (6.0 * transition + 0.1)) * 1e-9
         # The ramp's corners are breakpoints, so ngspice shortens its step at the edge by itself and
-        # the limit follows the output alone. A limit set by a 10 ps ramp cost 80,000 steps at 5 pF.
+        # the limit follows the output alone. A limit set by a 16.7 ps ramp took 83,000 steps at 5 pF.
         tmax = max(transition / STEPS_PER_TRANSITION, 0.0002) * 1e-9
         start = 0.0 if candidate.input_edge == "rise" else setting.vdd
         end = setting.vdd - start
