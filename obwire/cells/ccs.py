@@ -65,12 +65,16 @@ def _charge(time, current):
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))
 
 
-def _crossing_times(time, current, sign, load, vdd, fractions):
-    # Current is piecewise linear, so the charge is piecewise quadratic and each
-    # crossing is solved exactly inside its segment rather than interpolated.
-    drive = sign * current
+def swing_crossing(time, drive, target: float) -> float | None:
+    """First time the running integral of a piecewise linear drive reaches a positive target.
+
+    The integral is quadratic inside each segment, so the crossing is solved exactly there.
+    Returns None where the integral never gets there.
+    """
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
     step = np.diff(time)
-    swept = np.concatenate(([0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * step)))
+    swept = _swept(time, drive)
 
     # Segment maxima
     # A segment where the drive turns negative peaks inside, and a crossing there
@@ -81,24 +85,28 @@ def _crossing_times(time, current, sign, load, vdd, fractions):
     inner_peak = swept[:-1] + 0.5 * start * step * np.where(turning, start / span, 0.0)
     segment_max = np.maximum(np.maximum(swept[:-1], swept[1:]), np.where(turning, inner_peak, -np.inf))
 
+    hits = np.flatnonzero(segment_max >= target)
+    if hits.size == 0:
+        return None
+    k = int(hits[0])
+    return float(time[k] + _root_in_segment(step[k], drive[k], drive[k + 1], target - swept[k]))
+
+
+def _crossing_times(time, current, sign, load, vdd, fractions):
+    drive = sign * current
     full_swing = load * vdd
     result = []
     for fraction in fractions:
         if not 0.0 < fraction < 1.0:
             raise CompressionError(f"threshold fraction must lie between 0 and 1, got {fraction}")
         target = (fraction if sign > 0 else 1.0 - fraction) * full_swing
-        hits = np.flatnonzero(segment_max >= target)
-        if hits.size == 0:
-            reached = float(np.max(swept)) / full_swing
+        crossing = swing_crossing(time, drive, target)
+        if crossing is None:
+            reached = float(np.max(_swept(time, drive))) / full_swing
             raise CompressionError(
                 f"load voltage never crosses {fraction * 100:.0f} percent of vdd "
                 f"(the swing reaches {reached * 100:.1f} percent)")
-        k = int(hits[0])
-        short = target - swept[k]
-        slope = (drive[k + 1] - drive[k]) / step[k]
-        root = np.sqrt(max(drive[k] ** 2 + 2.0 * slope * short, 0.0))
-        offset = 2.0 * short / (drive[k] + root) if drive[k] + root > 0 else step[k]
-        result.append(float(time[k] + min(max(offset, 0.0), step[k])))
+        result.append(crossing)
     return result
 
 
@@ -108,14 +116,18 @@ def _swept(time, drive):
     return np.concatenate(([0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(time))))
 
 
-def _root_in_segment(start_time, step, drive_start, drive_end, short):
-    """Time into a segment where the swept charge, quadratic in time, has grown by `short`."""
+def _root_in_segment(step, drive_start, drive_end, short):
+    """Time into a segment where the swept charge, quadratic in time, has grown by `short`.
+
+    The root is taken as 2c / (b + sqrt(b^2 + 4ac)), which stays accurate where the drive
+    hardly changes across the segment.
+    """
+    if step <= 0.0:
+        return 0.0
     slope = (drive_end - drive_start) / step
-    if abs(slope) < 1e-300:
-        return min(max(short / drive_start, 0.0), step) if drive_start > 0 else step
     root = np.sqrt(max(drive_start ** 2 + 2.0 * slope * short, 0.0))
     offset = 2.0 * short / (drive_start + root) if drive_start + root > 0 else step
-    return min(max(offset, 0.0), step)
+    return float(min(max(offset, 0.0), step))
 
 
 def vector_window(time, current, edge: str):
@@ -136,7 +148,7 @@ def vector_window(time, current, edge: str):
     # Last rail crossing
     below = np.flatnonzero(swept[:peak] <= 0.0)
     k = int(below[-1])
-    offset = _root_in_segment(time[k], time[k + 1] - time[k], drive[k], drive[k + 1], -swept[k])
+    offset = _root_in_segment(time[k + 1] - time[k], drive[k], drive[k + 1], -swept[k])
     start_time = time[k] + offset
     start_drive = drive[k] + (drive[k + 1] - drive[k]) * offset / (time[k + 1] - time[k])
 
@@ -220,8 +232,9 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         try:
             kept_times = np.array(_crossing_times(kept_time, kept_current, sign, load, vdd, fractions))
             time_errors = np.abs(kept_times - full_times)
-            time_error = float(np.max(time_errors))
-            late_crossing = float(max(kept_times[int(np.argmax(time_errors))], full_times[int(np.argmax(time_errors))]))
+            worst_crossing = int(np.argmax(time_errors))
+            time_error = float(time_errors[worst_crossing])
+            late_crossing = float(max(kept_times[worst_crossing], full_times[worst_crossing]))
         except CompressionError:
             time_error, late_crossing = np.inf, time[-1]
         bounds_hold = charge_error <= charge_bound and time_error <= time_bound

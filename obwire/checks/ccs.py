@@ -6,6 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Group
 
+from obwire.cells.ccs import swing_crossing
 from obwire.liberty.read import LibertyError, _group_name, _number, _numbers, _single, _table, _templates, _text
 
 CHARGE_LIMIT = 2.0  # percent of C_load VDD
@@ -234,33 +235,6 @@ def _running_charge(times: list[float], drive: list[float]) -> tuple[float, floa
     return total, lowest
 
 
-def _crossing(times: list[float], drive: list[float], target: float) -> float | None:
-    """First time the running integral of the drive reaches a positive target, or None."""
-    swept = 0.0
-    for k in range(len(times) - 1):
-        step = times[k + 1] - times[k]
-        start, end = drive[k], drive[k + 1]
-        after = swept + 0.5 * (start + end) * step
-
-        # Peak inside a segment
-        # Where the drive turns from positive to negative, the integral peaks between the
-        # samples and can reach the target there although neither end point does.
-        highest = after
-        if start > 0.0 > end:
-            highest = max(highest, swept + 0.5 * start * step * start / (start - end))
-
-        # Root in the segment
-        # The integral is quadratic here. The root is taken as 2c / (b + sqrt(b^2 + 4ac)),
-        # which stays accurate where the current hardly changes across the segment.
-        if highest >= target:
-            short = target - swept
-            slope = (end - start) / step
-            root = math.sqrt(max(start * start + 2.0 * slope * short, 0.0))
-            return times[k] + min(max(2.0 * short / (start + root), 0.0), step)
-        swept = after
-    return None
-
-
 def _point_tables(timing: Group, edge: str, templates: dict, where: str) -> dict[str, dict]:
     """The NLDM delay and slew tables of one timing group, keyed by written slew and load."""
     tables = {}
@@ -288,7 +262,7 @@ def _vector_timing(record: VectorCharge, times: list[float], drive: list[float],
     crossings = {}
     for name, fraction in (("lower", levels.lower), ("middle", levels.middle), ("upper", levels.upper)):
         target = (fraction if record.edge == "rise" else 1.0 - fraction) * vdd
-        crossings[name] = _crossing(times, drive, target)
+        crossings[name] = swing_crossing(times, drive, target)
         if crossings[name] is None:
             record.timing_problems.append(f"integrated voltage never reaches {fraction * 100:g} % of VDD")
 

@@ -8,12 +8,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-import numpy as np
 
 from obwire import kit as kit_module
 from obwire import measure
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid, logic
+from obwire.cells.ccs import swing_crossing
 from obwire.checks import ccs as ccs_check
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
@@ -405,23 +405,12 @@ def vector_at(vectors: dict, point: Point) -> Vector:
 
 def swing_time(times, rates, target: float) -> float:
     """First time the integrated voltage has moved `target` volts off its rail."""
-    times = np.asarray(times, dtype=float)
-    rates = np.asarray(rates, dtype=float)
-    steps = np.diff(times)
-    if np.any(steps < 0):
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise PrimaError("vector times go backwards")
-    swept = np.concatenate(([0.0], np.cumsum(0.5 * (rates[1:] + rates[:-1]) * steps)))
-    hits = np.flatnonzero(swept[1:] >= target)
-    if hits.size == 0:
-        raise PrimaError(f"the integral reaches {swept.max():.3f} V and never {target:.3f} V")
-
-    # The current is linear inside a segment, so the voltage is quadratic and solved exactly.
-    k = int(hits[0])
-    short = target - swept[k]
-    slope = (rates[k + 1] - rates[k]) / steps[k] if steps[k] > 0 else 0.0
-    root = np.sqrt(max(rates[k] ** 2 + 2.0 * slope * short, 0.0))
-    offset = 2.0 * short / (rates[k] + root) if rates[k] + root > 0 else steps[k]
-    return float(times[k] + min(max(offset, 0.0), steps[k]))
+    crossing = swing_crossing(times, rates, target)
+    if crossing is None:
+        raise PrimaError(f"the integral never reaches {target:.3f} V")
+    return crossing
 
 
 def own_figures(vector: Vector, edge: str, vdd: float, header: liberty_read.Header) -> Figures:
