@@ -6,7 +6,7 @@ OBWIRE := $(PY) -m obwire
 CELLS ?= buf_8 nor3_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all install run lib write check check-ccs test pytest signoff pending clean
+.PHONY: all install run lib write wires check check-ccs check-extraction test pytest signoff pending clean
 
 all: run
 
@@ -27,11 +27,17 @@ lib: install
 write: install
 	$(OBWIRE) write --cells $(CELLS)
 
+wires: install
+	$(OBWIRE) --jobs $(JOBS) wires
+
 check: install
 	$(OBWIRE) --jobs $(JOBS) check all
 
 check-ccs: install
 	$(OBWIRE) check ccs
+
+check-extraction: wires
+	$(OBWIRE) check extraction
 
 pytest: install
 	$(PY) -m pytest -q

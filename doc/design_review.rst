@@ -28,7 +28,15 @@ part and the row of ``signoff/pending`` that stands for it.
      - high
      - Flat SPEF naming the testbench pins as ``*I`` connections; an STA run fails unless every net
        is annotated.
-     - Not built: the wires and SPEF issue (``release1:build:spef``).
+     - ``obwire check spef`` runs OpenSTA on each of the 12 written SPEF files behind the written
+       buf_8 into nor3_1 A (nor3_1 stands in for the plan's inv_1 receiver until inv_1 is
+       characterised). A run fails on any error or warning, on a driver that
+       ``report_parasitic_annotation -report_unannotated`` lists, and on a driver delay that the SPEF
+       does not move. ``tests/test_wire_sta.py`` fails a SPEF whose driver pin is not in the
+       testbench, and a made-up log of a silent read. OpenSTA 3.1.0 warned or stopped on
+       ``read_spef -path`` here, so the silent read was not reproduced. The testbench also reads
+       the driver's own library last and fails unless OpenSTA times the driver from it, because a
+       cell held by two libraries is linked from the first and timed from the last.
    * - DR-3
      - ebufn_2's Z capacitance is both inside the netlist and added by OpenSTA, about 24 ps late on
        the 100 um wire.
@@ -158,7 +166,12 @@ part and the row of ``signoff/pending`` that stands for it.
      - Several ports on one net crash Magic's extresist, and an edge label loses the last segment.
      - high
      - Only drv is a port; labels on the centre line, far 0.005 um inside the end.
-     - Not built (``release1:build:wires``).
+     - ``obwire wires`` fails a wire whose ``.res.ext`` segment count, node names or node
+       positions differ from the drawing, and ``obwire check extraction`` holds all 12 to the tech
+       LEF. ``tests/test_extract.py`` draws far on the metal's edge and fails on 9 segment
+       resistors against 10 drawn, and fails a second port, a moved far node, a dropped segment, a
+       garbled or empty ``.res.ext`` and a missing ``.ext``. The planted fault
+       ``extraction_segment_dropped`` drops a segment in the reader.
 
 Review of the core's changes
 ----------------------------

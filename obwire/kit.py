@@ -45,6 +45,10 @@ class Kit:
     def magic_tech(self) -> Path:
         return self._existing(self.root / f"libs.tech/magic/{self.name}.tech")
 
+    @property
+    def magic_rc(self) -> Path:
+        return self._existing(self.root / f"libs.tech/magic/{self.name}.magicrc")
+
     def transistor_models(self, folder: Path, process: str) -> Path:
         """An include file holding only the MOSFET part of one section of the combined library.
 

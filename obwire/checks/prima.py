@@ -6,8 +6,6 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-from string import Template
-
 
 from obwire import kit as kit_module
 from obwire import measure
@@ -18,6 +16,7 @@ from obwire.checks import ccs as ccs_check
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
 from obwire.spice import raw, session
+from obwire.templates import TclTemplate
 
 CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor3_1"]
 CORNER = "tt"
@@ -41,10 +40,6 @@ PENDING_LIST = Path("signoff/pending")
 
 class PrimaError(Exception):
     pass
-
-
-class TclTemplate(Template):
-    delimiter = "@"          # Tcl already owns $
 
 
 @dataclass(frozen=True)

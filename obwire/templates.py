@@ -1,0 +1,5 @@
+from string import Template
+
+
+class TclTemplate(Template):
+    delimiter = "@"          # Tcl already owns $

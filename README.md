@@ -1,6 +1,6 @@
 # Obwire
 
-Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd drivers. It characterises the cells in ngspice, writes a CCS Liberty file for each cell and corner, and compares the written models with fresh transistor-level runs. Wire drawing, extraction, SPEF, ladder reduction and the wire energy follow in later steps of the first release; `signoff/pending` lists what is not built yet.
+Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd drivers. It characterises the cells in ngspice, writes a CCS Liberty file for each cell and corner, and compares the written models with fresh transistor-level runs. It also draws 12 straight met1 and met2 wires, extracts them with Magic, checks their R and C against the kit's tech LEF and writes a SPEF for each. Ladder reduction and the wire energy follow in a later step of the first release, and `signoff/pending` lists what is not built yet.
 
 ## Commands
 
@@ -9,16 +9,19 @@ make        # creates .venv, installs the package and runs the main job (obwire 
 make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.toml, then prints signoff/pending
 ```
 
-`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1). Other targets:
+`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1) and `build/spef/WIRE.spef` for the 12 wires. Other targets:
 
 | Target | Does |
 |---|---|
 | `make lib CELLS="buf_8 nor3_1"` | characterises the named cells at tt and writes their Liberty |
 | `make write` | writes Liberty again from the stored tables in `build/tables/`, without simulation |
-| `make check` | every own check (`obwire check all`) on the written libraries |
+| `make wires` | draws and extracts the 12 wires in Magic and writes their SPEF (`obwire wires`) |
+| `make check` | every own check (`obwire check all`) on the written libraries and SPEF files |
+| `make check-extraction` | `obwire check extraction`: total R and C of each written SPEF against the nominal tech LEF, within 1 percent and 2 percent |
+| `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
-| `.venv/bin/python -m obwire sample` | the committed CCS sample in `samples/`, cut from the stored tables |
+| `.venv/bin/python -m obwire sample` | the committed CCS sample in `samples/`, cut from the stored tables (`--wire NAME` writes a wire's SPEF sample) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
 
@@ -37,9 +40,11 @@ The project needs these tools on PATH: ngspice, OpenSTA (`sta`), Yosys, Magic an
 
 | Path | Contents |
 |---|---|
-| `obwire/` | the package: kit locations, raw reader, ngspice sessions, characterisation, Liberty reader and writer, own checks |
+| `obwire/` | the package: kit locations, raw reader, ngspice sessions, characterisation, Liberty reader and writer, wire drawing, extraction and SPEF, own checks |
 | `decks/` | SPICE deck templates |
+| `magic/` | the Magic Tcl template that draws and extracts a wire |
+| `sta/` | Tcl templates for OpenSTA |
 | `signoff/` | `obwire.toml`, the locked `obwire.limits.toml` and the `pending` list |
 | `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/faults/` for planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
-| `samples/` | a small CCS Liberty sample |
+| `samples/` | a small CCS Liberty sample and one wire's SPEF |
