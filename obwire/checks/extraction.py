@@ -139,6 +139,8 @@ def markdown(table: list[Row], run: str) -> str:
             f"{row.nominal.capacitance / FEMTOFARAD:.3f} | {row.capacitance_error:+.3f} % | "
             f"{row.low.capacitance / FEMTOFARAD:.3f} to {row.high.capacitance / FEMTOFARAD:.3f} | "
             f"{'pass' if row.passes else 'FAIL'} |")
+    if table and all(row.low.capacitance == row.nominal.capacitance == row.high.capacitance for row in table):
+        lines += ["", "The min and max tech LEFs carry the nominal capacitance coefficients, so only R has a range."]
     lines += ["", verdict(table), ""]
     return "\n".join(lines)
 
