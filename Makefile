@@ -6,7 +6,7 @@ OBWIRE := $(PY) -m obwire
 CELLS ?= buf_8 nor3_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all install run lib write wires check check-ccs check-extraction test pytest signoff pending clean
+.PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi test pytest signoff pending clean
 
 all: run
 
@@ -38,6 +38,12 @@ check-ccs: install
 
 check-extraction: wires
 	$(OBWIRE) check extraction
+
+check-energy: wires
+	$(OBWIRE) --jobs $(JOBS) check energy
+
+check-pi: wires
+	$(OBWIRE) --jobs $(JOBS) check pi
 
 pytest: install
 	$(PY) -m pytest -q

@@ -76,7 +76,10 @@ part and the row of ``signoff/pending`` that stands for it.
      - medium
      - The ramp sweep reaches 1000 time constants and the STA runs integrate i^2 R behind each
        driver.
-     - Not built (``release1:proof:energy``).
+     - ``obwire check energy`` drives each of the 12 wires with an ideal ramp at 11 rise times
+       from 0.01 to 1000 equivalent time constants and holds the modal energy to the ngspice
+       integral of i^2 R within 3 percent or 1 fJ. The rows behind the real drivers wait for the
+       STA check (``release1:proof:driver_energy``).
    * - DR-9
      - Per-cell files with the kit's library name make OpenSTA warn when two are read together.
      - medium
@@ -123,7 +126,11 @@ part and the row of ``signoff/pending`` that stands for it.
      - The pi model's far node crosses 50 percent after 0.28 RC where the far end takes 0.38 RC.
      - medium
      - Playback compared at the driver pin; far end from that pin's waveform into the full network.
-     - Not built (``release1:proof:pi_playback``).
+     - ``obwire check pi`` plays the pi back behind the kit's buf_8 and nor3_1 on all 12 wires at
+       0.01 and 1.5 ns, both edges, and compares pin delay and slew with the full network, and far
+       end delay and slew of the pin waveform played into the full network. Two buf_8 rows miss on
+       pin slew and stand on ``signoff/pending``; the check fails when its misses and the list
+       differ. The planted fault ``far_end_c_dropped`` fails its moments part.
    * - DR-17
      - The 10 percent disable point differs from the kit's tables by a median of 36 percent.
      - high

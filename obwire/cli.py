@@ -89,7 +89,7 @@ def command_run(args) -> int:
     args.corner = "tt"
     args.wires = None
     status = command_lib(args)
-    return status or command_wires(args)
+    return status or command_wires(args) or command_reduce(args)
 
 
 # WIRES
@@ -164,6 +164,36 @@ def run_label() -> str:
     return label + (" with local changes" if status.stdout.strip() else "")
 
 
+def command_reduce(args) -> int:
+    from obwire.ladder import energy, moments
+    from obwire.wires import spef
+
+    swing = find_corner("tt").vdd
+    lines = ["| Wire | R (ohm) | C (fF) | pi near (fF) | pi R (ohm) | pi far (fF) | tau_eq (ps) | Elmore (ps) | "
+             "step energy (fJ) |", "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    print(f"{'wire':<20} {'pi near fF':>10} {'pi R ohm':>9} {'pi far fF':>9} {'tau_eq ps':>9} {'Elmore ps':>9}")
+    for spec in wire_specs(args.wires):
+        try:
+            network, _ = spef.read_spef(BUILD / "spef" / f"{spec.name}.spef")
+            model = moments.pi_model(network)
+            tau = energy.equivalent_time_constant(network)
+            elmore = energy.elmore_time_constant(network)
+            step = energy.modal_energy(network, 0.0, swing)
+        except (spef.SpefError, moments.MomentError, energy.EnergyError) as error:
+            print(f"{spec.name}: FAIL, {error}")
+            return 1
+        print(f"{spec.name:<20} {model.near * 1e15:10.3f} {model.resistance:9.2f} {model.far * 1e15:9.3f} "
+              f"{tau * 1e12:9.3f} {elmore * 1e12:9.3f}")
+        lines.append(f"| {spec.name} | {network.total_resistance:.2f} | {network.total_capacitance * 1e15:.3f} | "
+                     f"{model.near * 1e15:.3f} | {model.resistance:.2f} | {model.far * 1e15:.3f} | {tau * 1e12:.3f} | "
+                     f"{elmore * 1e12:.3f} | {step * 1e15:.3f} |")
+    report = BUILD / "reports" / "reduction.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print(f"reduce: wrote {report}")
+    return 0
+
+
 def check_extraction(args) -> int:
     from obwire.checks import extraction
 
@@ -176,7 +206,20 @@ def check_spef(args) -> int:
     return spef_read.main(BUILD, args.jobs)
 
 
-CHECKS = {"extraction": check_extraction, "spef": check_spef, "ccs": check_ccs, "prima": check_prima}
+def check_energy(args) -> int:
+    from obwire.checks import energy
+
+    return energy.main(BUILD, args.jobs, run_label())
+
+
+def check_pi(args) -> int:
+    from obwire.checks import pi
+
+    return pi.main(BUILD, args.jobs)
+
+
+CHECKS = {"extraction": check_extraction, "spef": check_spef, "energy": check_energy, "pi": check_pi,
+          "ccs": check_ccs, "prima": check_prima}
 
 
 def command_check(args) -> int:
@@ -217,6 +260,10 @@ def parser() -> argparse.ArgumentParser:
     wires = sub.add_parser("wires", help="draw and extract the wires and write their SPEF")
     wires.add_argument("--wires", nargs="+", help="wire names, every wire by default")
     wires.set_defaults(handler=command_wires)
+
+    reduce = sub.add_parser("reduce", help="pi models, time constants and step energy of the written wires")
+    reduce.add_argument("--wires", nargs="+", help="wire names, every wire by default")
+    reduce.set_defaults(handler=command_reduce)
 
     check = sub.add_parser("check", help="one of the project's own checks")
     check.add_argument("name")

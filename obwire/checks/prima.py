@@ -793,14 +793,14 @@ def write_reports(rows: list[Row], verdict: Verdict, folder: Path) -> Path:
     return report
 
 
-def listing_errors(pending: list[str], listing: Path) -> list[str]:
-    """Every prima miss held against OpenSTA must stand on the pending list, and no other prima row."""
+def listing_errors(pending: list[str], listing: Path, prefix: str = PENDING_KEY) -> list[str]:
+    """Every miss a check holds as pending must stand on the pending list under its prefix, and no other row."""
     if not listing.is_file():
         return [f"{listing} is missing"]
     listed = set()
     for line in listing.read_text().splitlines():
         words = line.split()
-        if words and not words[0].startswith("#") and words[0].startswith(PENDING_KEY + ":"):
+        if words and not words[0].startswith("#") and words[0].startswith(prefix + ":"):
             listed.add(words[0])
     found = {line.split()[0] for line in pending}
     errors = [f"{key} misses but is not listed" for key in sorted(found - listed)]

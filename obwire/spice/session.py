@@ -83,8 +83,8 @@ def scan_log(text: str) -> list[str]:
     return problems
 
 
-def run(deck_text: str, folder: Path, points: list[Point]) -> dict[str, Path]:
-    """Run one batch session in its own folder; return the raw file of every point."""
+def run_batch(deck_text: str, folder: Path) -> str:
+    """Run one batch session in its own folder and return its log, which must hold no error."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "session.sp"
     deck.write_text(deck_text)
@@ -98,6 +98,12 @@ def run(deck_text: str, folder: Path, points: list[Point]) -> dict[str, Path]:
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
+    return text
+
+
+def run(deck_text: str, folder: Path, points: list[Point]) -> dict[str, Path]:
+    """Run one batch session in its own folder; return the raw file of every point."""
+    run_batch(deck_text, folder)
     raws = {}
     for point in points:
         path = folder / f"{point.name}.raw"

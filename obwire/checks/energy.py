@@ -1,0 +1,247 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from obwire.corners import corner as find_corner
+from obwire.ladder import energy, histograms
+from obwire.spice import session
+from obwire.wires import draw, spef
+from obwire.wires.network import RCNetwork
+
+FRACTION = 0.03
+FLOOR = 1e-15                # J
+RISE_TIMES = [10.0 ** (-2 + 0.5 * step) for step in range(11)]   # in equivalent time constants
+DECAY = 1e-9                 # slowest mode left at the end of a run
+STEPS = 50                   # time steps over the faster of the ramp and the slowest mode
+CORNER = "tt"
+FEMTOJOULE = 1e-15
+ENERGY_LINE = re.compile(r"ENERGY (\d+) (\S+)")
+COMPLAINT = re.compile(r"warning|not available|invalid", re.I)
+
+
+class EnergyCheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    wire: str
+    ratio: float                 # rise time over the equivalent time constant
+    rise_time: float             # s
+    simulated: float             # J, ngspice integral of i^2 R
+    modal: float                 # J
+    first_order: float           # J, the paper's eq. 14
+    simplified: float            # J, eq. 15
+
+    @property
+    def difference(self) -> float:
+        return self.modal - self.simulated
+
+    @property
+    def error(self) -> float:
+        """Percent of the simulated energy."""
+        return 100.0 * self.difference / self.simulated
+
+    @property
+    def passes(self) -> bool:
+        return agrees(self.modal, self.simulated)
+
+    def model_error(self, value: float) -> float:
+        return 100.0 * (value / self.modal - 1.0)
+
+
+def agrees(value: float, reference: float) -> bool:
+    """Within 3 percent of the reference or 1 fJ, whichever is larger; NaN never agrees."""
+    return abs(value - reference) <= max(FRACTION * abs(reference), FLOOR)
+
+
+# DECK
+
+def node_name(node: str) -> str:
+    if not re.fullmatch(r"[A-Za-z0-9_]+", node):
+        raise EnergyCheckError(f"node name {node!r} cannot go into a deck")
+    return node
+
+
+def elements(network: RCNetwork) -> str:
+    lines = [f"r{index} {node_name(resistor.first)} {node_name(resistor.second)} {resistor.ohms:.12g}"
+             for index, resistor in enumerate(network.resistors, start=1)]
+    lines += [f"c_{node_name(node)} {node} 0 {farads:.12g}" for node, farads in network.capacitors.items() if farads]
+    return "\n".join(lines)
+
+
+def power_expression(network: RCNetwork) -> str:
+    return " + ".join(f"(v({resistor.first}) - v({resistor.second}))^2 / {resistor.ohms:.12g}"
+                      for resistor in network.resistors)
+
+
+def deck(network: RCNetwork, swing: float, rise_times: list[float], slowest: float) -> str:
+    power = power_expression(network)
+    points = []
+    for index, rise_time in enumerate(rise_times):
+        stop = rise_time + slowest * math.log(1.0 / DECAY)
+        step = min(rise_time, slowest) / STEPS
+        points += [f"alter @vin[pwl]=[ 0 0 {rise_time:.9g} {swing:.9g} ]",
+                   f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                   f"let power = {power}", "let energy = integ(power)", "let total = energy[length(energy) - 1]",
+                   f"echo ENERGY {index} $&total", "destroy all"]
+    return session.render("energy.sp", name=network.name, swing=f"{swing:.9g}", seed=session.SEED,
+                          root=node_name(network.root), elements=elements(network), points="\n".join(points))
+
+
+def parse_energies(text: str, count: int) -> list[float]:
+    complaints = [line.strip() for line in text.splitlines() if COMPLAINT.search(line)]
+    if complaints:
+        raise EnergyCheckError(f"ngspice complained: {'; '.join(complaints[:3])}")
+    found = {}
+    for line in text.splitlines():
+        match = ENERGY_LINE.fullmatch(line.strip())
+        if not match:
+            continue
+        index = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise EnergyCheckError(f"energy {index} is not a number: {match.group(2)}") from None
+        if index in found or not 0 <= index < count:
+            raise EnergyCheckError(f"energy {index} reported twice or out of range")
+        if not value > 0:
+            raise EnergyCheckError(f"energy {index} is {value} J")
+        found[index] = value
+    if len(found) != count:
+        raise EnergyCheckError(f"ngspice reported {len(found)} of {count} energies")
+    return [found[index] for index in range(count)]
+
+
+# ROWS
+
+def wire_rows(network: RCNetwork, swing: float, folder: Path) -> list[Row]:
+    modes = energy.modes(network)
+    tau = energy.equivalent_time_constant(network)
+    rise_times = [ratio * tau for ratio in RISE_TIMES]
+    text = session.run_batch(deck(network, swing, rise_times, max(modes.time_constants)), folder)
+    simulated = parse_energies(text, len(rise_times))
+    return [Row(network.name, ratio, rise_time, value, energy.modal_energy(modes, rise_time, swing),
+                energy.first_order_energy(network, rise_time, swing),
+                energy.simplified_energy(network, rise_time, swing))
+            for ratio, rise_time, value in zip(RISE_TIMES, rise_times, simulated)]
+
+
+def worst(rows: list[Row]) -> Row:
+    """The row farthest past its own bound, as a fraction of that bound."""
+    if not rows:
+        raise EnergyCheckError("no rows")
+    return max(rows, key=lambda row: abs(row.difference) / max(FRACTION * abs(row.simulated), FLOOR))
+
+
+def markdown(rows: list[Row], run: str) -> str:
+    lines = ["# Wire energy under an ideal ramp", "",
+             f"Written by `obwire check energy` from {run}. Each extracted wire is driven at its root by an ideal "
+             f"ramp of VDD, at rise times from 0.01 to 1000 equivalent time constants, and ngspice integrates "
+             f"the power of every resistor until the slowest mode has decayed below {DECAY:g} of its start. The "
+             f"modal energy must match within {100 * FRACTION:g} percent or {FLOOR / FEMTOJOULE:g} fJ, whichever "
+             f"is larger. The paper's first-order model (eq. 14) and its simplified form (eq. 15) are reported "
+             f"against the modal energy, without a bound.", "",
+             "| Wire | T / tau_eq | ngspice (fJ) | modal (fJ) | modal error | eq. 14 error | eq. 15 error | |",
+             "|---|---:|---:|---:|---:|---:|---:|---|"]
+    for row in rows:
+        lines.append(f"| {row.wire} | {row.ratio:g} | {row.simulated / FEMTOJOULE:.4f} | "
+                     f"{row.modal / FEMTOJOULE:.4f} | {row.error:+.3f} % | {row.model_error(row.first_order):+.2f} % | "
+                     f"{row.model_error(row.simplified):+.2f} % | {'pass' if row.passes else 'FAIL'} |")
+    return "\n".join(lines) + "\n"
+
+
+# PAPER CLAIMS
+
+PAPER = {"bound": 12.0, "first_order_largest": 25.0, "first_order_mean": 8.0, "simplified_largest": 15.0,
+         "simplified_typical": 8.0}           # percent, Sections II and V
+
+
+def paper_section(figures: histograms.Figures, bound: tuple[float, float], plot: str) -> str:
+    argument, value = bound[0], 100.0 * bound[1]
+    ladders, wires = figures.ladders, figures.extra
+
+    def claim(ours: float, limit: float) -> str:
+        return "holds" if abs(ours) < limit else "does not hold"
+
+    lines = ["", "## Against the paper's own claims", "",
+             f"The paper's claims are reported here and are not our bounds. The random ladders are "
+             f"{ladders.networks} ladders of order {histograms.ORDERS[0]} to {histograms.ORDERS[-1]} "
+             f"(seed {histograms.SEED}, {histograms.COUNT} per order, R and C log-uniform over two decades), "
+             f"at {len(figures.rise_ratios)} rise times from {figures.rise_ratios[0]:g} to "
+             f"{figures.rise_ratios[-1]:g} equivalent time constants. Errors are against the modal energy. The "
+             f"histograms are in `{plot}`.", "",
+             "| Claim | Paper | Random ladders | Our wires | |", "|---|---:|---:|---:|---|",
+             f"| eq. 10 against eq. 9, largest error over the whole argument | below 12 % | "
+             f"{value:+.3f} % at x = {argument:.3f} | | {claim(value, PAPER['bound'])} |"]
+
+    def row(name, paper, pick, limit):
+        ours = 100.0 * pick(ladders)
+        theirs = 100.0 * pick(wires) if wires else float("nan")
+        lines.append(f"| {name} | {paper} | {ours:+.2f} % | {theirs:+.2f} % | {claim(ours, limit)} |")
+
+    row("eq. 14, largest error", "below 25 %", lambda p: p.first_order.largest, PAPER["first_order_largest"])
+    row("eq. 14, largest mean error over rise time", "below 8 %", lambda p: p.first_order.largest_mean,
+        PAPER["first_order_mean"])
+    row("eq. 15, largest error", "within 15 %", lambda p: p.simplified.largest, PAPER["simplified_largest"])
+    row("eq. 15, largest mean error over rise time", "typically 8 %", lambda p: p.simplified.largest_mean,
+        PAPER["simplified_typical"])
+    lines += ["", f"- eq. 14 underestimated the modal energy at {ladders.first_order.underestimates} ladder points"
+              + (f" and {wires.first_order.underestimates} wire points" if wires else "")
+              + "; the paper says it always overestimates.",
+              f"- The Elmore energy fell below the modal energy at {ladders.elmore_below_modal} ladder points"
+              + (f" and {wires.elmore_below_modal} wire points" if wires else "")
+              + "; Section VI-A says it is an upper bound at every rise time.", ""]
+    return "\n".join(lines)
+
+
+# COMMAND
+
+def main(build: Path, jobs: int, run: str = "the current build") -> int:
+    swing = find_corner(CORNER).vdd
+
+    def one(spec):
+        try:
+            network, _ = spef.read_spef(build / "spef" / f"{spec.name}.spef")
+            return wire_rows(network, swing, build / "runs" / "energy" / spec.name)
+        except (spef.SpefError, energy.EnergyError, EnergyCheckError, session.SimulationError) as error:
+            return f"{spec.name}: {error}"
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, draw.WIRES))
+    rows = [row for result in results if isinstance(result, list) for row in result]
+    failures = [result for result in results if isinstance(result, str)]
+    networks = []
+    for spec in draw.WIRES:
+        try:
+            networks.append(spef.read_spef(build / "spef" / f"{spec.name}.spef")[0])
+        except spef.SpefError:
+            pass                 # already a failure above
+
+    for result in results:
+        if isinstance(result, list):
+            chosen = worst(result)
+            print(f"{chosen.wire:<20} worst at T = {chosen.ratio:g} tau_eq: ngspice {chosen.simulated / FEMTOJOULE:.4f} "
+                  f"fJ, modal {chosen.modal / FEMTOJOULE:.4f} fJ ({chosen.error:+.3f} %)")
+    misses = [row for row in rows if not row.passes]
+    for row in misses:
+        print(f"  {row.wire} at T = {row.ratio:g} tau_eq: modal {row.modal / FEMTOJOULE:.4f} fJ against ngspice "
+              f"{row.simulated / FEMTOJOULE:.4f} fJ ({row.error:+.2f} %)")
+    for failure in failures:
+        print(f"  {failure}")
+    report = build / "reports" / "energy.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    plot = report.with_name("energy_histograms.png")
+    figures = histograms.survey(plot, networks)
+    bound = energy.approximation_bound()
+    report.write_text(markdown(rows, run) + paper_section(figures, bound, plot.name))
+
+    if failures or misses or not rows:
+        print(f"energy: FAIL, {len(misses)} rows past {100 * FRACTION:g} percent or {FLOOR / FEMTOJOULE:g} fJ, "
+              f"{len(failures)} wires not run")
+        return 1
+    print(f"energy: PASS, {len(rows)} rows on {len(draw.WIRES)} wires within {100 * FRACTION:g} percent or "
+          f"{FLOOR / FEMTOJOULE:g} fJ of ngspice; table in {report}")
+    return 0

@@ -1,6 +1,6 @@
 # Obwire
 
-Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd drivers. It characterises the cells in ngspice, writes a CCS Liberty file for each cell and corner, and compares the written models with fresh transistor-level runs. It also draws 12 straight met1 and met2 wires, extracts them with Magic, checks their R and C against the kit's tech LEF and writes a SPEF for each. Ladder reduction and the wire energy follow in a later step of the first release, and `signoff/pending` lists what is not built yet.
+Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd drivers. It characterises the cells in ngspice, writes a CCS Liberty file for each cell and corner, and compares the written models with fresh transistor-level runs. It also draws 12 straight met1 and met2 wires, extracts them with Magic, checks their R and C against the kit's tech LEF and writes a SPEF for each. Each wire is reduced to its admittance moments and an O'Brien-Savarino pi model, and its energy under a ramp is computed from the poles and residues of its input admittance, after "Evaluation of Energy Consumption in RC Ladder Circuits Driven by a Ramp Input" (Alioto, Palumbo and Poli). `signoff/pending` lists what is not built yet.
 
 ## Commands
 
@@ -9,7 +9,7 @@ make        # creates .venv, installs the package and runs the main job (obwire 
 make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.toml, then prints signoff/pending
 ```
 
-`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1) and `build/spef/WIRE.spef` for the 12 wires. Other targets:
+`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1), `build/spef/WIRE.spef` for the 12 wires and a table of their pi models and time constants in `build/reports/reduction.md`. Other targets:
 
 | Target | Does |
 |---|---|
@@ -18,6 +18,8 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `make wires` | draws and extracts the 12 wires in Magic and writes their SPEF (`obwire wires`) |
 | `make check` | every own check (`obwire check all`) on the written libraries and SPEF files |
 | `make check-extraction` | `obwire check extraction`: total R and C of each written SPEF against the nominal tech LEF, within 1 percent and 2 percent |
+| `make check-energy` | `obwire check energy`: the modal wire energy under an ideal ramp against the ngspice integral of i^2 R, within 3 percent or 1 fJ, with the paper's first-order models and claims reported |
+| `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
@@ -27,7 +29,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 ## Tools
 
-The project needs these tools on PATH: ngspice, OpenSTA (`sta`), Yosys, Magic and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must name the folder holding sky130A. Python packages come from PyPI into `.venv`: NumPy, SciPy, liberty-parser and pytest.
+The project needs these tools on PATH: ngspice, OpenSTA (`sta`), Yosys, Magic and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must name the folder holding sky130A. Python packages come from PyPI into `.venv`: NumPy, SciPy, Matplotlib, liberty-parser and pytest.
 
 `signoff` is the project's sign-off. It reads every written Liberty in OpenSTA and Yosys, checks the logic, simulates the delay and slew tables again on and between grid points, and compares them with the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which is not a sign-off.
 
