@@ -189,7 +189,11 @@ def command_reduce(args) -> int:
                      f"{elmore * 1e12:.3f} | {step * 1e15:.3f} |")
     report = BUILD / "reports" / "reduction.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
+    heading = ["# Reduced wires", "", f"Written by `obwire reduce` from {run_label()}. The pi model matches the first "
+               "three moments of the driving-point admittance. The equivalent time constant is the paper's eq. 13, "
+               "the Elmore column is the sum of the admittance's pole time constants, and the step energy is the "
+               f"modal energy of a {swing:g} V step.", ""]
+    report.write_text("\n".join(heading + lines) + "\n")
     print(f"reduce: wrote {report}")
     return 0
 
@@ -215,7 +219,7 @@ def check_energy(args) -> int:
 def check_pi(args) -> int:
     from obwire.checks import pi
 
-    return pi.main(BUILD, args.jobs)
+    return pi.main(BUILD, args.jobs, run_label())
 
 
 CHECKS = {"extraction": check_extraction, "spef": check_spef, "energy": check_energy, "pi": check_pi,

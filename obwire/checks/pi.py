@@ -551,8 +551,8 @@ def moment_cells(row: MomentRow) -> list[str]:
             f"{row.largest:.2e}", "pass" if row.passes else "FAIL"]
 
 
-def markdown(moment_rows: list[MomentRow], rows: list[Row]) -> str:
-    lines = ["# pi playback check", "",
+def markdown(moment_rows: list[MomentRow], rows: list[Row], run: str = "the current build") -> str:
+    lines = ["# pi playback check", "", f"Written by `obwire check pi` from {run}.", "",
              "Every extracted wire is reduced to its O'Brien-Savarino pi model, which matches the first three "
              "moments of the driving-point admittance. We check those moments and then play the pi back behind "
              "the kit netlists of buf_8 and nor3_1 at tt (input A, nor3_1 B and C tied low) at input slews of "
@@ -600,7 +600,7 @@ def workers(jobs: int | None) -> int:
     return max(1, min(jobs or 1, MAX_NGSPICE))
 
 
-def main(build: Path = Path("build"), jobs: int | None = None) -> int:
+def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the current build") -> int:
     build = Path(build)
     try:
         networks = read_wires(build / "spef")
@@ -619,7 +619,7 @@ def main(build: Path = Path("build"), jobs: int | None = None) -> int:
         rows = play(plan_jobs(bench, networks, models, folder), workers(jobs))
         report = build / "reports" / "pi.md"
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(markdown(moment_rows, rows))
+        report.write_text(markdown(moment_rows, rows, run))
     except (PiCheckError, kit_module.KitError, liberty_read.LibertyError, session.SimulationError,
             characterise.CharacterisationError, arcs_module.ArcError, OSError) as error:
         print(f"pi: FAIL: {error}")
