@@ -151,3 +151,29 @@ def test_playback_on_sample(tmp_path):
         assert 0 < found.pin.delay < found.far.delay
         assert found.energy > 0 and found.energy_pi > 0
     assert not list(tmp_path.glob("run/**/*.raw"))
+
+
+def test_coarse_step_fails(tmp_path, monkeypatch):
+    # a tenth of the margin makes tmax ten times a 60th of the table's transition
+    monkeypatch.setattr(pi, "STEP_MARGIN", 0.15)
+    network, _ = read_spef(SAMPLE)
+    bench = pi.open_bench(tmp_path / "bench")
+    job = pi.Job(bench, bench.drivers[BUF], "met1_w0p14_l100", network, pi_model(network), tmp_path / "run",
+                 slews=(0.01,))
+    with pytest.raises(pi.PiCheckError, match="coarser than"):
+        pi.simulate(job)
+
+
+def test_pending_key_names_driver_wire_edge_and_slew():
+    point = pi.Point(BUF, "met1_w0p14_l2000", 0.01, "fall", "fall")
+    assert pi.pending_key(point) == f"pi:{BUF}/met1_w0p14_l2000/A_fall_0.01ns"
+
+
+def test_pending_list_must_match_the_misses(tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("prima:x/A/rise tool: other check\npi:a/w/A_fall_0.01ns reason\n")
+    assert pi.listing_errors(["pi:a/w/A_fall_0.01ns reason"], listing, pi.PENDING_KEY) == []
+    assert pi.listing_errors([], listing, pi.PENDING_KEY) == [
+        "pi:a/w/A_fall_0.01ns is listed but no longer misses; remove the row"]
+    assert pi.listing_errors(["pi:a/w/A_rise_0.01ns reason", "pi:a/w/A_fall_0.01ns reason"], listing,
+                             pi.PENDING_KEY) == ["pi:a/w/A_rise_0.01ns misses but is not listed"]
