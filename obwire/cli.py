@@ -118,9 +118,11 @@ def command_wires(args) -> int:
     kit = kit_module.open_kit(args.kit)
     specs = wire_specs(args.wires)
     started = time.monotonic()
-    results = extract.extract_all(specs, BUILD, kit, args.jobs)
     folder = BUILD / "spef"
     folder.mkdir(parents=True, exist_ok=True)
+    for spec in specs:
+        (folder / f"{spec.name}.spef").unlink(missing_ok=True)     # a failed wire leaves no file to check
+    results = extract.extract_all(specs, BUILD, kit, args.jobs)
     failed = []
     for spec in specs:
         result = results[spec.name]

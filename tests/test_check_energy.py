@@ -67,9 +67,11 @@ def test_garbled_or_missing_energies_fail(text, message):
         check.parse_energies(text, 2)
 
 
-def test_node_name_that_cannot_go_into_a_deck():
-    with pytest.raises(check.EnergyCheckError, match="node name"):
-        check.node_name("a b")
+def test_spef_names_become_deck_nodes():
+    network = RCNetwork("w", "u_drv:X", "u_rcv:A", [Resistor("u_drv:X", "w:1", 5.0), Resistor("w:1", "u_rcv:A", 7.0)],
+                        {"w:1": 1e-15, "u_rcv:A": 2e-15})
+    assert check.elements(network) == "r1 n0 n1 5\nr2 n1 n2 7\nc1 n1 0 1e-15\nc2 n2 0 2e-15"
+    assert check.power_expression(network) == "(v(n0) - v(n1))^2 / 5 + (v(n1) - v(n2))^2 / 7"
 
 
 # SECOND SIMULATION

@@ -16,16 +16,19 @@ def techs():
     return tuple(read(kit.tech_lef(variant)) for variant in ("nom", "min", "max"))
 
 
-def chain(name, ohms, farads, links=LINKS):
-    """Equal resistors from drv to far, with the capacitance split evenly over the nodes."""
+def chain(name, ohms, farads, links=LINKS, length=SPEC.length):
+    """Equal segments from drv to far, with half a segment's capacitance on each end."""
     nodes = ["drv"] + [f"t{index}" for index in range(1, links)] + ["far"]
     resistors = [Resistor(first, second, ohms / links) for first, second in zip(nodes, nodes[1:])]
-    return RCNetwork(name, "drv", "far", resistors, {node: farads / len(nodes) for node in nodes})
+    capacitors = {node: farads / links for node in nodes}
+    capacitors["drv"] = capacitors["far"] = farads / links / 2
+    positions = {node: length * index / links for index, node in enumerate(nodes)}
+    return RCNetwork(name, "drv", "far", resistors, capacitors, positions)
 
 
 def check(techs, r_factor=1.0, c_factor=1.0, spec=SPEC):
     hand = extraction.estimate(spec, techs[0])
-    network = chain(spec.name, r_factor * hand.resistance, c_factor * hand.capacitance)
+    network = chain(spec.name, r_factor * hand.resistance, c_factor * hand.capacitance, length=spec.length)
     return extraction.rows([(spec, network)], *techs)
 
 
@@ -85,3 +88,43 @@ def test_table_and_pass_verdict(techs):
     assert len(lines) == 3
     assert lines[1].startswith("met1_w0p14_l2000") and " 1785.71 " in lines[1] and " 169.497 " in lines[1]
     assert extraction.verdict(table).startswith("extraction: PASS, 2 wires")
+
+
+# SPREAD OVER THE SEGMENTS
+
+def test_capacitance_moved_half_a_segment_downstream_fails(techs):
+    hand = extraction.estimate(SPEC, techs[0])
+    network = chain(SPEC.name, hand.resistance, hand.capacitance)
+    share = hand.capacitance / LINKS / 2
+    network.capacitors["drv"] -= share
+    network.capacitors["t1"] += share
+    [row] = extraction.rows([(SPEC, network)], *techs)
+    assert row.resistance_passes and row.capacitance_passes and not row.passes
+    assert any(problem.startswith("node drv holds") for problem in row.spread)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0101, False), (0.9899, False), (1.0099, True)])
+def test_one_segment_against_its_own_length(techs, factor, passes):
+    hand = extraction.estimate(SPEC, techs[0])
+    network = chain(SPEC.name, hand.resistance, hand.capacitance)
+    first = network.resistors[0]
+    network.resistors[0] = Resistor(first.first, first.second, first.ohms * factor)
+    [row] = extraction.rows([(SPEC, network)], *techs)
+    assert (not row.spread) is passes
+
+
+def test_node_capacitance_just_past_two_percent(techs):
+    hand = extraction.estimate(SPEC, techs[0])
+    for factor, passes in ((1.0199, True), (1.03, False)):
+        network = chain(SPEC.name, hand.resistance, hand.capacitance)
+        network.capacitors["t5"] *= factor
+        [row] = extraction.rows([(SPEC, network)], *techs)
+        assert (not any(problem.startswith("node t5") for problem in row.spread)) is passes
+
+
+def test_network_without_positions_fails(techs):
+    hand = extraction.estimate(SPEC, techs[0])
+    network = chain(SPEC.name, hand.resistance, hand.capacitance)
+    network.positions.clear()
+    [row] = extraction.rows([(SPEC, network)], *techs)
+    assert not row.passes and "no position" in row.spread[0]

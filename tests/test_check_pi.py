@@ -49,6 +49,8 @@ def test_bound(value, passes):
 
 def test_nan_misses():
     assert not pi.within(float("nan"), 0.1)
+    assert not pi.within(0.1, float("nan"))
+    assert not pi.Comparison("pin slew", 0.1, float("nan")).passes
 
 
 @pytest.mark.parametrize("pin_delay, far_delay, passes", [(0.1049, 0.2, True), (0.1051, 0.2, False),
@@ -177,3 +179,12 @@ def test_pending_list_must_match_the_misses(tmp_path):
         "pi:a/w/A_fall_0.01ns is listed but no longer misses; remove the row"]
     assert pi.listing_errors(["pi:a/w/A_rise_0.01ns reason", "pi:a/w/A_fall_0.01ns reason"], listing,
                              pi.PENDING_KEY) == ["pi:a/w/A_rise_0.01ns misses but is not listed"]
+
+
+def test_listed_miss_must_carry_todays_figures(tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("pi:a/w/A_fall_0.01ns  misses: pin slew -4.99 ps (-7.65 percent); step halved\n")
+    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -4.99 ps (-7.65 percent)"], listing) == []
+    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -5.81 ps (-8.94 percent)"], listing) == [
+        "pi:a/w/A_fall_0.01ns is listed with other figures; measured now: misses: pin slew -5.81 ps (-8.94 percent)"]
+    assert pi.stale_reasons(["pi:a/w/A_rise_0.01ns misses: x"], listing) == []

@@ -117,3 +117,10 @@ def test_bad_log_fails(faults, message):
         text = text.replace(old, new)
     with pytest.raises(sta.StaError, match=message):
         judged(text)
+
+
+def test_library_path_holding_the_word_error_is_no_complaint():
+    text = GOOD_LOG.replace(f"HOLDS {SHIPPED}\n", f"HOLDS /tmp/error_tree/warning/{SHIPPED.name}\n")
+    assert sta.parse_log(text).holders[0].name == SHIPPED.name
+    with pytest.raises(sta.StaError, match="OpenSTA complained"):
+        sta.parse_log(text.replace("DELAY before rise", "Warning: late\nDELAY before rise"))

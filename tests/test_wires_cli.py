@@ -18,3 +18,9 @@ def test_extraction_check_with_a_wrong_kit_fails(tmp_path):
         assert "nokit" in str(error)
     else:
         raise AssertionError("a wrong kit name was accepted")
+
+
+def test_extraction_report_carries_the_failing_verdict(tmp_path):
+    extraction.main(tmp_path, "sky130A")
+    assert (tmp_path / "reports" / "extraction.md").read_text().rstrip().endswith(
+        "extraction: FAIL, 12 of 12 wires not read")

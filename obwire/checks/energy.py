@@ -59,21 +59,23 @@ def agrees(value: float, reference: float) -> bool:
 
 # DECK
 
-def node_name(node: str) -> str:
-    if not re.fullmatch(r"[A-Za-z0-9_]+", node):
-        raise EnergyCheckError(f"node name {node!r} cannot go into a deck")
-    return node
+def deck_nodes(network: RCNetwork) -> dict[str, str]:
+    """Deck node of every network node, by position, because SPEF names carry colons."""
+    return {node: f"n{index}" for index, node in enumerate(network.nodes)}
 
 
 def elements(network: RCNetwork) -> str:
-    lines = [f"r{index} {node_name(resistor.first)} {node_name(resistor.second)} {resistor.ohms:.12g}"
+    names = deck_nodes(network)
+    lines = [f"r{index} {names[resistor.first]} {names[resistor.second]} {resistor.ohms:.12g}"
              for index, resistor in enumerate(network.resistors, start=1)]
-    lines += [f"c_{node_name(node)} {node} 0 {farads:.12g}" for node, farads in network.capacitors.items() if farads]
+    lines += [f"c{index} {names[node]} 0 {farads:.12g}"
+              for index, (node, farads) in enumerate(network.capacitors.items(), start=1) if farads]
     return "\n".join(lines)
 
 
 def power_expression(network: RCNetwork) -> str:
-    return " + ".join(f"(v({resistor.first}) - v({resistor.second}))^2 / {resistor.ohms:.12g}"
+    names = deck_nodes(network)
+    return " + ".join(f"(v({names[resistor.first]}) - v({names[resistor.second]}))^2 / {resistor.ohms:.12g}"
                       for resistor in network.resistors)
 
 
@@ -88,7 +90,8 @@ def deck(network: RCNetwork, swing: float, rise_times: list[float], slowest: flo
                    f"let power = {power}", "let energy = integ(power)", "let total = energy[length(energy) - 1]",
                    f"echo ENERGY {index} $&total", "destroy all"]
     return session.render("energy.sp", name=network.name, swing=f"{swing:.9g}", seed=session.SEED,
-                          root=node_name(network.root), elements=elements(network), points="\n".join(points))
+                          root=deck_nodes(network)[network.root], elements=elements(network),
+                          points="\n".join(points))
 
 
 def parse_energies(text: str, count: int) -> list[float]:
@@ -150,6 +153,12 @@ def markdown(rows: list[Row], run: str) -> str:
         lines.append(f"| {row.wire} | {row.ratio:g} | {row.simulated / FEMTOJOULE:.4f} | "
                      f"{row.modal / FEMTOJOULE:.4f} | {row.error:+.3f} % | {row.model_error(row.first_order):+.2f} % | "
                      f"{row.model_error(row.simplified):+.2f} % | {'pass' if row.passes else 'FAIL'} |")
+    floored = [row for row in rows if FRACTION * abs(row.simulated) < FLOOR]
+    if floored:
+        largest = max(floored, key=lambda row: abs(row.error))
+        lines += ["", f"{len(floored)} of {len(rows)} rows lie where {100 * FRACTION:g} percent is less than "
+                  f"{FLOOR / FEMTOJOULE:g} fJ, so the floor decides them. Their largest relative error is "
+                  f"{largest.error:+.3f} percent ({largest.wire} at {largest.ratio:g} tau_eq)."]
     return "\n".join(lines) + "\n"
 
 
@@ -234,14 +243,22 @@ def main(build: Path, jobs: int, run: str = "the current build") -> int:
     report = build / "reports" / "energy.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     plot = report.with_name("energy_histograms.png")
-    figures = histograms.survey(plot, networks)
-    bound = energy.approximation_bound()
-    report.write_text(markdown(rows, run) + paper_section(figures, bound, plot.name))
-
+    report.unlink(missing_ok=True)
+    plot.unlink(missing_ok=True)
     if failures or misses or not rows:
-        print(f"energy: FAIL, {len(misses)} rows past {100 * FRACTION:g} percent or {FLOOR / FEMTOJOULE:g} fJ, "
-              f"{len(failures)} wires not run")
-        return 1
-    print(f"energy: PASS, {len(rows)} rows on {len(draw.WIRES)} wires within {100 * FRACTION:g} percent or "
-          f"{FLOOR / FEMTOJOULE:g} fJ of ngspice; table in {report}")
-    return 0
+        verdict = (f"energy: FAIL, {len(misses)} rows past {100 * FRACTION:g} percent or {FLOOR / FEMTOJOULE:g} fJ, "
+                   f"{len(failures)} wires not run")
+    else:
+        verdict = (f"energy: PASS, {len(rows)} rows on {len(draw.WIRES)} wires within {100 * FRACTION:g} percent or "
+                   f"{FLOOR / FEMTOJOULE:g} fJ of ngspice")
+    try:
+        paper = paper_section(histograms.survey(plot, networks), energy.approximation_bound(), plot.name)
+    except energy.EnergyError as error:
+        paper = ""
+        failures.append(f"paper claims: {error}")
+        print(f"  paper claims: {error}")
+        verdict = f"energy: FAIL, the paper's claims could not be recomputed: {error}"
+    notes = [f"- Not run: {failure}" for failure in failures]
+    report.write_text(markdown(rows, run) + "\n".join(["", *notes, verdict, ""]) + paper)
+    print(f"{verdict}; table in {report}")
+    return 1 if failures or misses or not rows else 0

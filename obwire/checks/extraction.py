@@ -32,6 +32,7 @@ class Row:
     low: Estimate                # min tech LEF
     high: Estimate               # max tech LEF
     problem: str | None = None   # why the network gave no figures
+    spread: tuple[str, ...] = () # segments and nodes off their share of the totals
 
     @property
     def resistance_error(self) -> float:
@@ -51,7 +52,7 @@ class Row:
 
     @property
     def passes(self) -> bool:
-        return self.resistance_passes and self.capacitance_passes
+        return self.resistance_passes and self.capacitance_passes and not self.spread
 
 
 def within(value: float, expected: float, bound: float) -> bool:
@@ -73,17 +74,42 @@ def estimate(spec: WireSpec, tech: TechLef) -> Estimate:
 
 # ROWS
 
+def spread(spec: WireSpec, network: RCNetwork, tech: TechLef) -> list[str]:
+    """Each segment against its own hand R, and each node against its share of the net C by length."""
+    if set(network.positions) != set(network.nodes):
+        return ["the network has no position for every node, so its spread cannot be checked"]
+    sheet = tech.layer(spec.layer).sheet_resistance
+    span = max(network.positions.values()) - min(network.positions.values())
+    shares = dict.fromkeys(network.nodes, 0.0)
+    problems = []
+    for resistor in network.resistors:
+        length = abs(network.positions[resistor.second] - network.positions[resistor.first])
+        expected = sheet * length / spec.width
+        if not within(resistor.ohms, expected, R_BOUND):
+            problems.append(f"segment {resistor.first}-{resistor.second} is {resistor.ohms:.4g} ohm against "
+                            f"{expected:.4g} ohm for {length:.4g} um")
+        shares[resistor.first] += length / span / 2
+        shares[resistor.second] += length / span / 2
+    total = network.total_capacitance
+    for node, share in shares.items():
+        found = network.capacitors.get(node, 0.0)
+        if not within(found, share * total, C_BOUND):
+            problems.append(f"node {node} holds {found / FEMTOFARAD:.4g} fF against {share * total / FEMTOFARAD:.4g} "
+                            f"fF by length")
+    return problems
+
+
 def rows(wires: list[tuple[WireSpec, RCNetwork]], nominal: TechLef, low: TechLef, high: TechLef) -> list[Row]:
     result = []
     for spec, network in wires:
         estimates = (estimate(spec, nominal), estimate(spec, low), estimate(spec, high))
         try:
             figures = (network.total_resistance, network.total_capacitance)
-            problem = None
+            problem, problems = None, tuple(spread(spec, network, nominal))
         except NetworkError as error:
             figures = (math.nan, math.nan)
-            problem = str(error)
-        result.append(Row(spec.name, *figures, *estimates, problem))
+            problem, problems = str(error), ()
+        result.append(Row(spec.name, *figures, *estimates, problem, problems))
     return result
 
 
@@ -109,12 +135,17 @@ def format_table(table: list[Row]) -> str:
                 f"{_mark(row.resistance_passes)}  {_mark(row.capacitance_passes)}")
         if row.problem:
             line += f"  {row.problem}"
+        for problem in row.spread[:3]:
+            line += f"\n    {problem}"
+        if len(row.spread) > 3:
+            line += f"\n    and {len(row.spread) - 3} more segments or nodes off their share"
         lines.append(line)
     return "\n".join(lines)
 
 
 def verdict(table: list[Row]) -> str:
-    limits = f"{R_BOUND * 100:g} % of hand R and {C_BOUND * 100:g} % of hand C from the nominal tech LEF"
+    limits = (f"{R_BOUND * 100:g} % of hand R and {C_BOUND * 100:g} % of hand C from the nominal tech LEF, "
+              f"on the whole wire and on each segment and node")
     if not table:
         return "extraction: FAIL, no wires to check"
     misses = [row.name for row in table if not row.passes]
@@ -123,13 +154,14 @@ def verdict(table: list[Row]) -> str:
     return f"extraction: PASS, {len(table)} wires within {limits}"
 
 
-def markdown(table: list[Row], run: str) -> str:
+def markdown(table: list[Row], run: str, failures: list[str] = (), final: str | None = None) -> str:
     lines = ["# Extracted wires against the tech LEF", "",
              f"Written by `obwire check extraction` from {run}. Extracted R is drv to far through the segment "
              f"resistors of Magic's `.res.ext`, and C is the net capacitance of its `.ext`, both as read back from "
              f"the written SPEF. The hand calculation uses RPERSQ, CPERSQDIST and EDGECAPACITANCE of the nominal "
              f"tech LEF. The min and max tech LEFs give the range. Bounds: {R_BOUND * 100:g} percent on R, "
-             f"{C_BOUND * 100:g} percent on C.", "",
+             f"{C_BOUND * 100:g} percent on C. The same bounds hold each segment's R to its own length and each "
+             f"node's C to its share of the net C by the lengths of its segments.", "",
              "| Wire | R (ohm) | LEF R | R error | LEF R range | C (fF) | LEF C | C error | LEF C range | |",
              "|---|---:|---:|---:|---|---:|---:|---:|---|---|"]
     for row in table:
@@ -141,7 +173,8 @@ def markdown(table: list[Row], run: str) -> str:
             f"{'pass' if row.passes else 'FAIL'} |")
     if table and all(row.low.capacitance == row.nominal.capacitance == row.high.capacitance for row in table):
         lines += ["", "The min and max tech LEFs carry the nominal capacitance coefficients, so only R has a range."]
-    lines += ["", verdict(table), ""]
+    lines += [""] + [f"- Not read: {failure}" for failure in failures] + ([""] if failures else [])
+    lines += [final or verdict(table), ""]
     return "\n".join(lines)
 
 
@@ -173,11 +206,10 @@ def main(build: Path, kit_name: str, run: str = "the current build") -> int:
     print(format_table(table))
     for failure in failures:
         print(f"  {failure}")
+    final = (f"extraction: FAIL, {len(failures)} of {len(draw.WIRES)} wires not read" if failures
+             else verdict(table))
     report = build / "reports" / "extraction.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(markdown(table, run))
-    if failures:
-        print(f"extraction: FAIL, {len(failures)} of {len(draw.WIRES)} wires not read")
-        return 1
-    print(verdict(table))
-    return 0 if passes(table) else 1
+    report.write_text(markdown(table, run, failures, final))
+    print(final)
+    return 0 if passes(table) and not failures else 1

@@ -48,7 +48,7 @@ class PiCheckError(Exception):
 
 def within(value: float, reference: float) -> bool:
     """False for a NaN as well as for a miss."""
-    return not grid.exceeds(value, reference, FRACTION, ABSOLUTE) and math.isfinite(value)
+    return math.isfinite(value) and math.isfinite(reference) and not grid.exceeds(value, reference, FRACTION, ABSOLUTE)
 
 
 @dataclass(frozen=True)
@@ -393,6 +393,24 @@ def pending_line(row: Row) -> str:
             f"against the full network behind the same driver: {figures}")
 
 
+def stale_reasons(pending: list[str], listing: Path) -> list[str]:
+    """A listed miss must carry the figures measured now, so that a row cannot grow worse unseen."""
+    if not listing.is_file():
+        return []                # listing_errors reports the missing file
+    listed = {}
+    for line in listing.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(PENDING_KEY + ":"):
+            listed[words[0]] = " ".join(words[1].split()) if len(words) > 1 else ""
+    errors = []
+    for line in pending:
+        key, reason = line.split(None, 1)
+        reason = " ".join(reason.split())
+        if key in listed and not listed[key].startswith(reason):
+            errors.append(f"{key} is listed with other figures; measured now: {reason}")
+    return errors
+
+
 def describe(point: Point) -> str:
     return (f"{point.cell.removeprefix(kit_module.LIBRARY + '__')} on {point.wire}, input {point.input_edge} "
             f"at {point.slew:g} ns")
@@ -602,6 +620,7 @@ def workers(jobs: int | None) -> int:
 
 def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the current build") -> int:
     build = Path(build)
+    (build / "reports" / "pi.md").unlink(missing_ok=True)
     try:
         networks = read_wires(build / "spef")
         moment_rows = [moment_row(wire, network) for wire, network in networks.items()]
@@ -632,13 +651,16 @@ def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the c
     print(f"pi playback misses ({len(pending)}), each of which must stand on {PENDING_LIST}:")
     for line in pending:
         print(f"  {line}")
-    listing = listing_errors(pending, PENDING_LIST, PENDING_KEY)
+    listing = listing_errors(pending, PENDING_LIST, PENDING_KEY) + stale_reasons(pending, PENDING_LIST)
     for error in listing:
         print(f"pending list: {error}")
     failed = sum(not row.passes for row in moment_rows)
     passes = bool(rows) and not failed and not listing
-    print(f"pi: {'PASS' if passes else 'FAIL'}, {len(rows) - len(pending)} of {len(rows)} playback rows within "
-          f"{100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps at the driver pin and the far end, "
-          f"{len(pending)} misses on the pending list, {len(moment_rows) - failed} of {len(moment_rows)} wires with "
-          f"pi moments within {MOMENT_TOLERANCE:g}; table in {report}; cpu {cpu_seconds():.1f} s")
+    verdict = (f"pi: {'PASS' if passes else 'FAIL'}, {len(rows) - len(pending)} of {len(rows)} playback rows within "
+               f"{100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps at the driver pin and the far end, "
+               f"{len(pending)} misses {'on the pending list' if not listing else 'against a pending list that differs'}"
+               f", {len(moment_rows) - failed} of {len(moment_rows)} wires with pi moments within {MOMENT_TOLERANCE:g}")
+    with open(report, "a") as stream:
+        stream.write("\n" + "".join(f"- {line}\n" for line in pending) + ("\n" if pending else "") + verdict + "\n")
+    print(f"{verdict}; table in {report}; cpu {cpu_seconds():.1f} s")
     return 0 if passes else 1

@@ -131,7 +131,9 @@ class Log:
 
 def parse_log(text: str) -> Log:
     """Every line must be one the testbench prints; anything else stops the run."""
-    complaints = [line.strip() for line in text.splitlines() if COMPLAINT.search(line)]
+    # The testbench's own HOLDS and LINKED lines print library paths, which may contain either word.
+    complaints = [line.strip() for line in text.splitlines()
+                  if COMPLAINT.search(line) and not (HOLDS.fullmatch(line.rstrip()) or LINKED.fullmatch(line.rstrip()))]
     if complaints:
         raise StaError(f"OpenSTA complained: {'; '.join(complaints[:5])}")
     log = Log([], [], {}, {}, [], [], [], [], {"Driver": [], "Load": []})
