@@ -253,3 +253,69 @@ SUM needed a split only at a skipped row).
      - The crossing bound of compression is capped at 2.5 percent of the delay or 1 ps, and a crossing
        that misses is mended by splitting the kept interval ahead of it with the largest signed error.
      - ``obwire check ccs`` (worst -1.82 ps) and ``tests/test_vector.py``.
+
+Probe of the wire checks
+------------------------
+
+After the wires, the reduction and the energy method landed, one tester who had no part in them
+planted about 25 faults in a copy of the tree (one-line edits of units, nodes, bounds and tool
+paths) and ran the extraction, SPEF, energy and pi checks on each. Most failed the right check with
+a clear message. The holes below were found, and each now has a fix and a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 25 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - After ``obwire wires`` failed, the extraction and SPEF checks passed on the SPEF files of the
+       last good run.
+     - high
+     - ``obwire wires`` removes each wire's SPEF before it extracts the wire.
+     - The planted fault ``extraction_segment_dropped`` with ``make check-extraction``.
+   * - P-2
+     - Net capacitance moved half a segment downstream passed every check, because extraction
+       compared totals only (far-end Elmore +10 percent on the 500 um wire).
+     - high
+     - The extraction check holds each segment's R to its own length and each node's C to its share
+       of the net C, under the same 1 and 2 percent bounds.
+     - ``tests/test_check_extraction.py`` (moved capacitance, a segment and a node just past their
+       bounds, a network without positions).
+   * - P-3
+     - A SPEF without its node map made the energy check fail to write its deck.
+     - low
+     - Deck nodes are named by position.
+     - ``tests/test_check_energy.py``.
+   * - P-4
+     - A tree under a folder named ``error_tree`` failed the SPEF check, because the testbench's own
+       library path lines were searched for complaints.
+     - low
+     - The HOLDS and LINKED lines are left out of the search.
+     - ``tests/test_wire_sta.py``.
+   * - P-5
+     - The 1 fJ floor decides 84 of the 132 energy rows, so a modal error of 50 percent at slow
+       ramps passed on 24 rows.
+     - medium
+     - None within the specification's bound. The report states how many rows the floor decides and
+       their largest relative error (0.014 percent in the run it names).
+     - ``reports/energy.md``.
+   * - P-6
+     - Reports could disagree with the console verdict (a missing SPEF gave PASS in the extraction
+       report), and a failed pi run left the last report in place.
+     - medium
+     - Every report ends with the verdict the check prints, and a run removes its old report first.
+     - ``tests/test_wires_cli.py``.
+   * - P-7
+     - A listed pi miss could grow worse unseen, because the list was matched by key only.
+     - medium
+     - A listed miss must carry the figures measured now.
+     - ``tests/test_check_pi.py``. ``obwire check prima`` holds its rows to the same rule.
+   * - P-8
+     - A NaN reference passed the pi bound.
+     - low
+     - Both figures must be finite.
+     - ``tests/test_check_pi.py``.

@@ -184,7 +184,7 @@ def test_pending_list_must_match_the_misses(tmp_path):
 def test_listed_miss_must_carry_todays_figures(tmp_path):
     listing = tmp_path / "pending"
     listing.write_text("pi:a/w/A_fall_0.01ns  misses: pin slew -4.99 ps (-7.65 percent); step halved\n")
-    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -4.99 ps (-7.65 percent)"], listing) == []
-    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -5.81 ps (-8.94 percent)"], listing) == [
+    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -4.99 ps (-7.65 percent)"], listing, pi.PENDING_KEY) == []
+    assert pi.stale_reasons(["pi:a/w/A_fall_0.01ns misses: pin slew -5.81 ps (-8.94 percent)"], listing, pi.PENDING_KEY) == [
         "pi:a/w/A_fall_0.01ns is listed with other figures; measured now: misses: pin slew -5.81 ps (-8.94 percent)"]
-    assert pi.stale_reasons(["pi:a/w/A_rise_0.01ns misses: x"], listing) == []
+    assert pi.stale_reasons(["pi:a/w/A_rise_0.01ns misses: x"], listing, pi.PENDING_KEY) == []

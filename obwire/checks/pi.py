@@ -10,7 +10,7 @@ from obwire import kit as kit_module
 from obwire import measure
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid
-from obwire.checks.prima import Figures, cpu_seconds, listing_errors, output_edge, sensitising_sides
+from obwire.checks.prima import Figures, cpu_seconds, listing_errors, output_edge, sensitising_sides, stale_reasons
 from obwire.corners import Corner
 from obwire.corners import corner as find_corner
 from obwire.ladder.moments import MomentError, Moments, PiModel, admittance_moments, pi_model
@@ -393,24 +393,6 @@ def pending_line(row: Row) -> str:
             f"against the full network behind the same driver: {figures}")
 
 
-def stale_reasons(pending: list[str], listing: Path) -> list[str]:
-    """A listed miss must carry the figures measured now, so that a row cannot grow worse unseen."""
-    if not listing.is_file():
-        return []                # listing_errors reports the missing file
-    listed = {}
-    for line in listing.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith(PENDING_KEY + ":"):
-            listed[words[0]] = " ".join(words[1].split()) if len(words) > 1 else ""
-    errors = []
-    for line in pending:
-        key, reason = line.split(None, 1)
-        reason = " ".join(reason.split())
-        if key in listed and not listed[key].startswith(reason):
-            errors.append(f"{key} is listed with other figures; measured now: {reason}")
-    return errors
-
-
 def describe(point: Point) -> str:
     return (f"{point.cell.removeprefix(kit_module.LIBRARY + '__')} on {point.wire}, input {point.input_edge} "
             f"at {point.slew:g} ns")
@@ -651,7 +633,7 @@ def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the c
     print(f"pi playback misses ({len(pending)}), each of which must stand on {PENDING_LIST}:")
     for line in pending:
         print(f"  {line}")
-    listing = listing_errors(pending, PENDING_LIST, PENDING_KEY) + stale_reasons(pending, PENDING_LIST)
+    listing = listing_errors(pending, PENDING_LIST, PENDING_KEY) + stale_reasons(pending, PENDING_LIST, PENDING_KEY)
     for error in listing:
         print(f"pending list: {error}")
     failed = sum(not row.passes for row in moment_rows)

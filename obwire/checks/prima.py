@@ -808,6 +808,24 @@ def listing_errors(pending: list[str], listing: Path, prefix: str = PENDING_KEY)
     return errors
 
 
+def stale_reasons(pending: list[str], listing: Path, prefix: str = PENDING_KEY) -> list[str]:
+    """A listed miss must carry the figures measured now, so that a row cannot grow worse unseen."""
+    if not listing.is_file():
+        return []                # listing_errors reports the missing file
+    listed = {}
+    for line in listing.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(prefix + ":"):
+            listed[words[0]] = " ".join(words[1].split()) if len(words) > 1 else ""
+    errors = []
+    for line in pending:
+        key, reason = line.split(None, 1)
+        reason = " ".join(reason.split())
+        if key in listed and not listed[key].startswith(reason):
+            errors.append(f"{key} is listed with other figures; measured now: {reason}")
+    return errors
+
+
 def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("build")) -> int:
     try:
         rows = compare(paths, kit_name, Path(build))
@@ -830,7 +848,7 @@ def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("bu
         print(f"gate miss: {gate_miss(row)}")
     for miss in verdict.vector_misses:
         print(f"vector miss: {miss}")
-    listing = listing_errors(verdict.pending, PENDING_LIST)
+    listing = listing_errors(verdict.pending, PENDING_LIST) + stale_reasons(verdict.pending, PENDING_LIST)
     for error in listing:
         print(f"pending list: {error}")
     passes = verdict.passes and not listing
