@@ -30,6 +30,9 @@ write: install
 wires: install
 	$(OBWIRE) --jobs $(JOBS) wires
 
+reduce: wires
+	$(OBWIRE) reduce
+
 check: install
 	$(OBWIRE) --jobs $(JOBS) check all
 

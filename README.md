@@ -16,6 +16,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `make lib CELLS="buf_8 nor3_1"` | characterises the named cells at tt and writes their Liberty |
 | `make write` | writes Liberty again from the stored tables in `build/tables/`, without simulation |
 | `make wires` | draws and extracts the 12 wires in Magic and writes their SPEF (`obwire wires`) |
+| `make reduce` | the pi model, time constants and step energy of every written wire (`obwire reduce`, `build/reports/reduction.md`) |
 | `make check` | every own check (`obwire check all`) on the written libraries and SPEF files |
 | `make check-extraction` | `obwire check extraction`: total R and C of each written SPEF against the nominal tech LEF, within 1 percent and 2 percent |
 | `make check-energy` | `obwire check energy`: the modal wire energy under an ideal ramp against the ngspice integral of i^2 R, within 3 percent or 1 fJ, with the paper's first-order models and claims reported |
