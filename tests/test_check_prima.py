@@ -310,3 +310,8 @@ def test_listing_stale_row_fails(tmp_path):
 
 def test_listing_absent_file_fails(tmp_path):
     assert prima.listing_errors([], tmp_path / "pending") == [f"{tmp_path / 'pending'} is missing"]
+
+
+def test_nan_never_passes():
+    assert not prima.Comparison("delay", float("nan"), 0.1).passes
+    assert not prima.Comparison("delay", 0.1, float("nan")).passes

@@ -10,7 +10,8 @@ from obwire import kit as kit_module
 from obwire import measure
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid
-from obwire.checks.prima import Figures, cpu_seconds, listing_errors, output_edge, sensitising_sides, stale_reasons
+from obwire.checks.prima import (ABSOLUTE, FRACTION, Comparison, Figures, cpu_seconds, listing_errors, output_edge,
+                                 sensitising_sides, stale_reasons)
 from obwire.corners import Corner
 from obwire.corners import corner as find_corner
 from obwire.ladder.moments import MomentError, Moments, PiModel, admittance_moments, pi_model
@@ -25,8 +26,6 @@ RELATED = "A"
 CORNER = "tt"
 SLEWS = (0.01, 1.5)          # ns, between the header's slew thresholds
 EDGES = ("rise", "fall")
-FRACTION = 0.05
-ABSOLUTE = 0.002             # ns
 MOMENT_TOLERANCE = 1e-9      # relative
 T_START = 0.05               # ns before the input ramp starts
 STEPS_PER_EDGE = 40          # smallest number of steps over the input slew and over each driver pin transition
@@ -47,35 +46,8 @@ class PiCheckError(Exception):
 # BOUND
 
 def within(value: float, reference: float) -> bool:
-    """False for a NaN as well as for a miss."""
-    return math.isfinite(value) and math.isfinite(reference) and not grid.exceeds(value, reference, FRACTION, ABSOLUTE)
-
-
-@dataclass(frozen=True)
-class Comparison:
-    name: str
-    value: float             # ns, pi playback
-    reference: float         # ns, full network
-
-    @property
-    def difference(self) -> float:
-        return self.value - self.reference
-
-    @property
-    def bound(self) -> float:
-        return max(FRACTION * abs(self.reference), ABSOLUTE)
-
-    @property
-    def usage(self) -> float:
-        return abs(self.difference) / self.bound if math.isfinite(self.difference) else math.inf
-
-    @property
-    def passes(self) -> bool:
-        return within(self.value, self.reference)
-
-    @property
-    def percent(self) -> float:
-        return 100 * self.difference / self.reference if self.reference else math.inf
+    """False for a NaN on either side as well as for a miss."""
+    return Comparison("", value, reference, PENDING_KEY).passes
 
 
 # MOMENTS
@@ -358,10 +330,10 @@ class Row:
     step: float              # ns, largest time step
 
     def comparisons(self) -> list[Comparison]:
-        return [Comparison("pin delay", self.pin_pi.delay, self.pin.delay),
-                Comparison("pin slew", self.pin_pi.slew, self.pin.slew),
-                Comparison("far delay", self.far_played.delay, self.far.delay),
-                Comparison("far slew", self.far_played.slew, self.far.slew)]
+        return [Comparison("pin delay", self.pin_pi.delay, self.pin.delay, PENDING_KEY),
+                Comparison("pin slew", self.pin_pi.slew, self.pin.slew, PENDING_KEY),
+                Comparison("far delay", self.far_played.delay, self.far.delay, PENDING_KEY),
+                Comparison("far slew", self.far_played.slew, self.far.slew, PENDING_KEY)]
 
     @property
     def passes(self) -> bool:

@@ -1,4 +1,5 @@
 import itertools
+import math
 import re
 import resource
 import shutil
@@ -84,11 +85,17 @@ class Comparison:
 
     @property
     def usage(self) -> float:
-        return abs(self.difference) / self.bound
+        return abs(self.difference) / self.bound if math.isfinite(self.difference) else math.inf
 
     @property
     def passes(self) -> bool:
-        return not grid.exceeds(self.value, self.reference, FRACTION, ABSOLUTE)
+        """False for a NaN on either side as well as for a miss."""
+        return (math.isfinite(self.value) and math.isfinite(self.reference)
+                and not grid.exceeds(self.value, self.reference, FRACTION, ABSOLUTE))
+
+    @property
+    def percent(self) -> float:
+        return 100 * self.difference / self.reference if self.reference else math.inf
 
 
 @dataclass(frozen=True)
