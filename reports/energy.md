@@ -1,6 +1,6 @@
 # Wire energy under an ideal ramp
 
-Written by `obwire check energy` from commit ec285c0. Each extracted wire is driven at its root by an ideal ramp of VDD, at rise times from 0.01 to 1000 equivalent time constants, and ngspice integrates the power of every resistor until the slowest mode has decayed below 1e-09 of its start. The modal energy must match within 3 percent or 1 fJ, whichever is larger. The paper's first-order model (eq. 14) and its simplified form (eq. 15) are reported against the modal energy, without a bound.
+Written by `obwire check energy` from commit 2667c7d. Each extracted wire is driven at its root by an ideal ramp of VDD, at rise times from 0.01 to 1000 equivalent time constants, and ngspice integrates the power of every resistor until the slowest mode has decayed below 1e-09 of its start. The modal energy must match within 3 percent or 1 fJ, whichever is larger. The paper's first-order model (eq. 14) and its simplified form (eq. 15) are reported against the modal energy, without a bound.
 
 | Wire | T / tau_eq | ngspice (fJ) | modal (fJ) | modal error | eq. 14 error | eq. 15 error | |
 |---|---:|---:|---:|---:|---:|---:|---|
@@ -136,6 +136,10 @@ Written by `obwire check energy` from commit ec285c0. Each extracted wire is dri
 | met2_w0p42_l2000 | 100 | 5.2410 | 5.2410 | -0.000 % | +0.19 % | -0.78 % | pass |
 | met2_w0p42_l2000 | 316.228 | 1.6709 | 1.6709 | -0.000 % | +0.06 % | -0.25 % | pass |
 | met2_w0p42_l2000 | 1000 | 0.5298 | 0.5298 | -0.000 % | +0.02 % | -0.08 % | pass |
+
+84 of 132 rows lie where 3 percent is less than 1 fJ, so the floor decides them. Their largest relative error is -0.014 percent (met1_w0p14_l100 at 1 tau_eq).
+
+energy: PASS, 132 rows on 12 wires within 3 percent or 1 fJ of ngspice
 
 ## Against the paper's own claims
 

@@ -1,6 +1,6 @@
 # Extracted wires against the tech LEF
 
-Written by `obwire check extraction` from commit 33cd8fb. Extracted R is drv to far through the segment resistors of Magic's `.res.ext`, and C is the net capacitance of its `.ext`, both as read back from the written SPEF. The hand calculation uses RPERSQ, CPERSQDIST and EDGECAPACITANCE of the nominal tech LEF. The min and max tech LEFs give the range. Bounds: 1 percent on R, 2 percent on C.
+Written by `obwire check extraction` from commit 2667c7d. Extracted R is drv to far through the segment resistors of Magic's `.res.ext`, and C is the net capacitance of its `.ext`, both as read back from the written SPEF. The hand calculation uses RPERSQ, CPERSQDIST and EDGECAPACITANCE of the nominal tech LEF. The min and max tech LEFs give the range. Bounds: 1 percent on R, 2 percent on C. The same bounds hold each segment's R to its own length and each node's C to its share of the net C by the lengths of its segments.
 
 | Wire | R (ohm) | LEF R | R error | LEF R range | C (fF) | LEF C | C error | LEF C range | |
 |---|---:|---:|---:|---|---:|---:|---:|---|---|
@@ -19,4 +19,4 @@ Written by `obwire check extraction` from commit 33cd8fb. Extracted R is drv to 
 
 The min and max tech LEFs carry the nominal capacitance coefficients, so only R has a range.
 
-extraction: PASS, 12 wires within 1 % of hand R and 2 % of hand C from the nominal tech LEF
+extraction: PASS, 12 wires within 1 % of hand R and 2 % of hand C from the nominal tech LEF, on the whole wire and on each segment and node

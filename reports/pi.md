@@ -1,6 +1,6 @@
 # pi playback check
 
-Written by `obwire check pi` from commit 10ee009.
+Written by `obwire check pi` from commit 2667c7d.
 
 Every extracted wire is reduced to its O'Brien-Savarino pi model, which matches the first three moments of the driving-point admittance. We check those moments and then play the pi back behind the kit netlists of buf_8 and nor3_1 at tt (input A, nor3_1 B and C tied low) at input slews of 0.01 and 1.5 ns, on both input edges. Each driver runs the full extracted network and the pi model from the same input source, in the same session.
 
@@ -147,3 +147,8 @@ The largest energy difference is -0.569 fJ (-0.4 percent) at buf_8 on met1_w0p14
 
 - buf_8 on met1_w0p14_l2000, input fall at 0.01 ns: pin slew -4.99 ps -7.65% MISS
 - buf_8 on met2_w0p14_l2000, input fall at 0.01 ns: pin slew -4.37 ps -7.05% MISS
+
+- pi:sky130_fd_sc_hd__buf_8/met1_w0p14_l2000/A_fall_0.01ns  the pi playback misses 5 percent or 2 ps against the full network behind the same driver: pin slew -4.99 ps (-7.65 percent)
+- pi:sky130_fd_sc_hd__buf_8/met2_w0p14_l2000/A_fall_0.01ns  the pi playback misses 5 percent or 2 ps against the full network behind the same driver: pin slew -4.37 ps (-7.05 percent)
+
+pi: PASS, 94 of 96 playback rows within 5 percent or 2 ps at the driver pin and the far end, 2 misses on the pending list, 12 of 12 wires with pi moments within 1e-09

@@ -1,6 +1,6 @@
 # Reduced wires
 
-Written by `obwire reduce` from commit 10ee009. The pi model matches the first three moments of the driving-point admittance. The equivalent time constant is the paper's eq. 13, the Elmore column is the sum of the admittance's pole time constants, and the step energy is the modal energy of a 1.8 V step.
+Written by `obwire reduce` from commit 2667c7d. The pi model matches the first three moments of the driving-point admittance. The equivalent time constant is the paper's eq. 13, the Elmore column is the sum of the admittance's pole time constants, and the step energy is the modal energy of a 1.8 V step.
 
 | Wire | R (ohm) | C (fF) | pi near (fF) | pi R (ohm) | pi far (fF) | tau_eq (ps) | Elmore (ps) | step energy (fJ) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
