@@ -17,7 +17,7 @@ from obwire.checks import ccs as ccs_check
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
 from obwire.spice import raw, session
-from obwire.templates import TclTemplate
+from obwire.text import NUMBER, TclTemplate
 
 CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor3_1"]
 CORNER = "tt"
@@ -480,7 +480,6 @@ def sta_script(plan: CellPlan, related: str, load: float, files: dict) -> str:
 
 # OPENSTA LOG
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MARKER = re.compile(r"POINT (\S+) (\S+) (rise|fall) (\S+)")
 INPUT_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) (\S+) \(in\)\s*")
 DRIVER_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) "

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from obwire.templates import TclTemplate
+from obwire.text import TclTemplate
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "magic" / "wire.tcl"
 UNIT = 0.005                 # um per Magic internal unit with snap internal in sky130A

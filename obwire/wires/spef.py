@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire.text import NUMBER
 from obwire.wires.network import NetworkError, RCNetwork, Resistor
 
 HEADER = [("SPEF", '"IEEE 1481-1998"'), ("DESIGN", None), ("DATE", '""'), ("VENDOR", '"obwire"'),
@@ -103,21 +104,20 @@ def write_spef(path, network: RCNetwork, design: str, net: str, driver, receiver
 
 # READING
 
-VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 NODE = rf"{NAME}:(?:{NAME}|\d+)"
 HEADER_LINE = re.compile(r"\*([A-Z_]+)\s+(.*)")
-MAP_LINE = re.compile(rf"// node ({NODE}) (\S+)(?: ({VALUE}))?")
-D_NET = re.compile(rf"\*D_NET ({NAME}) ({VALUE})")
+MAP_LINE = re.compile(rf"// node ({NODE}) (\S+)(?: ({NUMBER}))?")
+D_NET = re.compile(rf"\*D_NET ({NAME}) ({NUMBER})")
 CONNECTION = re.compile(rf"\*I ({NAME}):({NAME}) ([IOB]) \*D ({NAME})")
-CAP_LINE = re.compile(rf"(\d+) ({NODE}) ({VALUE})")
-RES_LINE = re.compile(rf"(\d+) ({NODE}) ({NODE}) ({VALUE})")
+CAP_LINE = re.compile(rf"(\d+) ({NODE}) ({NUMBER})")
+RES_LINE = re.compile(rf"(\d+) ({NODE}) ({NODE}) ({NUMBER})")
 SECTIONS = ("*CONN", "*CAP", "*RES", "*END")
 
 
 def unit_scale(key: str, value: str, where: str) -> float:
     words = value.split()
-    if len(words) != 2 or not re.fullmatch(VALUE, words[0]) or float(words[0]) <= 0:
+    if len(words) != 2 or not re.fullmatch(NUMBER, words[0]) or float(words[0]) <= 0:
         raise SpefError(f"{where}: cannot parse *{key} {value}")
     suffix = words[1].upper()
     if suffix not in UNITS[key]:

@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from obwire.templates import TclTemplate
+from obwire.text import NUMBER, TclTemplate
 from obwire.wires.spef import PICOFARAD, SpefError, read_spef
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "sta" / "wire.tcl"
@@ -96,7 +96,6 @@ def sta_script(design: str, net: str, driver_cell: str, driver: Driver, read_ord
 
 # OPENSTA LOG
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CAPACITANCE = rf"{NUMBER}(?:-{NUMBER})?"
 COMPLAINT = re.compile(r"error|warning", re.I)
 HOLDS = re.compile(r"HOLDS (.+)")

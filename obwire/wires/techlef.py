@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire.text import NUMBER
+
 LAYERS = ("met1", "met2")
 PICOFARAD = 1e-12
 ATTRIBUTES = {                           # statement keywords to field
@@ -16,7 +18,7 @@ UNIT_LINES = {("CAPACITANCE", "PICOFARADS"): "capacitance", ("RESISTANCE", "OHMS
 REQUIRED_UNITS = ("capacitance", "resistance")
 NAMED_BLOCKS = {"LAYER", "SITE", "VIA", "VIARULE", "NONDEFAULTRULE", "MACRO", "ARRAY"}
 KEYWORD_BLOCKS = {"PROPERTYDEFINITIONS", "SPACING"}   # closed by END and the same keyword
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NUMBER_PATTERN = re.compile(NUMBER)
 TOKEN = re.compile(r'"[^"]*"|"[^"]*\Z|#[^\n]*|;|[^\s;"#]+')
 
 
@@ -116,7 +118,7 @@ class _Reader:
 # VALUES
 
 def number(text: str, line: int, what: str) -> float:
-    if not NUMBER.fullmatch(text):
+    if not NUMBER_PATTERN.fullmatch(text):
         raise _Located(line, f"{what} value {text!r} is not a number")
     value = float(text)
     if not math.isfinite(value) or value <= 0:
