@@ -1,19 +1,46 @@
 import argparse
+import json
 import os
 import resource
+import shutil
 import sys
 import time
 from pathlib import Path
 
 from obwire import kit as kit_module
+from obwire import provenance
 from obwire.corners import corner as find_corner
 
 DEFAULT_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor3_1"]
 BUILD = Path("build")
 
 
+class UsageError(Exception):
+    pass
+
+
 def cells_argument(values: list[str] | None) -> list[str]:
     return [kit_module.cell_name(v) for v in (values or DEFAULT_CELLS)]
+
+
+def stored_tables(corner, cell: str) -> Path:
+    return BUILD / "tables" / corner.short / f"{cell}.json"
+
+
+def read_tables(corner, cell: str) -> dict:
+    """Stored tables of one cell, refused when missing or without their provenance."""
+    path = stored_tables(corner, cell)
+    if not path.is_file():
+        raise UsageError(f"no stored tables for {cell} at {corner.short}: {path} (obwire lib removes them when it "
+                         f"starts on a cell and stores them only when it completes; run obwire lib --cells {cell})")
+    try:
+        data = json.loads(path.read_text())
+        provenance.checked(data.get("provenance"), str(path))
+    except (ValueError, AttributeError) as error:
+        raise UsageError(f"{path}: not a table file ({error})") from error
+    except provenance.ProvenanceError as error:
+        raise UsageError(str(error)) from error
+    return data
 
 
 def cpu_minutes() -> float:
@@ -31,8 +58,26 @@ def command_lib(args) -> int:
     kit = kit_module.open_kit(args.kit)
     corner = find_corner(args.corner)
     cells = cells_argument(args.cells)
+    for cell in cells:
+        for stale in (stored_tables(corner, cell), BUILD / "lib" / corner.short / f"{cell}.lib"):
+            if stale.is_file():
+                stale.unlink()
+                print(f"lib: removed {stale}; it is written again only when this run completes")
+    from obwire.cells.arcs import ArcError
+    from obwire.cells.ccs import CompressionError
+    from obwire.cells.grid import AxisError
+    from obwire.liberty.read import LibertyError
+    from obwire.measure import MeasureError
+    from obwire.spice.raw import RawError
+    from obwire.spice.session import SimulationError
+
     started = time.monotonic()
-    notes, effort = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
+    try:
+        notes, effort = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
+    except (characterise.CharacterisationError, SimulationError, MeasureError, LibertyError, ArcError,
+            CompressionError, AxisError, RawError, provenance.ProvenanceError) as error:
+        print(f"lib: FAIL, {error}; no tables or Liberty were written for {', '.join(cells)}")
+        return 1
     for note in notes:
         print(f"grid: {note}")
     print(f"characterised {len(cells)} cells at {corner.name}: {effort.sessions} sessions, {effort.points} points, "
@@ -46,13 +91,12 @@ def command_write(args) -> int:
     kit = kit_module.open_kit(args.kit)
     corner = find_corner(args.corner)
     cells = cells_argument(args.cells)
+    stored = {cell: read_tables(corner, cell) for cell in cells}
     header, shipped = read.read_library(kit.liberty(corner.name), cells)
     for cell in cells:
-        tables = BUILD / "tables" / corner.short / f"{cell}.json"
-        if not tables.is_file():
-            raise SystemExit(f"no stored tables for {cell} at {corner.short}: {tables}")
-        path = write.write_library(tables, header, shipped[cell], kit.cell_area(cell), BUILD / "lib" / corner.short)
-        print(f"wrote {path}")
+        path = write.write_library(stored_tables(corner, cell), header, shipped[cell], kit.cell_area(cell),
+                                   BUILD / "lib" / corner.short)
+        print(f"wrote {path} from the tables of {provenance.describe(stored[cell]['provenance'])}")
     return 0
 
 
@@ -64,14 +108,18 @@ def command_sample(args) -> int:
     kit = kit_module.open_kit(args.kit)
     corner = find_corner("tt")
     cell = kit_module.cell_name(args.cell)
+    data = read_tables(corner, cell)
     header, shipped = read.read_library(kit.liberty(corner.name), [cell])
-    tables = BUILD / "tables" / corner.short / f"{cell}.json"
-    if not tables.is_file():
-        raise SystemExit(f"no stored tables for {cell} at {corner.short}: {tables}")
+    cut = SAMPLE_TABLES / f"{cell}.{corner.short}.json"
+    write.store_cut(data, cut)
     out = Path("samples") / f"{cell}.{corner.short}.lib"
-    write.write_sample(tables, header, shipped[cell], kit.cell_area(cell), out, f"obwire sample --cell {args.cell}")
-    print(f"wrote {out}")
+    write.write_sample(cut, header, shipped[cell], kit.cell_area(cell), out, f"obwire sample --cell {args.cell}")
+    print(f"wrote {out} and the tables it is cut from, {cut}, from the tables of "
+          f"{provenance.describe(data['provenance'])}")
     return 0
+
+
+SAMPLE_TABLES = Path("tests") / "cases" / "sample"
 
 
 def sample_wire(name: str) -> int:
@@ -104,12 +152,19 @@ def wire_specs(names: list[str] | None):
     return [draw.wire(name) for name in names] if names else list(draw.WIRES)
 
 
-def wire_spef(network, driver: str = DRIVER) -> str:
+def wire_spef(network, driver: str = DRIVER, origin: dict | None = None) -> str:
     from obwire.wires import spef, sta
 
     return spef.spef_text(network, f"{network.name}_tb", network.name,
                           spef.Pin("u_drv", sta.DRIVERS[driver].output, driver),
-                          spef.Pin("u_rcv", sta.RECEIVER_PIN, sta.RECEIVER_CELL))
+                          spef.Pin("u_rcv", sta.RECEIVER_PIN, sta.RECEIVER_CELL), origin)
+
+
+def replace_file(path: Path, text: str) -> None:
+    """The file appears whole or not at all."""
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def command_wires(args) -> int:
@@ -117,22 +172,22 @@ def command_wires(args) -> int:
 
     kit = kit_module.open_kit(args.kit)
     specs = wire_specs(args.wires)
+    origin = extract.origin(kit)
     started = time.monotonic()
     folder = BUILD / "spef"
     folder.mkdir(parents=True, exist_ok=True)
-    for spec in specs:
-        (folder / f"{spec.name}.spef").unlink(missing_ok=True)     # a failed wire leaves no file to check
     results = extract.extract_all(specs, BUILD, kit, args.jobs)
     failed = []
     for spec in specs:
         result = results[spec.name]
+        path = folder / f"{spec.name}.spef"
         if isinstance(result, Exception):
-            print(f"{spec.name}: FAIL, {result}")
+            print(f"{spec.name}: FAIL, {result}" + (f"; removed the old {path}" if path.is_file() else ""))
+            path.unlink(missing_ok=True)
             failed.append(spec.name)
             continue
         network = result.network
-        path = folder / f"{spec.name}.spef"
-        path.write_text(wire_spef(network))
+        replace_file(path, wire_spef(network, origin=origin))
         print(f"{spec.name}: {len(network.resistors)} segments, {network.total_resistance:.2f} ohm, "
               f"{network.total_capacitance * 1e15:.3f} fF, wrote {path}")
     print(f"wires: {len(specs) - len(failed)} of {len(specs)} extracted in {time.monotonic() - started:.1f} s"
@@ -171,6 +226,10 @@ def command_reduce(args) -> int:
     from obwire.wires import spef
 
     swing = find_corner("tt").vdd
+    report = BUILD / "reports" / "reduction.md"
+    if report.is_file():
+        report.unlink()
+        print(f"reduce: removed the old {report}; it is written again only when every wire reduces")
     lines = ["| Wire | R (ohm) | C (fF) | pi near (fF) | pi R (ohm) | pi far (fF) | tau_eq (ps) | Elmore (ps) | "
              "step energy (fJ) |", "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     print(f"{'wire':<20} {'pi near fF':>10} {'pi R ohm':>9} {'pi far fF':>9} {'tau_eq ps':>9} {'Elmore ps':>9}")
@@ -189,13 +248,12 @@ def command_reduce(args) -> int:
         lines.append(f"| {spec.name} | {network.total_resistance:.2f} | {network.total_capacitance * 1e15:.3f} | "
                      f"{model.near * 1e15:.3f} | {model.resistance:.2f} | {model.far * 1e15:.3f} | {tau * 1e12:.3f} | "
                      f"{elmore * 1e12:.3f} | {step * 1e15:.3f} |")
-    report = BUILD / "reports" / "reduction.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     heading = ["# Reduced wires", "", f"Written by `obwire reduce` from {run_label()}. The pi model matches the first "
                "three moments of the driving-point admittance. The equivalent time constant is the paper's eq. 13, "
                "the Elmore column is the sum of the admittance's pole time constants, and the step energy is the "
                f"modal energy of a {swing:g} V step.", ""]
-    report.write_text("\n".join(heading + lines) + "\n")
+    replace_file(report, "\n".join(heading + lines) + "\n")
     print(f"reduce: wrote {report}")
     return 0
 
@@ -221,7 +279,7 @@ def check_energy(args) -> int:
 def check_pi(args) -> int:
     from obwire.checks import pi
 
-    return pi.main(BUILD, args.jobs, run_label())
+    return pi.main(BUILD, args.jobs, run_label(), args.kit)
 
 
 CHECKS = {"extraction": check_extraction, "spef": check_spef, "energy": check_energy, "pi": check_pi,
@@ -278,11 +336,56 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
+# PREFLIGHT
+
+TOOLS = {"run": ("ngspice", "magic"), "lib": ("ngspice",), "wires": ("magic",)}
+CHECK_TOOLS = {"spef": ("sta",), "energy": ("ngspice",), "pi": ("ngspice",), "prima": ("ngspice", "sta")}
+
+
+def needed_tools(args) -> list[str]:
+    if args.command != "check":
+        return list(TOOLS.get(args.command, ()))
+    names = list(CHECKS) if args.name == "all" else [args.name]
+    return sorted({tool for name in names for tool in CHECK_TOOLS.get(name, ())})
+
+
+def preflight(args) -> None:
+    """Refuse an unknown kit, corner, cell, check or a missing tool before anything runs or is removed."""
+    kit = kit_module.open_kit(args.kit)
+    if args.command == "check" and args.name != "all" and args.name not in CHECKS:
+        raise UsageError(f"unknown check {args.name!r}; known: all, {', '.join(CHECKS)}")
+    missing = [tool for tool in needed_tools(args) if shutil.which(tool) is None]
+    if missing:
+        raise UsageError(f"{', '.join(missing)} not on PATH; obwire {args.command} needs "
+                         f"{'it' if len(missing) == 1 else 'them'}")
+    corner_name = getattr(args, "corner", None) or "tt"
+    try:
+        corner = find_corner(corner_name)
+    except KeyError as error:
+        raise UsageError(error.args[0]) from error
+    if args.command in ("run", "lib"):
+        kit.models, kit.cell_lef
+    if args.command in ("run", "wires"):
+        kit.magic_rc, kit.magic_tech, kit.tech_lef("nom")
+    if args.command in ("run", "lib", "write", "sample") and not getattr(args, "wire", None):
+        names = [args.cell] if args.command == "sample" else getattr(args, "cells", None)
+        for cell in cells_argument(names):
+            kit.require_cell(cell, corner.name)
+    if args.command in ("wires", "reduce") and args.wires:
+        from obwire.wires import draw
+
+        try:
+            wire_specs(args.wires)
+        except draw.DrawError as error:
+            raise UsageError(str(error)) from error
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
+        preflight(args)
         return args.handler(args)
-    except kit_module.KitError as error:
+    except (kit_module.KitError, UsageError) as error:
         print(f"obwire: {error}", file=sys.stderr)
         return 2
 

@@ -93,6 +93,14 @@ class Kit:
             raise KitError(f"cell {cell} not in {self.cell_netlists}")
         return match.group(0) + "\n"
 
+    def require_cell(self, cell: str, corner_name: str) -> None:
+        """Refuse a cell missing from the kit's netlists or from its Liberty at the corner, before any run."""
+        if not re.search(rf"^\.subckt {re.escape(cell)}\s", self.cell_netlists.read_text(), re.M | re.I):
+            raise KitError(f"cell {cell} is not in the kit's netlists ({self.cell_netlists})")
+        liberty = self.liberty(corner_name)
+        if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', liberty.read_text(), re.M):
+            raise KitError(f"cell {cell} is not in the kit's Liberty {liberty}")
+
     def cell_area(self, cell: str) -> float:
         text = self.cell_lef.read_text()
         match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)

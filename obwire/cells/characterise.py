@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obwire import measure
+from obwire import measure, provenance
 from obwire.cells import arcs as arcs_module
 from obwire.cells import ccs, grid
 from obwire.liberty import read as liberty_read
@@ -450,6 +450,7 @@ def characterise(kit, corner, cells: list[str], build: Path, workers: int | None
                  netlists: dict[str, str] | None = None) -> tuple[list[str], Effort]:
     """Characterise cells at one corner; store their reduced tables under build/tables."""
     workers = workers or os.cpu_count() or 1
+    simulator = provenance.ngspice_version()
     header, shipped = liberty_read.read_library(kit.liberty(corner.name), cells)
     plans = []
     for cell in cells:
@@ -460,5 +461,6 @@ def characterise(kit, corner, cells: list[str], build: Path, workers: int | None
                     build, "grid", workers, effort)
     notes = refine(plans, build, workers, effort)
     for cell in plans:
-        store(tables(cell), build / "tables" / corner.short / f"{cell.setting.cell}.json")
+        origin = provenance.stamp(kit.name, corner.name, simulator)
+        store(dict(tables(cell), provenance=origin), build / "tables" / corner.short / f"{cell.setting.cell}.json")
     return notes, effort

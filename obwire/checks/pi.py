@@ -572,9 +572,15 @@ def workers(jobs: int | None) -> int:
     return max(1, min(jobs or 1, MAX_NGSPICE))
 
 
-def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the current build") -> int:
+def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the current build",
+         kit_name: str = kit_module.KIT_NAME) -> int:
     build = Path(build)
     (build / "reports" / "pi.md").unlink(missing_ok=True)
+    try:
+        kit_module.open_kit(kit_name)
+    except kit_module.KitError as error:
+        print(f"pi: FAIL: {error}")
+        return 1
     try:
         networks = read_wires(build / "spef")
         moment_rows = [moment_row(wire, network) for wire, network in networks.items()]
@@ -587,7 +593,7 @@ def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the c
 
     try:
         folder = build / "runs" / CORNER / "pi"
-        bench = open_bench(folder)
+        bench = open_bench(folder, kit_name)
         models = {row.wire: row.model for row in moment_rows}
         rows = play(plan_jobs(bench, networks, models, folder), workers(jobs))
         report = build / "reports" / "pi.md"

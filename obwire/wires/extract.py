@@ -37,6 +37,18 @@ def magic() -> str:
     return executable
 
 
+def origin(kit: Kit) -> dict:
+    """What a SPEF header records of its extraction."""
+    from obwire import provenance
+
+    result = subprocess.run([magic(), "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    version = result.stdout.strip().splitlines()[0] if result.returncode == 0 and result.stdout.strip() else ""
+    if not version:
+        raise ExtractionError(f"magic --version printed no version (exit code {result.returncode})")
+    return {"date": provenance.now(), "commit": provenance.commit(), "kit": kit.name,
+            "corner": f"nominal, the one RC corner of {kit.magic_tech.name}", "extractor": f"Magic {version}"}
+
+
 def run_magic(drawing: draw.Drawing, folder: Path, kit: Kit) -> None:
     """Batch Magic in the wire's own run folder; old outputs are removed first so none is read twice."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -43,6 +43,8 @@ class SpefInfo:
     receiver: Pin
     total_capacitance: float         # farads, as written on *D_NET
     mapped: bool                     # node names came back through the node map
+    date: str = ""
+    origin: tuple = ()               # (key, value) of the extraction lines
 
 
 def as_pin(value) -> Pin:
@@ -62,7 +64,10 @@ def spef_names(network: RCNetwork, net: str, driver: Pin, receiver: Pin) -> dict
     return {node: pins[node] if node in pins else f"{net}:{next(inner)}" for node in network.nodes}
 
 
-def spef_text(network: RCNetwork, design: str, net: str, driver, receiver) -> str:
+ORIGIN = ("corner", "kit", "extractor", "commit")
+
+
+def spef_text(network: RCNetwork, design: str, net: str, driver, receiver, origin: dict | None = None) -> str:
     driver, receiver = as_pin(driver), as_pin(receiver)
     try:
         network.validate()
@@ -79,7 +84,11 @@ def spef_text(network: RCNetwork, design: str, net: str, driver, receiver) -> st
     names = spef_names(network, net, driver, receiver)
 
     header = dict(HEADER, DESIGN=f'"{design}"')
+    if origin:
+        header["DATE"] = f'"{origin["date"]}"'
     lines = [f"*{key} {value}" for key, value in header.items()]
+    if origin:
+        lines += ["", "// EXTRACTION"] + [f"// {key} {origin[key]}" for key in ORIGIN]
     lines += ["", "// NODE MAP", "// SPEF node, network node and position along the wire (um) where known"]
     for node, name in names.items():
         position = network.positions.get(node)
@@ -107,6 +116,7 @@ def write_spef(path, network: RCNetwork, design: str, net: str, driver, receiver
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 NODE = rf"{NAME}:(?:{NAME}|\d+)"
 HEADER_LINE = re.compile(r"\*([A-Z_]+)\s+(.*)")
+ORIGIN_LINE = re.compile(r"// (corner|kit|extractor|commit) (\S.*)")
 MAP_LINE = re.compile(rf"// node ({NODE}) (\S+)(?: ({NUMBER}))?")
 D_NET = re.compile(rf"\*D_NET ({NAME}) ({NUMBER})")
 CONNECTION = re.compile(rf"\*I ({NAME}):({NAME}) ([IOB]) \*D ({NAME})")
@@ -144,6 +154,7 @@ class Reading:
     pins: list | None = None
     capacitors: dict | None = None
     resistors: list | None = None
+    origin: dict | None = None
 
 
 def read_header_line(reading: Reading, key: str, value: str, where: str) -> None:
@@ -227,6 +238,10 @@ def read_spef(path) -> tuple[RCNetwork, SpefInfo]:
         if line.startswith("// node "):
             read_map_line(reading, line, where)
             continue
+        found = ORIGIN_LINE.fullmatch(line)
+        if found and reading.net is None:
+            reading.origin = dict(reading.origin or {}, **{found.group(1): found.group(2)})
+            continue
         if line.startswith("//"):
             continue
         found = D_NET.fullmatch(line)
@@ -299,5 +314,6 @@ def assemble(reading: Reading, path: Path) -> tuple[RCNetwork, SpefInfo]:
         network.validate()
     except NetworkError as error:
         raise SpefError(f"{path}: {error}") from error
-    info = SpefInfo(reading.header["DESIGN"], reading.net, driver, receiver, reading.total, bool(reading.node_map))
+    info = SpefInfo(reading.header["DESIGN"], reading.net, driver, receiver, reading.total, bool(reading.node_map),
+                    reading.header["DATE"], tuple((reading.origin or {}).items()))
     return network, info
