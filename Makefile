@@ -5,6 +5,10 @@ PY := $(VENV)/bin/python
 OBWIRE := $(PY) -m obwire
 CELLS ?= buf_8 nor3_1
 JOBS ?= $(shell nproc)
+KIT ?= sky130A
+CORNER ?= tt
+# --kit and --jobs belong to obwire itself, so they come before the subcommand.
+OBWIRE_JOBS := $(OBWIRE) --kit $(KIT) --jobs $(JOBS)
 
 .PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi test pytest signoff pending clean
 
@@ -19,34 +23,34 @@ $(VENV)/.installed: pyproject.toml
 install: $(VENV)/.installed
 
 run: install
-	$(OBWIRE) --jobs $(JOBS) run
+	$(OBWIRE_JOBS) run
 
 lib: install
-	$(OBWIRE) --jobs $(JOBS) lib --cells $(CELLS)
+	$(OBWIRE_JOBS) lib --corner $(CORNER) --cells $(CELLS)
 
 write: install
-	$(OBWIRE) write --cells $(CELLS)
+	$(OBWIRE_JOBS) write --corner $(CORNER) --cells $(CELLS)
 
 wires: install
-	$(OBWIRE) --jobs $(JOBS) wires
+	$(OBWIRE_JOBS) wires
 
 reduce: wires
-	$(OBWIRE) reduce
+	$(OBWIRE_JOBS) reduce
 
 check: install
-	$(OBWIRE) --jobs $(JOBS) check all
+	$(OBWIRE_JOBS) check all
 
 check-ccs: install
-	$(OBWIRE) check ccs
+	$(OBWIRE_JOBS) check ccs
 
 check-extraction: wires
-	$(OBWIRE) check extraction
+	$(OBWIRE_JOBS) check extraction
 
 check-energy: wires
-	$(OBWIRE) --jobs $(JOBS) check energy
+	$(OBWIRE_JOBS) check energy
 
 check-pi: wires
-	$(OBWIRE) --jobs $(JOBS) check pi
+	$(OBWIRE_JOBS) check pi
 
 pytest: install
 	$(PY) -m pytest -q
