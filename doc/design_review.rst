@@ -179,6 +179,24 @@ part and the row of ``signoff/pending`` that stands for it.
        resistors against 10 drawn, and fails a second port, a moved far node, a dropped segment, a
        garbled or empty ``.res.ext`` and a missing ``.ext``. The planted fault
        ``extraction_segment_dropped`` drops a segment in the reader.
+   * - DR-29
+     - The paper gives no spread of element values, and eq. 14's largest error grows with the spread
+       (+9.3 percent on uniform ladders, +84 percent at two decades), so one population of ladders
+       over two decades gave "does not hold" for every claim. The statistics first planned for each
+       spread (largest error, 99th percentile, share past the claim) cannot test the two 8 percent
+       average claims.
+     - medium
+     - The claims are reported against the spread, on uniform ladders and on R and C log-uniform over
+       0.25 to 3 decades. Each spread gets its largest error, 99th percentile and share of ladders
+       past the 25 and 15 percent claims, and its largest mean error over rise time for the average
+       claims. The report names the statistic that decides where each claim stops holding and says
+       where a claim fails on uniform ladders already.
+     - ``reports/energy.md``, in which eq. 14's 25 percent claim holds up to 0.75 decade by the
+       largest error and up to 1 decade by the 99th percentile, and eq. 15's typical 8 percent fails
+       on uniform ladders already (8.71 percent). ``tests/test_histograms.py`` covers the spread
+       generator, the nearest-rank percentile, the share past a limit and a two-section ladder
+       worked by hand. ``tests/test_check_energy.py`` holds each claim just inside and just past its
+       limit, the wording of the report and the committed report.
 
 Review of the core's changes
 ----------------------------

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -219,3 +220,17 @@ def test_garbled_population_fails():
     broken = histograms.Population(1, dataclasses.replace(quiet, worst=(math.nan,)), quiet, 0, 0.0)
     with pytest.raises(ValueError, match="values must be"):
         check.paper_section(figures(broken), BOUND, "p.png")
+
+
+def test_committed_report_gives_the_claims_against_the_spread():
+    text = (Path(__file__).resolve().parents[1] / "reports" / "energy.md").read_text()
+    assert "with local changes" not in text
+    assert "| Wire | T / tau_eq | T (ps) |" in text
+    assert ("| eq. 10 against eq. 9, largest error over the whole argument | below 12 % | -12.231 % at x = 2.688 | "
+            "| does not hold |") in text
+    for label in ("| uniform | 9 |", "| 0.25 decade | 1800 |", "| 3 decades | 1800 |", "| our 12 wires | 12 |"):
+        assert label in text
+    assert ("- eq. 14, largest error, below 25 %: the largest error decides, and the claim holds up to 0.75 "
+            "decade") in text
+    assert "By the 99th percentile it holds up to 1 decade" in text
+    assert "claim fails on uniform ladders already (8.71 percent there" in text
