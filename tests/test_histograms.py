@@ -1,4 +1,6 @@
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -295,16 +297,6 @@ def test_bad_limit_fails(limit):
 
 # BLAS THREADS
 
-def test_survey_runs_blas_on_one_thread_and_restores_it():
-    setters = histograms._openblas_setters()
-    assert setters
-    before = [setter(3) for setter in setters]
-    with histograms._one_blas_thread():
-        inside = [setter(1) for setter in setters]
-    assert inside == [1] * len(setters)
-    assert [setter(previous) for setter, previous in zip(setters, before)] == [3] * len(setters)
-
-
 # BAD INPUT
 
 @pytest.mark.parametrize("errors", [[], [0.1, 0.2], [[0.1, np.nan]]])
@@ -329,3 +321,14 @@ def test_floating_extra_network_fails(tmp_path):
 def test_empty_survey_fails(tmp_path):
     with pytest.raises(ValueError, match="no networks"):
         histograms.survey(tmp_path / "empty.png", count=0)
+
+
+def test_package_sets_one_blas_thread_before_numpy_loads():
+    import subprocess
+    import sys
+
+    script = "import sys, os, obwire; print('numpy' in sys.modules, os.environ['OPENBLAS_NUM_THREADS'])"
+    environment = {key: value for key, value in os.environ.items() if not key.endswith("_NUM_THREADS")}
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment,
+                            cwd=Path(__file__).resolve().parents[1], check=True)
+    assert result.stdout.split() == ["False", "1"]

@@ -1,5 +1,3 @@
-import contextlib
-import ctypes
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -155,38 +153,6 @@ def share_past(values, limit: float) -> float:
 
 # SURVEY
 
-def _openblas_setters() -> list:
-    """openblas_set_num_threads_local of every OpenBLAS loaded, found through the process map."""
-    try:
-        lines = Path("/proc/self/maps").read_text().splitlines()
-    except OSError:
-        return []
-    setters = []
-    for path in sorted({line.split()[-1] for line in lines if "openblas" in line.rsplit("/", 1)[-1]}):
-        try:
-            setter = ctypes.CDLL(path).openblas_set_num_threads_local
-        except (OSError, AttributeError):
-            continue
-        setter.argtypes, setter.restype = [ctypes.c_int], ctypes.c_int
-        setters.append(setter)
-    return setters
-
-
-@contextlib.contextmanager
-def _one_blas_thread():
-    """OpenBLAS on one thread in the calling thread, restored when the block ends.
-
-    scipy's inv wakes every OpenBLAS thread even for a 10 by 10 matrix, and on a loaded machine that made
-    the survey about ten times slower. Where no OpenBLAS answers, the survey runs as it is.
-    """
-    restore = [(setter, setter(1)) for setter in _openblas_setters()]
-    try:
-        yield
-    finally:
-        for setter, previous in restore:
-            setter(previous)
-
-
 def _plot(path: Path, ladders: Sequence[Population], extra: Population | None) -> None:
     figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
     FigureCanvasAgg(figure)
@@ -219,8 +185,7 @@ def survey(path: Path, extra: Sequence[RCNetwork] = (), seed: int = SEED, count:
     """
     if not spreads or list(spreads) != sorted(set(spreads)):
         raise ValueError(f"spreads must be distinct and rising, got {spreads!r}")
-    with _one_blas_thread():
-        ladders = tuple(population(random_ladders(spread, seed, count), spread=spread) for spread in spreads)
-        wires = population(list(extra)) if extra else None
+    ladders = tuple(population(random_ladders(spread, seed, count), spread=spread) for spread in spreads)
+    wires = population(list(extra)) if extra else None
     _plot(Path(path), [found for found in ladders if found.spread in PLOTTED], wires)
     return Figures(RISE_RATIOS, ladders, wires)
