@@ -54,6 +54,13 @@ def cpu_minutes() -> float:
 
 def command_lib(args) -> int:
     from obwire.cells import characterise
+    from obwire.cells.arcs import ArcError
+    from obwire.cells.ccs import CompressionError
+    from obwire.cells.grid import AxisError
+    from obwire.liberty.read import LibertyError
+    from obwire.measure import MeasureError
+    from obwire.spice.raw import RawError
+    from obwire.spice.session import SimulationError
 
     kit = kit_module.open_kit(args.kit)
     corner = find_corner(args.corner)
@@ -63,14 +70,6 @@ def command_lib(args) -> int:
             if stale.is_file():
                 stale.unlink()
                 print(f"lib: removed {stale}; it is written again only when this run completes")
-    from obwire.cells.arcs import ArcError
-    from obwire.cells.ccs import CompressionError
-    from obwire.cells.grid import AxisError
-    from obwire.liberty.read import LibertyError
-    from obwire.measure import MeasureError
-    from obwire.spice.raw import RawError
-    from obwire.spice.session import SimulationError
-
     started = time.monotonic()
     try:
         notes, effort = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
@@ -94,8 +93,12 @@ def command_write(args) -> int:
     stored = {cell: read_tables(corner, cell) for cell in cells}
     header, shipped = read.read_library(kit.liberty(corner.name), cells)
     for cell in cells:
-        path = write.write_library(stored_tables(corner, cell), header, shipped[cell], kit.cell_area(cell),
-                                   BUILD / "lib" / corner.short)
+        try:
+            path = write.write_library(stored_tables(corner, cell), header, shipped[cell], kit.cell_area(cell),
+                                       BUILD / "lib" / corner.short)
+        except (write.WriteError, KeyError, TypeError, ValueError) as error:
+            print(f"write: FAIL, {cell}: {error!r}; its Liberty was not written")
+            return 1
         print(f"wrote {path} from the tables of {provenance.describe(stored[cell]['provenance'])}")
     return 0
 

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -171,3 +172,16 @@ def test_failed_reduce_removes_the_old_report(tmp_path):
     assert result.returncode == 1
     assert "removed the old" in result.stdout
     assert not report.exists()
+
+
+def test_write_fails_cleanly_on_tables_missing_a_part(tmp_path):
+    tables = tmp_path / "build" / "tables" / "tt" / "sky130_fd_sc_hd__buf_8.json"
+    tables.parent.mkdir(parents=True)
+    record = {"commit": "abc1234", "kit": "sky130A", "corner": "tt_025C_1v80", "simulator": "ngspice-45",
+              "written": "2026-12-23T00:00:00Z"}
+    tables.write_text(json.dumps({"cell": "sky130_fd_sc_hd__buf_8", "provenance": record}))
+    result = obwire(tmp_path, "write", "--cells", "buf_8")
+    assert result.returncode == 1
+    assert "write: FAIL" in result.stdout
+    assert "Traceback" not in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "lib" / "tt" / "sky130_fd_sc_hd__buf_8.lib").exists()
