@@ -279,9 +279,15 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    from obwire import tasks
+
     args = parser().parse_args(argv)
     try:
-        return args.handler(args)
+        with tasks.interruptible():
+            return args.handler(args)
+    except tasks.Interrupted as stop:
+        print(f"obwire: interrupted by {stop}; every tool and pool worker was stopped", file=sys.stderr, flush=True)
+        return 128 + stop.number
     except kit_module.KitError as error:
         print(f"obwire: {error}", file=sys.stderr)
         return 2

@@ -1,13 +1,12 @@
 import json
 import os
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from obwire import measure
+from obwire import measure, tasks
 from obwire.cells import arcs as arcs_module
 from obwire.cells import ccs, grid
 from obwire.liberty import read as liberty_read
@@ -276,11 +275,11 @@ def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netl
 
 # POOL
 
-def run_jobs(jobs: list[Job], workers: int) -> list[list[Result]]:
+def run_jobs(jobs: list[Job], workers: int, tag: str = "") -> list[list[Result]]:
     if not jobs:
         return []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(simulate, jobs))
+    return tasks.map_processes(simulate, jobs, workers, f"characterise {tag}".strip(), "sessions",
+                               [len(job.points) for job in jobs])
 
 
 def jobs_for(cell: CellPlan, plan: ArcPlan, points: set, folder: Path, tag: str) -> list[Job]:
@@ -314,7 +313,7 @@ def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, 
                 owners.append(plan)
     effort.sessions += len(jobs)
     effort.points += sum(len(job.points) for job in jobs)
-    for plan, results in zip(owners, run_jobs(jobs, workers)):
+    for plan, results in zip(owners, run_jobs(jobs, workers, tag)):
         for result in results:
             plan.results[(result.candidate, result.slew, result.load)] = result
 

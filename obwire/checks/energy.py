@@ -1,9 +1,9 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire import tasks
 from obwire.corners import corner as find_corner
 from obwire.ladder import energy, histograms
 from obwire.spice import session
@@ -218,8 +218,7 @@ def main(build: Path, jobs: int, run: str = "the current build") -> int:
         except (spef.SpefError, energy.EnergyError, EnergyCheckError, session.SimulationError) as error:
             return f"{spec.name}: {error}"
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, draw.WIRES))
+    results = tasks.map_threads(one, draw.WIRES, jobs, "energy", "wires")
     rows = [row for result in results if isinstance(result, list) for row in result]
     failures = [result for result in results if isinstance(result, str)]
     networks = []

@@ -1,13 +1,12 @@
 import math
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from obwire import kit as kit_module
-from obwire import measure
+from obwire import measure, tasks
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid
 from obwire.checks.prima import (ABSOLUTE, FRACTION, Comparison, Figures, cpu_seconds, listing_errors, output_edge,
@@ -448,8 +447,7 @@ def play(jobs: list[Job], workers: int) -> list[Row]:
                 OSError) as error:
             return PiCheckError(f"{job.driver.cell} on {job.wire}: {error}")
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, jobs))
+    results = tasks.map_threads(one, jobs, workers, "pi", "driver and wire pairs")
     errors = [str(result) for result in results if isinstance(result, Exception)]
     if errors:
         raise PiCheckError("; ".join(errors))

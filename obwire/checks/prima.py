@@ -3,13 +3,11 @@ import math
 import re
 import resource
 import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from obwire import kit as kit_module
-from obwire import measure
+from obwire import measure, tasks
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid, logic
 from obwire.cells.ccs import swing_crossing
@@ -565,10 +563,9 @@ def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: 
     script.write_text(sta_script(plan, related, load, files))
     log = script.with_suffix(".log")
     with open(log, "w") as stream:
-        result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise PrimaError(f"OpenSTA exited with {result.returncode}; see {log}")
+        code = tasks.run([executable, "-no_init", "-no_splash", "-exit", script.name], folder, stream)
+    if code != 0:
+        raise PrimaError(f"OpenSTA exited with {code}; see {log}")
     try:
         return parse_log(log.read_text(errors="replace"), plan.cell, plan.ports.outputs[0], load, plan.senses)
     except PrimaError as error:
@@ -772,8 +769,8 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         folders[plan.cell] = folder
-    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-        references = list(pool.map(lambda plan: simulate(plan, corner, kit, folders[plan.cell]), plans))
+    references = tasks.map_threads(lambda plan: simulate(plan, corner, kit, folders[plan.cell]), plans, len(plans),
+                                   "prima", "cells")
     rows = []
     for plan, reference in zip(plans, references):
         figures = sta_figures(plan, folders[plan.cell])

@@ -1,6 +1,6 @@
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from obwire import tasks
 from obwire.wires import draw, sta
 
 DRIVER = "sky130_fd_sc_hd__buf_8"
@@ -18,8 +18,7 @@ def main(build: Path, jobs: int) -> int:
         except sta.StaError as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, draw.WIRES))
+    results = tasks.map_threads(one, draw.WIRES, jobs, "spef", "wires")
 
     failures = []
     print(f"{'wire':<20} {'rise bare':>10} {'annotated':>10} {'fall bare':>10} {'annotated':>10}  ns")

@@ -1,10 +1,11 @@
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
+
+from obwire import tasks
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 SEED = 1
@@ -91,12 +92,11 @@ def run_batch(deck_text: str, folder: Path) -> str:
     log = folder / "session.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
-        result = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        code = tasks.run([ngspice(), "-b", deck.name], folder, stream, environment)
     text = log.read_text(errors="replace")
     problems = scan_log(text)
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+    if code != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {code}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
     return text
 

@@ -1,10 +1,9 @@
 import shlex
 import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire import tasks
 from obwire.kit import Kit
 from obwire.wires import draw
 from obwire.wires.network import NetworkError, RCNetwork, Resistor
@@ -49,10 +48,9 @@ def run_magic(drawing: draw.Drawing, folder: Path, kit: Kit) -> None:
     with open(folder / "magic.log", "w") as stream:
         stream.write(" ".join(shlex.quote(word) for word in command) + "\n")
         stream.flush()
-        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise ExtractionError(f"{name}: Magic exited with {result.returncode}; see {folder / 'magic.log'}")
+        code = tasks.run(command, folder, stream)
+    if code != 0:
+        raise ExtractionError(f"{name}: Magic exited with {code}; see {folder / 'magic.log'}")
 
 
 # EXT FILES
@@ -219,6 +217,5 @@ def extract_all(specs: list[draw.WireSpec], build: Path, kit: Kit, jobs: int) ->
         except (ExtractionError, draw.DrawError) as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, specs))
+    results = tasks.map_threads(one, specs, jobs, "wires", "wires")
     return {spec.name: result for spec, result in zip(specs, results)}

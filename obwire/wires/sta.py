@@ -4,6 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire import tasks
 from obwire.text import NUMBER, TclTemplate
 from obwire.wires.spef import PICOFARAD, SpefError, read_spef
 
@@ -268,13 +269,12 @@ def run_testbench(spef_path, driver_cell: str, libraries, folder, slew: float = 
     log_path = script.with_suffix(".log")
     with open(log_path, "w") as stream:
         try:
-            result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    timeout=TIMEOUT)
+            code = tasks.run([executable, "-no_init", "-no_splash", "-exit", script.name], folder, stream,
+                             timeout=TIMEOUT)
         except subprocess.TimeoutExpired as error:
             raise StaError(f"OpenSTA ran past {TIMEOUT} s; see {log_path}") from error
-    if result.returncode != 0:
-        raise StaError(f"OpenSTA exited with {result.returncode}; see {log_path}")
+    if code != 0:
+        raise StaError(f"OpenSTA exited with {code}; see {log_path}")
     try:
         log = parse_log(log_path.read_text(errors="replace"))
         judge(log, info.net, driver, info.total_capacitance / PICOFARAD, libraries[0])

@@ -28,6 +28,8 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
 
+SIGTERM or SIGINT stops every ngspice, Magic and OpenSTA run and every pool worker, and `obwire` exits with 128 plus the signal number. The tables and Liberty files are stored only after every session has finished, each by one rename, so an interrupted run leaves none half-written. While a pool runs, a progress line is printed every 10 s, with the sessions and points done of the round for characterisation.
+
 ## Tools
 
 The project needs these tools on PATH: ngspice, OpenSTA (`sta`), Yosys, Magic and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must name the folder holding sky130A. Python packages come from PyPI into `.venv`: NumPy, SciPy, Matplotlib, liberty-parser and pytest.
