@@ -279,15 +279,24 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from obwire import tasks
+    import shlex
+    from contextlib import nullcontext
+
+    from obwire import buildlock, tasks
 
     args = parser().parse_args(argv)
+    command = shlex.join(["obwire", *(sys.argv[1:] if argv is None else argv)])
+    # The sample command writes under samples/ alone, so it can run beside a command that holds the build folder.
+    lock = nullcontext() if args.command == "sample" else buildlock.hold(BUILD, command)
     try:
-        with tasks.interruptible():
+        with tasks.interruptible(), lock:
             return args.handler(args)
     except tasks.Interrupted as stop:
         print(f"obwire: interrupted by {stop}; every tool and pool worker was stopped", file=sys.stderr, flush=True)
         return 128 + stop.number
+    except buildlock.BuildBusy as error:
+        print(f"obwire: {error}", file=sys.stderr)
+        return 1
     except kit_module.KitError as error:
         print(f"obwire: {error}", file=sys.stderr)
         return 2

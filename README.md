@@ -28,6 +28,8 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
 
+Every `obwire` command except `sample` holds `build/.lock` while it runs. A second command on the same build folder stops at once with exit code 1 and names the holder by PID, command line and start time. The kernel drops the lock when the holder ends, even when it is killed, so no stale lock is left.
+
 SIGTERM or SIGINT stops every ngspice, Magic and OpenSTA run and every pool worker, and `obwire` exits with 128 plus the signal number. The tables and Liberty files are stored only after every session has finished, each by one rename, so an interrupted run leaves none half-written. While a pool runs, a progress line is printed every 10 s, with the sessions and points done of the round for characterisation.
 
 ## Tools
