@@ -5,18 +5,46 @@ Obwire checks long met1 and met2 nets on sky130A behind weak sky130_fd_sc_hd dri
 ## Commands
 
 ```
-make        # creates .venv, installs the package and runs the main job (obwire run)
+make        # creates .venv, installs the package and runs the main job (obwire run) on the default sample
 make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.toml, then prints signoff/pending
 ```
 
-`make test` is what `.ci/run` calls. The main job writes `build/lib/tt/CELL.lib` for the default cells (buf_8 and nor3_1), `build/spef/WIRE.spef` for the 12 wires and a table of their pi models and time constants in `build/reports/reduction.md`. Other targets:
+`make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
+
+The main job characterises the default cells (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. The CI run of 6b45621 took 277 s for the whole of `make test` on 8 cores, of which characterisation is the largest part; on 2 cores expect about three times as long.
+
+### Options
+
+| Make variable | obwire option | Default | Meaning |
+|---|---|---|---|
+| `JOBS` | `--jobs N` | `nproc` | ngspice, Magic and OpenSTA processes run at once, one thread each |
+| `KIT` | `--kit NAME` | sky130A | the process kit under `$PDK_ROOT`; any other name is refused before anything runs |
+| `CORNER` | `--corner NAME` | tt | the corner of `lib` and `write` (tt, ss or ff, or the shipped name such as tt_025C_1v80) |
+| `CELLS` | `--cells ...` | buf_8 nor3_1 | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
+
+`--kit` and `--jobs` belong to `obwire` itself, so they come before the subcommand: `obwire --jobs 3 lib --corner tt --cells nor3_1`. An unknown kit, corner, cell, check or wire, or a tool missing from PATH, is refused in one line with exit code 2 before any simulation and before any file under `build/` is touched.
+
+Every `obwire` command except `sample` holds `build/.lock` while it runs. A second command on the same build folder stops at once with exit code 1 and names the holder by PID, command line and start time. The kernel drops the lock when the holder ends, even when it is killed, so no stale lock is left.
+
+SIGTERM or SIGINT (Ctrl-C) stops every ngspice, Magic and OpenSTA run and every pool worker, and `obwire` exits with 128 plus the signal number. The tables and Liberty files are stored only after every session has finished, each by one rename, so an interrupted run leaves none half-written.
+
+### Results that a failed run did not renew
+
+Nothing that a failed run did not renew is left to look current:
+- `obwire lib` removes a cell's stored tables and Liberty when it starts on the cell, and writes both only when the run completes. `obwire write` then refuses a cell with no stored tables, and names the command that makes them.
+- `obwire wires` reads the kit's Magic and tech LEF files before it touches `build/`, replaces each SPEF only with a complete new one, and removes the SPEF of a wire that failed.
+- `obwire reduce` and the checks remove their old report when they start.
+
+The stored tables carry their provenance (commit, kit, corner, ngspice version and time), `obwire write` prints it for each Liberty it writes, and each Liberty carries it as `comment`, `revision` and `date`. Each SPEF carries its extraction date in `*DATE` and the extraction corner, kit, Magic version and commit in comment lines below the header.
+
+### Other targets
 
 | Target | Does |
 |---|---|
-| `make lib CELLS="buf_8 nor3_1"` | characterises the named cells at tt and writes their Liberty |
+| `make lib CELLS="buf_8 nor3_1"` | characterises the named cells and writes their Liberty |
 | `make write` | writes Liberty again from the stored tables in `build/tables/`, without simulation |
 | `make wires` | draws and extracts the 12 wires in Magic and writes their SPEF (`obwire wires`) |
-| `make reduce` | the pi model, time constants and step energy of every written wire (`obwire reduce`, `build/reports/reduction.md`) |
+| `make reduce` | the pi model, time constants and step energy of every written wire (`obwire reduce`) |
 | `make check` | every own check (`obwire check all`) on the written libraries and SPEF files |
 | `make check-extraction` | `obwire check extraction`: total R and C of each written SPEF against the nominal tech LEF, within 1 percent and 2 percent |
 | `make check-energy` | `obwire check energy`: the modal wire energy under an ideal ramp against the ngspice integral of i^2 R, within 3 percent or 1 fJ, with the paper's first-order models and claims reported |
@@ -24,9 +52,23 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
-| `.venv/bin/python -m obwire sample` | the committed CCS sample in `samples/`, cut from the stored tables (`--wire NAME` writes a wire's SPEF sample) |
+| `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
+
+### Reports
+
+The commands write these reports under `build/reports/`. Each names the command and commit that made it, and the committed copies in `reports/` name their run.
+
+| Report | Written by |
+|---|---|
+| `reduction.md` | `obwire reduce` |
+| `extraction.md` | `obwire check extraction` |
+| `energy.md`, `energy_histograms.png` | `obwire check energy` |
+| `pi.md` | `obwire check pi` |
+| `prima.md`, `prima_pending.txt` | `obwire check prima` |
+
+`obwire check spef` and `obwire check ccs` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
 
 ## Tools
 
