@@ -395,7 +395,7 @@ def main(argv: list[str] | None = None) -> int:
     lock = nullcontext() if args.command == "sample" else buildlock.hold(BUILD, command)
     try:
         preflight(args)
-        with tasks.interruptible(), lock:
+        with tasks.interruptible(f"obwire {args.command}"), lock:
             return args.handler(args)
     except tasks.Interrupted as stop:
         print(f"obwire: interrupted by {stop}; every tool and pool worker was stopped", file=sys.stderr, flush=True)

@@ -32,6 +32,7 @@ in_worker = False
 deferred = 0                # depth of main-thread sections that start a child
 began = None                # monotonic time the run began
 shown = None                # monotonic time of the last progress line
+gathering = 0               # pools printing their own progress
 
 
 def kill_group(group: int) -> None:
@@ -68,8 +69,18 @@ def handle(number: int, frame) -> None:
         stop()
 
 
+def heartbeat(label: str, done: threading.Event, interval: float) -> None:
+    """A line between pools, so a long stretch outside them still shows that the run goes on."""
+    global shown
+    while not done.wait(min(1.0, interval / 4)):
+        now = time.monotonic()
+        if not gathering and now - shown >= interval:
+            print(f"{label}: running, {now - began:.0f} s", flush=True)
+            shown = now
+
+
 @contextmanager
-def interruptible():
+def interruptible(label: str = "obwire", interval: float = PROGRESS_SECONDS):
     """Stop every tool and pool worker on SIGTERM or SIGINT and raise Interrupted in the main thread."""
     global stopping, deferred, began, shown
     if threading.current_thread() is not threading.main_thread():
@@ -78,9 +89,14 @@ def interruptible():
     stopping, deferred = 0, 0
     began = shown = time.monotonic()
     previous = {number: signal.signal(number, handle) for number in SIGNALS}
+    done = threading.Event()
+    beat = threading.Thread(target=heartbeat, args=(label, done, interval), daemon=True)
+    beat.start()
     try:
         yield
     finally:
+        done.set()
+        beat.join()
         for number, action in previous.items():
             signal.signal(number, action)
 
@@ -166,11 +182,21 @@ def gather(pool, function, items: list, label: str, noun: str, weights: list[int
            interval: float) -> list:
     # The interval runs on from the last line of an earlier pool, because a command such as lib
     # runs several short pools one after another.
-    global began, shown
+    global began, shown, gathering
     if began is None:
         began = shown = time.monotonic()
     submitted = [pool.submit(function, item) for item in items]
     pending = set(submitted)
+    gathering += 1
+    try:
+        return wait_all(submitted, pending, label, noun, weights, interval)
+    finally:
+        gathering -= 1
+
+
+def wait_all(submitted: list, pending: set, label: str, noun: str, weights: list[int] | None,
+             interval: float) -> list:
+    global shown
     while pending:
         finished, pending = futures.wait(pending, timeout=max(0.0, shown + interval - time.monotonic()),
                                          return_when=futures.FIRST_EXCEPTION)
@@ -181,7 +207,7 @@ def gather(pool, function, items: list, label: str, noun: str, weights: list[int
             points = None
             if weights is not None:
                 points = (sum(w for w, f in zip(weights, submitted) if f not in pending), sum(weights))
-            print(progress_text(label, len(items) - len(pending), len(items), noun, now - began, points),
+            print(progress_text(label, len(submitted) - len(pending), len(submitted), noun, now - began, points),
                   flush=True)
             shown = now
     return [future.result() for future in submitted]

@@ -185,3 +185,21 @@ def test_write_fails_cleanly_on_tables_missing_a_part(tmp_path):
     assert "write: FAIL" in result.stdout
     assert "Traceback" not in result.stdout + result.stderr
     assert not (tmp_path / "build" / "lib" / "tt" / "sky130_fd_sc_hd__buf_8.lib").exists()
+
+
+@pytest.mark.parametrize("check, reports", [("prima", ["prima.md", "prima_pending.txt"]),
+                                            ("extraction", ["extraction.md"])])
+def test_failed_check_leaves_no_old_report(tmp_path, check, reports):
+    folder = tmp_path / "build" / "reports"
+    folder.mkdir(parents=True)
+    for name in reports:
+        (folder / name).write_text("Written by an earlier run from commit 0000000.\n")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n")
+    words = ["check", check] + ([str(garbled)] if check == "prima" else [])
+    empty_kit = tmp_path / "pdk"
+    (empty_kit / "sky130A").mkdir(parents=True)
+    result = obwire(tmp_path, *words, pdk_root=str(empty_kit) if check == "extraction" else None)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stdout + result.stderr
+    assert [name for name in reports if (folder / name).exists()] == []

@@ -118,3 +118,18 @@ def test_signal_stops_the_tools_of_a_thread_pool(tmp_path, running):
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)
     assert signal.getsignal(signal.SIGTERM) is not tasks.handle
+
+
+def test_heartbeat_between_pools(capsys):
+    with tasks.interruptible("obwire lib", interval=0.2):
+        time.sleep(0.7)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines and all(line.startswith("obwire lib: running, ") for line in lines)
+
+
+def test_no_heartbeat_while_a_pool_prints(capsys):
+    with tasks.interruptible("obwire lib", interval=0.2):
+        tasks.map_threads(time.sleep, [0.3, 0.3, 0.3], 1, "sleep", "items", interval=0.2)
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("sleep: ") for line in lines)
+    assert not any("running" in line for line in lines)

@@ -182,6 +182,7 @@ def markdown(table: list[Row], run: str, failures: list[str] = (), final: str | 
 
 def main(build: Path, kit_name: str, run: str = "the current build") -> int:
     """Every drawn wire, as read back from its written SPEF."""
+    (build / "reports" / "extraction.md").unlink(missing_ok=True)
     kit = open_kit(kit_name)
     try:
         nominal, low, high = (techlef.read(kit.tech_lef(variant)) for variant in ("nom", "min", "max"))

@@ -830,6 +830,8 @@ def stale_reasons(pending: list[str], listing: Path, prefix: str = PENDING_KEY) 
 
 
 def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("build")) -> int:
+    for stale in ("prima.md", "prima_pending.txt"):
+        (Path(build) / "reports" / stale).unlink(missing_ok=True)
     try:
         rows = compare(paths, kit_name, Path(build))
         verdict = judge(rows)
