@@ -64,5 +64,6 @@ pending:
 
 test: pytest run check signoff pending
 
+# obwire clean holds build/.lock, so it is refused while a run uses the folder.
 clean:
-	rm -rf build
+	if [ -x $(PY) ]; then $(OBWIRE) clean; else rm -rf build; fi

@@ -6,6 +6,8 @@ from contextlib import contextmanager
 from pathlib import Path
 
 LOCK_NAME = ".lock"
+NAME_LOOKS = 50
+NAME_PAUSE = 0.01           # s between looks
 
 
 class BuildBusy(Exception):
@@ -21,6 +23,16 @@ def holder_text(content: bytes) -> str:
         return "a run that has not named itself"
 
 
+def named(descriptor: int) -> bytes:
+    """The holder's name, waiting a few looks for one that took the lock a moment ago and has not written it."""
+    for _ in range(NAME_LOOKS):
+        content = os.pread(descriptor, 4096, 0)
+        if content.strip():
+            return content
+        time.sleep(NAME_PAUSE)
+    return content
+
+
 @contextmanager
 def hold(build: Path, command: str):
     """Hold the build folder for one command; a second command fails at once, naming the holder."""
@@ -34,8 +46,7 @@ def hold(build: Path, command: str):
         try:
             fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            content = os.pread(descriptor, 4096, 0)
-            raise BuildBusy(f"{build} is in use by {holder_text(content)}") from None
+            raise BuildBusy(f"{build} is in use by {holder_text(named(descriptor))}") from None
         holder = {"pid": os.getpid(), "command": command, "started": time.strftime("%Y-%m-%d %H:%M:%S")}
         os.ftruncate(descriptor, 0)
         os.pwrite(descriptor, json.dumps(holder).encode() + b"\n", 0)

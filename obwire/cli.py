@@ -27,8 +27,8 @@ def stored_tables(corner, cell: str) -> Path:
     return BUILD / "tables" / corner.short / f"{cell}.json"
 
 
-def read_tables(corner, cell: str) -> dict:
-    """Stored tables of one cell, refused when missing or without their provenance."""
+def read_tables(corner, cell: str, kit_name: str = kit_module.KIT_NAME) -> dict:
+    """Stored tables of one cell, refused when missing, garbled, without provenance or made for another request."""
     path = stored_tables(corner, cell)
     if not path.is_file():
         raise UsageError(f"no stored tables for {cell} at {corner.short}: {path} (obwire lib removes them when it "
@@ -40,6 +40,11 @@ def read_tables(corner, cell: str) -> dict:
         raise UsageError(f"{path}: not a table file ({error})") from error
     except provenance.ProvenanceError as error:
         raise UsageError(str(error)) from error
+    origin = data["provenance"]
+    found = (data.get("cell"), origin["kit"], origin["corner"])
+    if found != (cell, kit_name, corner.name):
+        raise UsageError(f"{path} holds {' '.join(map(str, found))}, not {cell} {kit_name} {corner.name}; "
+                         f"characterise the cell again")
     return data
 
 
@@ -70,11 +75,12 @@ def command_lib(args) -> int:
             if stale.is_file():
                 stale.unlink()
                 print(f"lib: removed {stale}; it is written again only when this run completes")
+    remove_reports("lib", LIBRARY_REPORTS)
     started = time.monotonic()
     try:
         notes, effort = characterise.characterise(kit, corner, cells, BUILD, args.jobs)
     except (characterise.CharacterisationError, SimulationError, MeasureError, LibertyError, ArcError,
-            CompressionError, AxisError, RawError, provenance.ProvenanceError) as error:
+            CompressionError, AxisError, RawError, provenance.ProvenanceError, OSError) as error:
         print(f"lib: FAIL, {error}; no tables or Liberty were written for {', '.join(cells)}")
         return 1
     for note in notes:
@@ -90,13 +96,13 @@ def command_write(args) -> int:
     kit = kit_module.open_kit(args.kit)
     corner = find_corner(args.corner)
     cells = cells_argument(args.cells)
-    stored = {cell: read_tables(corner, cell) for cell in cells}
+    stored = {cell: read_tables(corner, cell, kit.name) for cell in cells}
     header, shipped = read.read_library(kit.liberty(corner.name), cells)
     for cell in cells:
         try:
             path = write.write_library(stored_tables(corner, cell), header, shipped[cell], kit.cell_area(cell),
                                        BUILD / "lib" / corner.short)
-        except (write.WriteError, KeyError, TypeError, ValueError) as error:
+        except (write.WriteError, KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
             print(f"write: FAIL, {cell}: {error!r}; its Liberty was not written")
             return 1
         print(f"wrote {path} from the tables of {provenance.describe(stored[cell]['provenance'])}")
@@ -111,7 +117,7 @@ def command_sample(args) -> int:
     kit = kit_module.open_kit(args.kit)
     corner = find_corner("tt")
     cell = kit_module.cell_name(args.cell)
-    data = read_tables(corner, cell)
+    data = read_tables(corner, cell, kit.name)
     header, shipped = read.read_library(kit.liberty(corner.name), [cell])
     cut = SAMPLE_TABLES / f"{cell}.{corner.short}.json"
     write.store_cut(data, cut)
@@ -163,6 +169,19 @@ def wire_spef(network, driver: str = DRIVER, origin: dict | None = None) -> str:
                           spef.Pin("u_rcv", sta.RECEIVER_PIN, sta.RECEIVER_CELL), origin)
 
 
+# Reports that describe the written libraries or wires; a new lib or wires run makes them stale.
+LIBRARY_REPORTS = ("prima.md", "prima_pending.txt")
+WIRE_REPORTS = ("reduction.md", "extraction.md", "energy.md", "energy_histograms.png", "pi.md")
+
+
+def remove_reports(command: str, names) -> None:
+    for name in names:
+        path = BUILD / "reports" / name
+        if path.is_file():
+            path.unlink()
+            print(f"{command}: removed {path}, which described the files this run replaces")
+
+
 def replace_file(path: Path, text: str) -> None:
     """The file appears whole or not at all."""
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
@@ -176,6 +195,7 @@ def command_wires(args) -> int:
     kit = kit_module.open_kit(args.kit)
     specs = wire_specs(args.wires)
     origin = extract.origin(kit)
+    remove_reports("wires", WIRE_REPORTS)
     started = time.monotonic()
     folder = BUILD / "spef"
     folder.mkdir(parents=True, exist_ok=True)
@@ -196,6 +216,22 @@ def command_wires(args) -> int:
     print(f"wires: {len(specs) - len(failed)} of {len(specs)} extracted in {time.monotonic() - started:.1f} s"
           + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
+
+
+def command_clean(args) -> int:
+    """Everything under build/ but its lock, which this command holds."""
+    from obwire.buildlock import LOCK_NAME
+
+    if BUILD.is_dir():
+        for entry in BUILD.iterdir():
+            if entry.name == LOCK_NAME:
+                continue
+            if entry.is_dir() and not entry.is_symlink():
+                shutil.rmtree(entry)
+            else:
+                entry.unlink()
+    print(f"clean: emptied {BUILD}")
+    return 0
 
 
 def check_ccs(args) -> int:
@@ -220,8 +256,8 @@ def run_label() -> str:
                                 text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "a tree outside git"
-    label = f"commit {commit.stdout.strip()}"
-    return label + (" with local changes" if status.stdout.strip() else "")
+    label = f"commit {commit.stdout.strip()}" + (" with local changes" if status.stdout.strip() else "")
+    return f"{label} at {provenance.now()}"
 
 
 def command_reduce(args) -> int:
@@ -332,6 +368,9 @@ def parser() -> argparse.ArgumentParser:
     reduce.add_argument("--wires", nargs="+", help="wire names, every wire by default")
     reduce.set_defaults(handler=command_reduce)
 
+    clean = sub.add_parser("clean", help="remove everything under build/, holding its lock")
+    clean.set_defaults(handler=command_clean)
+
     check = sub.add_parser("check", help="one of the project's own checks")
     check.add_argument("name")
     check.add_argument("paths", nargs="*")
@@ -355,6 +394,8 @@ def needed_tools(args) -> list[str]:
 def preflight(args) -> None:
     """Refuse an unknown kit, corner, cell, check or a missing tool before anything runs or is removed."""
     kit = kit_module.open_kit(args.kit)
+    if args.jobs is None or args.jobs < 1:
+        raise UsageError(f"--jobs must be 1 or more, got {args.jobs}")
     if args.command == "check" and args.name != "all" and args.name not in CHECKS:
         raise UsageError(f"unknown check {args.name!r}; known: all, {', '.join(CHECKS)}")
     missing = [tool for tool in needed_tools(args) if shutil.which(tool) is None]
@@ -374,11 +415,12 @@ def preflight(args) -> None:
         names = [args.cell] if args.command == "sample" else getattr(args, "cells", None)
         for cell in cells_argument(names):
             kit.require_cell(cell, corner.name)
-    if args.command in ("wires", "reduce") and args.wires:
+    names = getattr(args, "wires", None) or ([args.wire] if getattr(args, "wire", None) else None)
+    if names:
         from obwire.wires import draw
 
         try:
-            wire_specs(args.wires)
+            wire_specs(names)
         except draw.DrawError as error:
             raise UsageError(str(error)) from error
 

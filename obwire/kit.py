@@ -19,6 +19,8 @@ class Kit:
     def _existing(self, path: Path) -> Path:
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
+        if path.stat().st_size == 0:
+            raise KitError(f"kit file empty: {path}")
         return path
 
     @property

@@ -99,3 +99,48 @@ def test_garbled_lock_file_under_a_holder(tmp_path):
         result = obwire(tmp_path, "reduce")
     assert result.returncode == 1
     assert "in use by a run that has not named itself" in result.stderr
+
+
+def test_clean_is_refused_while_a_run_holds_the_build(tmp_path, holder):
+    kept = tmp_path / "build" / "tables" / "tt" / "x.json"
+    kept.parent.mkdir(parents=True)
+    kept.write_text("{}\n")
+    result = obwire(tmp_path, "clean")
+    assert result.returncode == 1
+    assert f"PID {holder.pid}" in result.stderr
+    assert kept.is_file()
+
+
+def test_clean_empties_the_build_but_its_lock(tmp_path):
+    for name in ("tables/tt/x.json", "lib/tt/x.lib", "reports/reduction.md"):
+        path = tmp_path / "build" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("old\n")
+    result = obwire(tmp_path, "clean")
+    assert result.returncode == 0, result.stderr
+    assert [entry.name for entry in (tmp_path / "build").iterdir()] == [".lock"]
+
+
+def test_a_holder_that_names_itself_late_is_still_named(tmp_path):
+    import threading
+
+    path = tmp_path / ".lock"
+    path.write_bytes(b"")
+    descriptor = os.open(path, os.O_RDWR)
+    late = threading.Timer(0.05, lambda: path.write_bytes(b'{"pid": 7, "command": "obwire wires", "started": "t"}'))
+    late.start()
+    try:
+        assert buildlock.holder_text(buildlock.named(descriptor)) == "PID 7 (obwire wires), started t"
+    finally:
+        late.join()
+        os.close(descriptor)
+
+
+def test_a_holder_that_never_names_itself_is_reported_so(tmp_path):
+    path = tmp_path / ".lock"
+    path.write_bytes(b"")
+    descriptor = os.open(path, os.O_RDWR)
+    try:
+        assert buildlock.holder_text(buildlock.named(descriptor)) == "a run that has not named itself"
+    finally:
+        os.close(descriptor)

@@ -234,3 +234,21 @@ def test_committed_report_gives_the_claims_against_the_spread():
             "decade") in text
     assert "By the 99th percentile it holds up to 1 decade" in text
     assert "claim fails on uniform ladders already (8.71 percent there" in text
+
+
+def test_interrupted_energy_check_leaves_no_old_report(tmp_path, monkeypatch):
+    from obwire import tasks
+    from obwire.checks import energy as energy_check
+
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    for name in ("energy.md", "energy_histograms.png"):
+        (reports / name).write_text("Written by obwire check energy from commit 0000000.\n")
+
+    def stopped(path):
+        raise tasks.Interrupted(15)
+
+    monkeypatch.setattr(energy_check.spef, "read_spef", stopped)
+    with pytest.raises(tasks.Interrupted):
+        energy_check.main(tmp_path, 1)
+    assert list(reports.iterdir()) == []

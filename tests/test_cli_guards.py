@@ -203,3 +203,97 @@ def test_failed_check_leaves_no_old_report(tmp_path, check, reports):
     assert result.returncode != 0
     assert "Traceback" not in result.stdout + result.stderr
     assert [name for name in reports if (folder / name).exists()] == []
+
+
+# PROBE OF 7C5463B
+
+def kit_with_empty_files(tmp_path) -> str:
+    kit = tmp_path / "pdk" / "sky130A"
+    for name in ("libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech",
+                 "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"):
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).write_text("")
+    return str(tmp_path / "pdk")
+
+
+def test_wires_with_empty_kit_files_keep_spef_and_reports(tmp_path):
+    build = tmp_path / "build"
+    for name in ("spef/met1_w0p14_l100.spef", "reports/reduction.md"):
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text("old\n")
+    result = obwire(tmp_path, "wires", pdk_root=kit_with_empty_files(tmp_path))
+    one_clean_line(result, "kit file empty")
+    assert (build / "spef" / "met1_w0p14_l100.spef").read_text() == "old\n"
+    assert (build / "reports" / "reduction.md").read_text() == "old\n"
+
+
+def test_wires_remove_the_reports_of_the_old_wires(tmp_path):
+    reports = tmp_path / "build" / "reports"
+    reports.mkdir(parents=True)
+    for name in ("reduction.md", "extraction.md", "energy.md", "pi.md", "prima.md"):
+        (reports / name).write_text("Written from commit 0000000.\n")
+    result = obwire(tmp_path, "--jobs", "2", "wires", "--wires", "met1_w0p14_l100")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert sorted(p.name for p in reports.iterdir()) == ["prima.md"]
+    assert "removed build/reports/reduction.md" in result.stdout
+
+
+def test_lib_failing_on_a_vanished_run_folder_is_one_line(tmp_path, monkeypatch, capsys):
+    from obwire import cli
+    from obwire.cells import characterise
+
+    def vanished(*arguments, **options):
+        raise FileNotFoundError(2, "No such file or directory", "build/runs/tt/x/try0/p0080.raw")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(characterise, "characterise", vanished)
+    assert cli.main(["--jobs", "1", "lib", "--cells", "buf_8"]) == 1
+    assert "lib: FAIL" in capsys.readouterr().out
+
+
+def stored(tmp_path, cell="sky130_fd_sc_hd__buf_8", **changes):
+    record = {"commit": "abc1234", "kit": "sky130A", "corner": "tt_025C_1v80", "simulator": "ngspice-45",
+              "written": "2026-12-23T00:00:00Z"}
+    data = json.loads((ROOT / "tests" / "cases" / "sample" / "sky130_fd_sc_hd__buf_8.tt.json").read_text())
+    data["cell"] = cell
+    data["provenance"] = dict(record, **{key: value for key, value in changes.items() if key in record})
+    data.update({key: value for key, value in changes.items() if key not in record})
+    path = tmp_path / "build" / "tables" / "tt" / "sky130_fd_sc_hd__buf_8.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("changes, word", [({"cell": "sky130_fd_sc_hd__nor3_1"}, "sky130_fd_sc_hd__nor3_1"),
+                                           ({"kit": "nokit"}, "nokit"),
+                                           ({"corner": "ss_100C_1v60"}, "ss_100C_1v60")])
+def test_write_refuses_tables_made_for_another_request(tmp_path, changes, word):
+    stored(tmp_path, **changes)
+    one_clean_line(obwire(tmp_path, "write", "--cells", "buf_8"), word, "characterise the cell again")
+    assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_write_passes_on_tables_made_for_the_request(tmp_path):
+    stored(tmp_path)
+    result = obwire(tmp_path, "write", "--cells", "buf_8")
+    assert result.returncode == 0, result.stderr
+    assert "from the tables of commit abc1234" in result.stdout
+
+
+def test_write_fails_cleanly_on_a_null_part(tmp_path):
+    stored(tmp_path, input_capacitance=None)
+    result = obwire(tmp_path, "write", "--cells", "buf_8")
+    assert result.returncode == 1
+    assert "write: FAIL" in result.stdout
+    assert "Traceback" not in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2"])
+def test_jobs_below_one_are_refused(tmp_path, jobs):
+    one_clean_line(obwire(tmp_path, "--jobs", jobs, "reduce"), "--jobs")
+
+
+def test_unknown_sample_wire_is_refused_like_other_unknown_wires(tmp_path):
+    result = obwire(tmp_path, "sample", "--wire", "nokit")
+    one_clean_line(result, "nokit")
+    assert result.returncode == 2

@@ -340,6 +340,8 @@ def paper_section(figures: histograms.Figures, bound: tuple[float, float], plot:
 
 def main(build: Path, jobs: int, run: str = "the current build") -> int:
     swing = find_corner(CORNER).vdd
+    for stale in ("energy.md", "energy_histograms.png"):
+        (build / "reports" / stale).unlink(missing_ok=True)
 
     def one(spec):
         try:

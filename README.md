@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the default cells (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. The CI run of 6b45621 took 277 s for the whole of `make test` on 8 cores, of which characterisation is the largest part; on 2 cores expect about three times as long.
+The main job characterises the default cells (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 7c5463b on 8 cores the main job took about 85 s after a 20 s install, 77 s of it characterisation (3.5 CPU-minutes), and the whole of `make test` took 293 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -22,7 +22,7 @@ The main job characterises the default cells (buf_8 and nor3_1) at tt and writes
 | `CORNER` | `--corner NAME` | tt | the corner of `lib` and `write` (tt, ss or ff, or the shipped name such as tt_025C_1v80) |
 | `CELLS` | `--cells ...` | buf_8 nor3_1 | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
 
-`--kit` and `--jobs` belong to `obwire` itself, so they come before the subcommand: `obwire --jobs 3 lib --corner tt --cells nor3_1`. An unknown kit, corner, cell, check or wire, or a tool missing from PATH, is refused in one line with exit code 2 before any simulation and before any file under `build/` is touched.
+`--kit` and `--jobs` belong to `obwire` itself, so they come before the subcommand: `obwire --jobs 3 lib --corner tt --cells nor3_1`. An unknown kit, corner, cell, check or wire, a `--jobs` below 1, an empty or missing kit file, or a tool missing from PATH, is refused in one line with exit code 2 before any simulation and before any file under `build/` is touched.
 
 Every `obwire` command except `sample` holds `build/.lock` while it runs. A second command on the same build folder stops at once with exit code 1 and names the holder by PID, command line and start time. The kernel drops the lock when the holder ends, even when it is killed, so no stale lock is left.
 
@@ -33,7 +33,9 @@ SIGTERM or SIGINT (Ctrl-C) stops every ngspice, Magic and OpenSTA run and every 
 Nothing that a failed run did not renew is left to look current:
 - `obwire lib` removes a cell's stored tables and Liberty when it starts on the cell, and writes both only when the run completes. `obwire write` then refuses a cell with no stored tables, and names the command that makes them.
 - `obwire wires` reads the kit's Magic and tech LEF files before it touches `build/`, replaces each SPEF only with a complete new one, and removes the SPEF of a wire that failed.
-- `obwire reduce` and the checks remove their old report when they start.
+- `obwire reduce` and the checks remove their old report when they start. `obwire lib` removes the reports that describe the libraries (`prima.md`), and `obwire wires` those that describe the wires (`reduction.md`, `extraction.md`, `energy.md`, `pi.md`).
+- `obwire write` refuses tables made for another cell, kit or corner.
+- `make clean` runs `obwire clean`, which holds the lock, so it cannot empty `build/` under a running command.
 
 The stored tables carry their provenance (commit, kit, corner, ngspice version and time), `obwire write` prints it for each Liberty it writes, and each Liberty carries it as `comment`, `revision` and `date`. Each SPEF carries its extraction date in `*DATE` and the extraction corner, kit, Magic version and commit in comment lines below the header.
 
