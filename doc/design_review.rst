@@ -195,7 +195,7 @@ part and the row of ``signoff/pending`` that stands for it.
        largest error and up to 1 decade by the 99th percentile, and eq. 15's typical 8 percent fails
        on uniform ladders already (8.71 percent). ``tests/test_histograms.py`` covers the spread
        generator, the nearest-rank percentile, the share past a limit and a two-section ladder
-       worked by hand. ``tests/test_check_energy.py`` holds each claim just inside and just past its
+       whose modes are written in closed form. ``tests/test_check_energy.py`` holds each claim just inside and just past its
        limit, the wording of the report and the committed report. The plan puts eq. 15's largest mean
        error at 8.0 to 9.0 percent at every spread; the report finds that up to 2 decades only, with
        9.85 percent at 2.5 decades and 11.37 percent at 3.
