@@ -247,17 +247,12 @@ def check_prima(args) -> int:
 
 
 def run_label() -> str:
-    """The commit a report comes from, for the report's own text."""
-    import subprocess
-
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    label = f"commit {commit.stdout.strip()}" + (" with local changes" if status.stdout.strip() else "")
-    return f"{label} at {provenance.now()}"
+    """The commit and time a report comes from, for the report's own text."""
+    commit = provenance.commit()
+    if commit == "outside git":
+        return f"a tree outside git at {provenance.now()}"
+    local = " with local changes" if commit.endswith("+local") else ""
+    return f"commit {commit.removesuffix('+local')}{local} at {provenance.now()}"
 
 
 def command_reduce(args) -> int:
