@@ -10,6 +10,7 @@ from pathlib import Path
 from obwire import kit as kit_module
 from obwire import provenance
 from obwire.corners import corner as find_corner
+from obwire.text import replace_text
 
 DEFAULT_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor3_1"]
 BUILD = Path("build")
@@ -100,7 +101,7 @@ def command_write(args) -> int:
     header, shipped = read.read_library(kit.liberty(corner.name), cells)
     for cell in cells:
         try:
-            path = write.write_library(stored_tables(corner, cell), header, shipped[cell], kit.cell_area(cell),
+            path = write.write_library(stored[cell], header, shipped[cell], kit.cell_area(cell),
                                        BUILD / "lib" / corner.short)
         except (write.WriteError, KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
             print(f"write: FAIL, {cell}: {error!r}; its Liberty was not written")
@@ -182,13 +183,6 @@ def remove_reports(command: str, names) -> None:
             print(f"{command}: removed {path}, which described the files this run replaces")
 
 
-def replace_file(path: Path, text: str) -> None:
-    """The file appears whole or not at all."""
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def command_wires(args) -> int:
     from obwire.wires import extract
 
@@ -210,7 +204,7 @@ def command_wires(args) -> int:
             failed.append(spec.name)
             continue
         network = result.network
-        replace_file(path, wire_spef(network, origin=origin))
+        replace_text(path, wire_spef(network, origin=origin))
         print(f"{spec.name}: {len(network.resistors)} segments, {network.total_resistance:.2f} ohm, "
               f"{network.total_capacitance * 1e15:.3f} fF, wrote {path}")
     print(f"wires: {len(specs) - len(failed)} of {len(specs)} extracted in {time.monotonic() - started:.1f} s"
@@ -287,7 +281,7 @@ def command_reduce(args) -> int:
                "three moments of the driving-point admittance. The equivalent time constant is the paper's eq. 13, "
                "the Elmore column is the sum of the admittance's pole time constants, and the step energy is the "
                f"modal energy of a {swing:g} V step.", ""]
-    replace_file(report, "\n".join(heading + lines) + "\n")
+    replace_text(report, "\n".join(heading + lines) + "\n")
     print(f"reduce: wrote {report}")
     return 0
 

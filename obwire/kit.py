@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from obwire.text import replace_text
+
 KIT_NAME = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 
@@ -80,12 +82,9 @@ class Kit:
         text = "\n".join(kept_lines) + "\n"
         if text.count("models_fet.spice") != 1:
             raise KitError(f"{combined}: section {process!r} must include continuous/models_fet.spice once")
-        folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"sky130_transistors_{process}.spice"
         if not path.is_file() or path.read_text() != text:
-            temporary = path.with_suffix(f".{os.getpid()}.tmp")
-            temporary.write_text(text)
-            os.replace(temporary, path)
+            replace_text(path, text)
         return path.resolve()
 
     def subcircuit(self, cell: str) -> str:

@@ -131,3 +131,13 @@ def test_extraction_origin_names_magic_and_the_kit():
 def test_commit_is_read_from_the_package_checkout(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert provenance.commit() != "outside git"
+
+
+def test_replace_text_leaves_the_whole_file_and_no_temporary(tmp_path):
+    from obwire.text import replace_text
+
+    path = tmp_path / "lib" / "tt" / "x.lib"
+    replace_text(path, "old\n")
+    replace_text(path, "new\n")
+    assert path.read_text() == "new\n"
+    assert [entry.name for entry in path.parent.iterdir()] == ["x.lib"]

@@ -11,6 +11,7 @@ from obwire.cells import arcs as arcs_module
 from obwire.cells import ccs, grid
 from obwire.liberty import read as liberty_read
 from obwire.spice import raw, session
+from obwire.text import replace_text
 
 T_START = 0.05              # ns before the input edge starts
 REFINE_ROUNDS = 3           # bisection rounds of the grid
@@ -439,10 +440,7 @@ def tables(cell: CellPlan) -> dict:
 
 
 def store(data: dict, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data))
-    os.replace(temporary, path)
+    replace_text(path, json.dumps(data))
 
 
 def characterise(kit, corner, cells: list[str], build: Path, workers: int | None = None,
