@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obwire.cells import grid
+from obwire.cells import ccs, grid
 from obwire.cells.ccs import CompressionError, compress_vector, vector_window
 
 CASES = Path(__file__).parent / "cases" / "ccs"
@@ -206,14 +206,22 @@ def test_zero_delay_case_is_near_zero():
     assert abs(float(header["delay"])) < 0.001
 
 
-def noisy_vector():
+def noisy_vector(spread=1.0):
     generator = np.random.default_rng(1)
     time = np.linspace(0.0, 1.0, 4001)
-    return time, 1.0 + generator.uniform(-1.0, 1.0, time.size)
+    return time, 1.0 + generator.uniform(-spread, spread, time.size)
+
+
+def test_full_swing_noise_cannot_be_read_in_the_voltage_domain():
+    # Current from near zero to twice its mean between neighbouring samples makes prima's
+    # current-against-voltage reading run 113 ps slow even with every sample kept.
+    time, current = noisy_vector()
+    with pytest.raises(CompressionError, match="voltage-domain crossing error"):
+        compress_vector(time, current, 1.0, 1.0, "rise", 0.5, max_points=time.size)
 
 
 def test_compress_noise_needs_more_than_max_points():
-    time, current = noisy_vector()
+    time, current = noisy_vector(0.2)
     needed = compress_vector(time, current, 1.0, 1.0, "rise", 0.5, max_points=time.size)[0].size
     assert needed > MAX_POINTS
 
@@ -311,3 +319,59 @@ def test_large_delay_keeps_its_share():
     capped = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0)[0].size
     shared = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.4)[0].size
     assert shared <= capped
+
+
+# VOLTAGE-DOMAIN READING
+
+def test_voltage_domain_time_against_hand_calculation():
+    # 1 to 3 mA over 1 ns into 1 pF reaches 2 V. Read as current against voltage the current is
+    # 1 mA + 1 mA/V * V, so 0.9 V is reached at ln(1.9) ns, against 0.5724 ns in time.
+    time, drive = np.array([0.0, 1.0]), np.array([1.0, 3.0])
+    (middle,) = ccs._voltage_domain_times(time, drive, 1.0, 1.8, 1.0, (0.5,))
+    assert middle == pytest.approx(math.log(1.9), rel=1e-9)
+    (swept,) = ccs._crossing_times(time, drive, 1.0, 1.0, 1.8, (0.5,))
+    assert swept == pytest.approx((math.sqrt(4.6) - 1.0) / 2.0, rel=1e-9)
+
+
+def test_voltage_domain_time_of_a_constant_current_is_the_time_domain_one():
+    time, drive = np.array([0.0, 0.5, 2.0]), np.array([2.0, 2.0, 2.0])
+    lower, middle = ccs._voltage_domain_times(time, drive, 1.0, 1.8, -1.0, (0.2, 0.5))
+    assert (lower, middle) == pytest.approx((0.72, 0.45))
+
+
+def test_voltage_domain_time_of_a_zero_start_never_arrives():
+    time, drive = np.array([0.0, 1.0]), np.array([0.0, 3.0])
+    assert ccs._voltage_domain_times(time, drive, 1.0, 1.8, 1.0, (0.5,)) == [math.inf]
+
+
+def steep_foot():
+    # A current that rises 20 times over the first 40 percent of the edge, as in nor3_1's fall.
+    time = np.linspace(0.0, 1.0, 2001)
+    return time, np.where(time < 0.4, 0.1 + 4.75 * time, 2.0) * (1.0 - np.exp(-(1.0 - time) / 0.02))
+
+
+def test_compression_holds_the_voltage_domain_crossings():
+    time, current = steep_foot()
+    full = np.array(ccs._crossing_times(time, current, 1.0, 1.0, 1.8, (0.2, 0.5, 0.8)))
+    kept_time, kept_current = compress_vector(time, current, 1.0, 1.8, "rise", 0.5)
+    domain = np.array(ccs._voltage_domain_times(kept_time, kept_current, 1.0, 1.8, 1.0, (0.2, 0.5, 0.8)))
+    assert np.max(np.abs(domain - full)) <= 0.005 * 0.5
+
+    # Three samples of the foot alone meet the time-domain crossings but not the voltage-domain ones.
+    foot = np.searchsorted(time, [0.0, 0.4, 1.0])
+    loose = np.array(ccs._voltage_domain_times(time[foot], current[foot], 1.0, 1.8, 1.0, (0.2, 0.5, 0.8)))
+    assert np.max(np.abs(loose - full)) > 0.005 * 0.5
+
+
+@pytest.mark.parametrize("name", ["buf_8_rise.txt", "buf_8_fall.txt"])
+def test_window_of_simulated_vector_reads_right_in_the_voltage_domain(name):
+    header, time, current = load_case(name)
+    edge, load, vdd = header["edge"], float(header["load"]), float(header["vdd"])
+    window_time, window_current = vector_window(time, current, edge)
+    sign = 1.0 if edge == "rise" else -1.0
+    full = np.array(ccs._crossing_times(window_time, window_current, sign, load, vdd, (0.2, 0.5, 0.8)))
+    kept_time, kept_current = compress_vector(window_time, window_current, load, vdd, edge,
+                                              float(header["transition"]))
+    domain = np.array(ccs._voltage_domain_times(kept_time, sign * kept_current, load, vdd, sign, (0.2, 0.5, 0.8)))
+    bound = max(0.005 * float(header["transition"]), 1e-4)
+    assert np.max(np.abs(domain - full)) <= bound

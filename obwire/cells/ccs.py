@@ -110,6 +110,55 @@ def _crossing_times(time, current, sign, load, vdd, fractions):
     return result
 
 
+def _voltage_domain_times(time, drive, load, vdd, sign, fractions):
+    """Threshold times of a vector integrated as OpenSTA's prima integrates it.
+
+    prima keeps the kept samples as a table of current against the integrated voltage, linear
+    between samples, and marches dt = C dV / I(V) from the first sample. Inside an interval the
+    current then grows exponentially with time, so a foot where the current rises steeply is
+    crossed more slowly than the time-domain vector crosses it.
+    """
+    swept = _swept(time, drive) / load
+    result = []
+    for fraction in fractions:
+        target = (fraction if sign > 0 else 1.0 - fraction) * vdd
+        hits = np.flatnonzero(swept >= target)
+        if hits.size == 0:
+            result.append(np.inf)
+            continue
+        end = int(hits[0])
+        elapsed = 0.0
+        for k in range(max(end, 1)):
+            low, high = swept[k], min(swept[k + 1], target)
+            current_low, current_high = drive[k], drive[k + 1]
+            if high <= low:
+                continue
+            if current_low <= 0.0:
+                return [np.inf] * len(fractions)
+            slope = (current_high - current_low) / (swept[k + 1] - low)
+            if abs(slope) * (high - low) < 1e-9 * current_low:
+                elapsed += load * (high - low) / current_low
+            else:
+                argument = 1.0 + slope * (high - low) / current_low
+                if argument <= 0.0:
+                    return [np.inf] * len(fractions)
+                elapsed += load * np.log(argument) / slope
+        result.append(time[0] + elapsed)
+    return result
+
+
+def _interval_stretch(time, drive, index):
+    """Time each kept interval takes in the voltage domain, less its own length."""
+    start, end = drive[index[:-1]], drive[index[1:]]
+    step = np.diff(time[index])
+    ratio = np.where(start > 0.0, end / np.where(start > 0.0, start, 1.0), np.inf)
+    near_one = np.abs(ratio - 1.0) < 1e-6
+    safe = np.where(near_one | ~np.isfinite(ratio) | (ratio <= 0.0), 2.0, ratio)
+    factor = np.where(near_one, 1.0, 0.5 * (1.0 + safe) * np.log(safe) / (safe - 1.0))
+    factor = np.where(np.isfinite(ratio) & (ratio > 0.0), factor, np.inf)
+    return step * (factor - 1.0)
+
+
 # VECTOR WINDOW
 
 def _swept(time, drive):
@@ -219,6 +268,7 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
 
     keep = np.zeros(time.size, dtype=bool)
     keep[[0, time.size - 1, peak_index]] = True
+    readable = bool(np.all(sign * current[:-1] > 0.0) and sign * current[-1] >= 0.0)
 
     # Greedy insertion
     # Where the charge or a crossing is off, the kept interval with the largest error area is
@@ -237,7 +287,17 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
             late_crossing = float(max(kept_times[worst_crossing], full_times[worst_crossing]))
         except CompressionError:
             time_error, late_crossing = np.inf, time[-1]
-        bounds_hold = charge_error <= charge_bound and time_error <= time_bound
+        # Voltage-domain crossings
+        # prima reads the kept samples as current against voltage, so the crossings it integrates
+        # are held to the same bound as the time-domain ones. A vector that still holds samples of
+        # the wrong sign has no such reading and is left to the time-domain bounds.
+        domain_error, domain_times = 0.0, full_times
+        if readable:
+            domain_times = np.array(_voltage_domain_times(kept_time, sign * kept_current, load, vdd, sign,
+                                                          fractions))
+            domain_error = float(np.max(np.abs(domain_times - full_times)))
+        bounds_hold = (charge_error <= charge_bound and time_error <= time_bound
+                       and domain_error <= time_bound)
         worst = int(np.argmax(error))
 
         if bounds_hold and (error[worst] < current_bound or index.size >= target_points):
@@ -246,11 +306,22 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
             raise CompressionError(
                 f"{edge} vector of {time.size} samples misses its bounds with {index.size} points: "
                 f"charge error {100 * charge_error / abs(full_charge):.3f} percent (bound "
-                f"{100 * CHARGE_BOUND:.1f}), crossing error {time_error * 1e3:.4f} ps (bound "
-                f"{time_bound * 1e3:.4f} ps), current error {100 * error[worst] / abs(current[peak_index]):.2f} "
-                f"percent of peak")
+                f"{100 * CHARGE_BOUND:.1f}), crossing error {time_error * 1e3:.4f} ps, voltage-domain crossing "
+                f"error {domain_error * 1e3:.4f} ps (bound {time_bound * 1e3:.4f} ps), current error "
+                f"{100 * error[worst] / abs(current[peak_index]):.2f} percent of peak")
         if charge_error > charge_bound:
             worst = _worst_interval_sample(time, error, index)
+        elif domain_error > time_bound and time_error <= time_bound:
+            # The interval whose voltage-domain crossing runs longest past its own length is split.
+            late = float(np.max(np.where(np.isfinite(domain_times), domain_times, time[-1])))
+            stretch = np.abs(_interval_stretch(time, sign * current, index))
+            stretch = np.where(time[index[:-1]] < max(late, float(np.max(full_times))), stretch, -1.0)
+            worst = int(np.argmax(np.abs(error)))
+            for interval in np.argsort(stretch)[::-1]:
+                low, high = index[interval], index[interval + 1]
+                if high - low >= 2 and stretch[interval] >= 0:
+                    worst = int(low + 1 + np.argmax(np.abs(error[low + 1:high])))
+                    break
         elif time_error > time_bound:
             # A crossing moves with the charge gained before it, so the kept interval ahead of the
             # crossing whose signed error area is largest is split.
