@@ -234,6 +234,12 @@ def check_ccs(args) -> int:
     return ccs.main(args.paths or sorted(str(p) for p in (BUILD / "lib").glob("*/*.lib")))
 
 
+def check_unseen(args) -> int:
+    from obwire.checks import unseen
+
+    return unseen.main(BUILD, args.jobs, args.kit)
+
+
 def check_prima(args) -> int:
     from obwire.checks import prima
 
@@ -311,7 +317,7 @@ def check_pi(args) -> int:
 
 
 CHECKS = {"extraction": check_extraction, "spef": check_spef, "energy": check_energy, "pi": check_pi,
-          "ccs": check_ccs, "prima": check_prima}
+          "ccs": check_ccs, "unseen": check_unseen, "prima": check_prima}
 
 
 def command_check(args) -> int:
@@ -370,7 +376,8 @@ def parser() -> argparse.ArgumentParser:
 # PREFLIGHT
 
 TOOLS = {"run": ("ngspice", "magic"), "lib": ("ngspice",), "wires": ("magic",)}
-CHECK_TOOLS = {"spef": ("sta",), "energy": ("ngspice",), "pi": ("ngspice",), "prima": ("ngspice", "sta")}
+CHECK_TOOLS = {"spef": ("sta",), "energy": ("ngspice",), "pi": ("ngspice",), "unseen": ("ngspice",),
+               "prima": ("ngspice", "sta")}
 
 
 def needed_tools(args) -> list[str]:

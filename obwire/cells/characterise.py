@@ -375,13 +375,34 @@ def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> 
     return notes
 
 
-def misses(plan: ArcPlan, low: tuple, high: tuple, middle: tuple) -> bool:
+def misses(plan: ArcPlan, place, others: list[float], probes: list[float]) -> bool:
+    """True where linear interpolation across one interval misses its middle anywhere along the other axis.
+
+    place(other, end) gives the (slew, load) of the interval's low, high or middle point at one point of the
+    other axis, and probes are the points of the other axis where the middle was simulated.
+    """
+    positions = [k for k, other in enumerate(others) if other in probes]
     for edge in ("rise", "fall"):
-        a, b, m = (worst_at(plan, edge, *p) for p in (low, high, middle))
         for name in ("delay", "transition"):
-            guess = (getattr(a, name) + getattr(b, name)) / 2
-            if grid.exceeds(guess, getattr(m, name), REFINE_FRACTION, REFINE_ABSOLUTE):
+            guesses, measured = [], []
+            for other in others:
+                low, high = (getattr(worst_at(plan, edge, *place(other, end)), name) for end in ("low", "high"))
+                guesses.append((low + high) / 2)
+                if other in probes:
+                    measured.append(guesses[-1] - getattr(worst_at(plan, edge, *place(other, "middle")), name))
+            # The error moves slowly across the other axis, so between probes it is interpolated. The bound
+            # does not: where the value passes through zero it falls to the absolute floor, so every point of
+            # the other axis and every sign change between two of them is held to its own bound.
+            errors = np.interp(np.arange(len(others)), positions, measured)
+            values = np.asarray(guesses) - errors
+            if any(grid.exceeds(v + e, v, REFINE_FRACTION, REFINE_ABSOLUTE) for v, e in zip(values, errors)):
                 return True
+            for k in range(len(others) - 1):
+                a, b = values[k], values[k + 1]
+                if a * b < 0:
+                    error = errors[k] + a / (a - b) * (errors[k + 1] - errors[k])
+                    if grid.exceeds(error, 0.0, REFINE_FRACTION, REFINE_ABSOLUTE):
+                        return True
     return False
 
 
@@ -392,12 +413,14 @@ def sampled(axis: list[float]) -> list[float]:
 
 def slew_split(plan: ArcPlan, low: float, mid: float, loads: list[float]) -> bool:
     high = plan.slews[plan.slews.index(low) + 1]
-    return any(misses(plan, (low, load), (high, load), (mid, load)) for load in loads)
+    ends = {"low": low, "high": high, "middle": mid}
+    return misses(plan, lambda load, end: (ends[end], load), plan.loads, loads)
 
 
 def load_split(plan: ArcPlan, low: float, mid: float, slews: list[float]) -> bool:
     high = plan.loads[plan.loads.index(low) + 1]
-    return any(misses(plan, (slew, low), (slew, high), (slew, mid)) for slew in slews)
+    ends = {"low": low, "high": high, "middle": mid}
+    return misses(plan, lambda slew, end: (slew, ends[end]), plan.slews, slews)
 
 
 def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:

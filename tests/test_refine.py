@@ -1,0 +1,76 @@
+import pytest
+
+from obwire.cells import arcs, characterise
+
+SLEWS = [1.0, 2.0, 3.0, 4.0, 5.0]           # probed at 1, 3 and 5
+LOW, MIDDLE, HIGH = 1.0, 1.5, 2.0
+TRANSITION = 0.5                             # ns, flat, so only the delay decides
+GENTLE = {1.0: 0.45, 2.0: 0.35, 3.0: 0.25, 4.0: 0.02, 5.0: -0.15}     # ns at the middle, small at slew 4
+CROSSING = {1.0: 0.45, 2.0: 0.35, 3.0: 0.1, 4.0: -0.1, 5.0: -0.3}     # ns, through zero between slews 3 and 4
+
+
+def arc():
+    return arcs.Arc("A", "X", "positive_unate", [arcs.Candidate((), "rise", "rise"), arcs.Candidate((), "fall", "fall")])
+
+
+def result(candidate, slew, load, delay):
+    return characterise.Result(candidate, slew, load, delay, TRANSITION, 0.0, [], [], 0.0)
+
+
+def plan_across_loads(middle_values, bulge):
+    """A load interval whose middle lies `bulge` ns above the straight line at every slew, and whose
+    middle values are `middle_values`."""
+    plan = characterise.ArcPlan(arc(), list(SLEWS), [LOW, HIGH], {})
+    for slew, value in middle_values.items():
+        for candidate in (0, 1):
+            plan.results[(candidate, slew, LOW)] = result(candidate, slew, LOW, value - bulge - 0.05)
+            plan.results[(candidate, slew, HIGH)] = result(candidate, slew, HIGH, value - bulge + 0.05)
+            if slew in characterise.sampled(SLEWS):
+                plan.results[(candidate, slew, MIDDLE)] = result(candidate, slew, MIDDLE, value)
+    return plan
+
+
+def plan_across_slews(middle_values, bulge):
+    """The same surface with the axes swapped, for the slew interval's split."""
+    plan = characterise.ArcPlan(arc(), [LOW, HIGH], list(SLEWS), {})
+    for load, value in middle_values.items():
+        for candidate in (0, 1):
+            plan.results[(candidate, LOW, load)] = result(candidate, LOW, load, value - bulge - 0.05)
+            plan.results[(candidate, HIGH, load)] = result(candidate, HIGH, load, value - bulge + 0.05)
+            if load in characterise.sampled(SLEWS):
+                plan.results[(candidate, MIDDLE, load)] = result(candidate, MIDDLE, load, value)
+    return plan
+
+
+def test_sampled_takes_every_other_point_and_the_last():
+    assert characterise.sampled(SLEWS) == [1.0, 3.0, 5.0]
+    assert characterise.sampled(SLEWS[:4]) == [1.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("values", [GENTLE, CROSSING])
+@pytest.mark.parametrize("bulge, split", [(0.00081, True), (-0.00081, True), (0.00079, False), (-0.00079, False)])
+def test_small_value_between_probes_holds_the_absolute_floor(values, bulge, split):
+    # Every probe reads its error against 2 percent of 100 ps or more, so only the floor at the point
+    # between probes, or at the zero crossing, can split the interval.
+    probes = characterise.sampled(SLEWS)
+    assert characterise.load_split(plan_across_loads(values, bulge), LOW, MIDDLE, probes) is split
+    assert characterise.slew_split(plan_across_slews(values, bulge), LOW, MIDDLE, probes) is split
+
+
+@pytest.mark.parametrize("bulge, split", [(0.00201, True), (-0.00201, True), (0.00199, False), (-0.00199, False)])
+def test_large_values_hold_two_percent(bulge, split):
+    values = {slew: 0.1 for slew in SLEWS}    # 2 percent of 100 ps is 2 ps
+    probes = characterise.sampled(SLEWS)
+    assert characterise.load_split(plan_across_loads(values, bulge), LOW, MIDDLE, probes) is split
+
+
+def test_error_between_probes_is_interpolated():
+    # The probe at slew 3 misses by 1.6 ps and the one at 5 by nothing, so slew 4, where the
+    # value is 20 ps, is read as 0.8 ps off, on its floor.
+    plan = plan_across_loads(GENTLE, 0.0)
+    for candidate in (0, 1):
+        plan.results[(candidate, 3.0, MIDDLE)] = result(candidate, 3.0, MIDDLE, GENTLE[3.0] + 0.00159)
+    assert not characterise.load_split(plan, LOW, MIDDLE, characterise.sampled(SLEWS))
+    for candidate in (0, 1):
+        plan.results[(candidate, 3.0, MIDDLE)] = result(candidate, 3.0, MIDDLE, GENTLE[3.0] + 0.00163)
+    assert characterise.load_split(plan, LOW, MIDDLE, characterise.sampled(SLEWS))

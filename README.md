@@ -53,6 +53,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
+| `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
@@ -70,7 +71,7 @@ The commands write these reports under `build/reports/`. Each names the command 
 | `pi.md` | `obwire check pi` |
 | `prima.md`, `prima_pending.txt` | `obwire check prima` |
 
-`obwire check spef` and `obwire check ccs` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
+`obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
 
 ## Tools
 
