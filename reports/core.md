@@ -44,6 +44,19 @@ NLDM (`dmp_ceff_elmore`) met the bound on all 64 rows. `ccs_ceff` gave the NLDM 
 
 `prima` met the bound at the fastest slews, and missed at 1 ns and over by up to 958 ps. It also missed at stored grid points, where nothing is interpolated, while the written vector integrated into its own load met ngspice within 0.5 percent on delay and slew. Those misses stand on `signoff/pending` with reasons starting 'tool: OpenSTA prima'. One weakness of our vectors was found on the way: read as current linear in voltage between samples, as an I(V) reader does, a compressed slow-slew vector crosses 50 percent tens to hundreds of ps late (nor3_1 A at 6.84 ns and 52 fF: +41 ps with 47 points, against +2 ps for the 429 simulated samples). The compression bounds hold the crossing only as read linearly in time.
 
+## Refinement where the delay passes through zero
+
+Each interval is probed at every other point of the other axis and at its last. The interpolation error moves slowly across the other axis, but its bound does not, because where the delay passes through zero 2 percent of it falls below the 0.8 ps floor. Up to commit 6086c43 each probe was held to the bound of its own value alone. The buf_8 A to X load interval from 0.141 to 0.232 pF was closed in round 2 by probes at 5 and 14.1 ns, which missed by -0.48 ps (of 247 ps) and -3.52 ps (of -297 ps). At 9.54 ns, which was not probed, the middle misses by -2.51 ps at a delay of 2.3 ps (from the tables of a83a40c, which hold that middle). Now the error between probes is interpolated from the probes on either side, and every point of the other axis and every sign change between two of them is held to its own bound.
+
+| Figure | Refinement of 6086c43 | a83a40c |
+|---|---|---|
+| points, `obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1` | 5882 | 6588 |
+| CPU-minutes and wall time of that run, 3 workers | 8.0, 179 s | 9.8, 222 s |
+| buf_8 A rise at 9.139 ns and 0.1939 pF, table minus ngspice (34.39 ps), `obwire check unseen` | -2.60 ps | -0.63 ps |
+| nor3_1 A rise at 4.8211 ns and 4.625 fF, table minus ngspice (-6.82 ps), `obwire check unseen` | -2.21 ps | -0.80 ps |
+
+Both runs are of a83a40c, the first with `obwire/cells/characterise.py` of 6086c43. The extra points are the rows and columns that the floor asks for where the delay is small or passes through zero (buf_8 gains 3 loads and 1 slew, nor3_1 6 loads and 3 slews over its three arcs).
+
 ## Cost
 
 | Run | Sessions | Points | CPU-minutes | Wall |
