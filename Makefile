@@ -10,7 +10,7 @@ CORNER ?= tt
 # --kit and --jobs belong to obwire itself, so they come before the subcommand.
 OBWIRE_JOBS := $(OBWIRE) --kit $(KIT) --jobs $(JOBS)
 
-.PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi test pytest signoff pending clean
+.PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi check-sta test pytest signoff pending clean
 
 all: run
 
@@ -51,6 +51,9 @@ check-energy: wires
 
 check-pi: wires
 	$(OBWIRE_JOBS) check pi
+
+check-sta: install
+	$(OBWIRE_JOBS) check sta
 
 pytest: install
 	$(PY) -m pytest -q

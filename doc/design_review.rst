@@ -62,7 +62,8 @@ part and the row of ``signoff/pending`` that stands for it.
        axes fails.
      - ``tests/test_vector.py`` (``within_axes`` just past the last load and slew fails, just inside
        passes) and the axis guard of ``obwire check prima``, tested in
-       ``tests/test_check_prima.py``. The STA check on the longest wire is not built.
+       ``tests/test_check_prima.py``. ``obwire check sta`` applies the same guard to the net load
+       OpenSTA reports on every wire, tested just outside both axes in ``tests/test_check_sta.py``.
    * - DR-7
      - A 0.5 percent bound on the crossing time cannot hold where the delay is near zero.
      - high
@@ -96,12 +97,13 @@ part and the row of ``signoff/pending`` that stands for it.
      - Five minutes of STA covers too few slews and wires, and one session per cell loads one core.
      - medium
      - A fixed CI sample and sessions split by arc group.
-     - Not built (``release1:proof:sta``).
+     - ``obwire check sta``: one session per cell, arc and wire; ``--all`` runs the sweep.
    * - DR-12
      - The far end of one driver on one wire was held to the 10 percent path bound.
      - medium
      - 5 percent or 2 ps at the driver pin and far end; 10 percent only for whole paths.
-     - Not built (``release1:proof:sta``).
+     - ``obwire check sta``, with cases just past 5 percent and 2 ps on each gated figure in
+       ``tests/test_check_sta.py``.
    * - DR-13
      - At ebufn_2's first load point the deck capacitor carries 0.9 fC, which OpenSTA integrates into
        3.254 fF and reaches 0.28 V.
@@ -162,13 +164,15 @@ part and the row of ``signoff/pending`` that stands for it.
      - The driver-pin slew on a resistive wire is 6 to 15 percent low in every calculator.
      - high
      - Driver-pin slew reported and listed; far-end arrival and slew gated.
-     - Not built (``release1:proof:sta``).
+     - ``obwire check sta`` lists its misses under ``sta_pin_slew:`` in ``signoff/pending``.
    * - DR-23
      - prima's effective load jumped between steps on the 100 and 500 um lines.
      - high
      - The STA check fails non-monotonic waveforms; a replay decides between our vectors and
        OpenSTA.
-     - Not built (``release1:proof:sta``).
+     - ``obwire check sta`` reads prima's trace and fails a step of more than 0.1 mV against the edge
+       or a far node that misses a threshold. The deciding proof is not written yet, so every such
+       row fails.
    * - DR-24
      - Several ports on one net crash Magic's extresist, and an edge label loses the last segment.
      - high
@@ -264,7 +268,8 @@ SUM needed a split only at a skipped row).
        crash in ``report_dcalc``.
      - medium
      - The STA check fails a net that ``report_parasitic_annotation`` calls partially unannotated.
-     - Not built (``release1:proof:sta``).
+     - ``obwire check sta`` through the wire testbench's judge, tested on a partially annotated log
+       in ``tests/test_check_sta.py``.
    * - R-7
      - Found by the delay part of ``obwire check ccs`` (R-1): on a 0.8 ns edge, 0.5 percent of the
        transition lets compression move a near-zero delay by 4 ps, and six nor3_1 vectors read 2.0 to

@@ -171,8 +171,9 @@ def wire_spef(network, driver: str = DRIVER, origin: dict | None = None) -> str:
 
 
 # Reports that describe the written libraries or wires; a new lib or wires run makes them stale.
-LIBRARY_REPORTS = ("prima.md", "prima_pending.txt")
-WIRE_REPORTS = ("reduction.md", "extraction.md", "energy.md", "energy_histograms.png", "pi.md")
+LIBRARY_REPORTS = ("prima.md", "prima_pending.txt", "sta.md", "sta_sweep.md")
+WIRE_REPORTS = ("reduction.md", "extraction.md", "energy.md", "energy_histograms.png", "pi.md", "sta.md",
+                "sta_sweep.md")
 
 
 def remove_reports(command: str, names) -> None:
@@ -310,8 +311,14 @@ def check_pi(args) -> int:
     return pi.main(BUILD, args.jobs, run_label(), args.kit)
 
 
+def check_sta(args) -> int:
+    from obwire.checks import sta
+
+    return sta.main(BUILD, args.jobs, run_label(), args.kit, sweep=args.name == "sta" and args.sweep)
+
+
 CHECKS = {"extraction": check_extraction, "spef": check_spef, "energy": check_energy, "pi": check_pi,
-          "ccs": check_ccs, "prima": check_prima}
+          "ccs": check_ccs, "prima": check_prima, "sta": check_sta}
 
 
 def command_check(args) -> int:
@@ -363,6 +370,7 @@ def parser() -> argparse.ArgumentParser:
     check = sub.add_parser("check", help="one of the project's own checks")
     check.add_argument("name")
     check.add_argument("paths", nargs="*")
+    check.add_argument("--all", dest="sweep", action="store_true", help="sta only: every arc, wire and more slews")
     check.set_defaults(handler=command_check)
     return top
 
@@ -370,7 +378,8 @@ def parser() -> argparse.ArgumentParser:
 # PREFLIGHT
 
 TOOLS = {"run": ("ngspice", "magic"), "lib": ("ngspice",), "wires": ("magic",)}
-CHECK_TOOLS = {"spef": ("sta",), "energy": ("ngspice",), "pi": ("ngspice",), "prima": ("ngspice", "sta")}
+CHECK_TOOLS = {"spef": ("sta",), "energy": ("ngspice",), "pi": ("ngspice",), "prima": ("ngspice", "sta"),
+               "sta": ("ngspice", "sta")}
 
 
 def needed_tools(args) -> list[str]:
@@ -387,6 +396,8 @@ def preflight(args) -> None:
         raise UsageError(f"--jobs must be 1 or more, got {args.jobs}")
     if args.command == "check" and args.name != "all" and args.name not in CHECKS:
         raise UsageError(f"unknown check {args.name!r}; known: all, {', '.join(CHECKS)}")
+    if args.command == "check" and args.sweep and args.name != "sta":
+        raise UsageError("--all belongs to obwire check sta alone")
     missing = [tool for tool in needed_tools(args) if shutil.which(tool) is None]
     if missing:
         raise UsageError(f"{', '.join(missing)} not on PATH; obwire {args.command} needs "

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CHECKS = ["extraction", "spef", "energy", "pi", "ccs", "prima", "all"]
+CHECKS = ["extraction", "spef", "energy", "pi", "ccs", "prima", "sta", "all"]
 COMMANDS = [["run"], ["lib"], ["write"], ["sample"], ["wires"], ["reduce"]] + [["check", name] for name in CHECKS]
 PYTHON_BIN = str(Path(sys.executable).parent)
 
@@ -76,6 +76,11 @@ def test_unknown_check_is_one_line(tmp_path):
     one_clean_line(obwire(tmp_path, "check", "nokit"), "nokit")
 
 
+def test_sweep_flag_of_another_check_is_one_line(tmp_path):
+    one_clean_line(obwire(tmp_path, "check", "pi", "--all"), "--all", "sta")
+    assert not (tmp_path / "build").exists()
+
+
 def test_unknown_wire_is_one_line(tmp_path):
     one_clean_line(obwire(tmp_path, "wires", "--wires", "met1_w0p14_l100", "nokit"), "nokit")
     assert not (tmp_path / "build").exists()
@@ -86,7 +91,7 @@ def test_unknown_wire_is_one_line(tmp_path):
 @pytest.mark.parametrize("tool, words", [("ngspice", ["lib"]), ("ngspice", ["run"]), ("magic", ["wires"]),
                                          ("sta", ["check", "spef"]), ("ngspice", ["check", "energy"]),
                                          ("ngspice", ["check", "pi"]), ("sta", ["check", "prima"]),
-                                         ("sta", ["check", "all"])])
+                                         ("sta", ["check", "all"]), ("sta", ["check", "sta"])])
 def test_missing_tool_is_one_line_before_running(tmp_path, tool, words):
     result = obwire(tmp_path, *words, path=tool_folder(tmp_path, tool))
     one_clean_line(result, tool, "PATH")
@@ -188,7 +193,7 @@ def test_write_fails_cleanly_on_tables_missing_a_part(tmp_path):
 
 
 @pytest.mark.parametrize("check, reports", [("prima", ["prima.md", "prima_pending.txt"]),
-                                            ("extraction", ["extraction.md"])])
+                                            ("extraction", ["extraction.md"]), ("sta", ["sta.md"])])
 def test_failed_check_leaves_no_old_report(tmp_path, check, reports):
     folder = tmp_path / "build" / "reports"
     folder.mkdir(parents=True)

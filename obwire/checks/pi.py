@@ -234,12 +234,15 @@ def far_node(network: RCNetwork, prefix: str) -> str:
     return f"{prefix}_{network.nodes.index(network.far)}"
 
 
-def instance(driver: Driver, prefix: str) -> str:
+def instance(driver: Driver, prefix: str, related: str = RELATED, connections: dict | None = None) -> str:
+    """The cell's output on the wire's root, unless connections names another node for a pin."""
     nodes = []
     for pin in driver.ports.order:
-        if pin in arcs_module.SUPPLY_PINS:
+        if connections and pin in connections:
+            nodes.append(connections[pin])
+        elif pin in arcs_module.SUPPLY_PINS:
             nodes.append(arcs_module.SUPPLY_PINS[pin])
-        elif pin == RELATED:
+        elif pin == related:
             nodes.append(arcs_module.node(pin))
         elif pin in driver.sides:
             nodes.append("vpwr" if driver.sides[pin] else "vgnd")

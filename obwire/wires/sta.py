@@ -1,7 +1,7 @@
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from obwire import tasks
@@ -19,6 +19,7 @@ SLEW = 0.1                   # ns at the driver input
 TIMEOUT = 120                # s
 EDGES = ("rise", "fall")
 STAGES = ("before", "after")
+FIGURES = "FIGURES"          # the line that ends the testbench's own report and opens a caller's
 
 
 class StaError(Exception):
@@ -30,6 +31,7 @@ class Driver:
     input: str
     output: str
     ties: tuple[str, ...]    # side inputs tied to 1'b0
+    raised: tuple[str, ...] = ()     # side inputs tied to 1'b1
 
 
 DRIVERS = {
@@ -58,6 +60,10 @@ class WireTiming:
     driver_library: Path     # the library whose tables time the driver
     linked_library: Path
     log: Path
+    total_capacitance: tuple = ()    # pF, the lowest and highest net load report_net gives
+    figures: str = ""        # the log after the FIGURES line, which the caller's Tcl printed
+    verilog: Path | None = None
+    script: Path | None = None
 
 
 # TESTBENCH
@@ -65,6 +71,7 @@ class WireTiming:
 def verilog_text(design: str, net: str, driver_cell: str, driver: Driver) -> str:
     # Side inputs are tied here and not set by case analysis, which leaves stale slews on the output.
     driver_pins = [f".{driver.input}({INPUT_PORT})"] + [f".{pin}(1'b0)" for pin in driver.ties]
+    driver_pins += [f".{pin}(1'b1)" for pin in driver.raised]
     driver_pins.append(f".{driver.output}({net})")
     receiver_pins = [f".{RECEIVER_PIN}({net})"] + [f".{pin}(1'b0)" for pin in RECEIVER_TIES]
     receiver_pins.append(f".{RECEIVER_OUTPUT}({OUTPUT_PORT})")
@@ -109,7 +116,7 @@ NET_LINES = {
     "name": re.compile(r"Net (\S+)"),
     "pins": re.compile(rf" Pin capacitance: {CAPACITANCE}"),
     "wire": re.compile(rf" Wire capacitance: ({NUMBER})(?:-({NUMBER}))?"),
-    "total": re.compile(rf" Total capacitance: {CAPACITANCE}"),
+    "total": re.compile(rf" Total capacitance: ({NUMBER})(?:-({NUMBER}))?"),
     "counts": re.compile(r" Number of (?:drivers|loads|pins): \d+"),
     "heading": re.compile(r"(Driver|Load) pins"),
     "pin": re.compile(rf" (\S+) (?:input|output) \((\S+)\)(?: {CAPACITANCE})?"),
@@ -127,6 +134,7 @@ class Log:
     net: list
     wire: list
     pins: dict
+    total: list = field(default_factory=list)
 
 
 def parse_log(text: str) -> Log:
@@ -180,11 +188,14 @@ def parse_log(text: str) -> Log:
         elif found := NET_LINES["wire"].fullmatch(line):
             low, high = found.groups()
             log.wire.append((float(low), float(high or low)))
+        elif found := NET_LINES["total"].fullmatch(line):
+            low, high = found.groups()
+            log.total.append((float(low), float(high or low)))
         elif found := NET_LINES["heading"].fullmatch(line):
             heading = found.group(1)
         elif (found := NET_LINES["pin"].fullmatch(line)) and heading:
             log.pins[heading].append(found.group(1))
-        elif not any(NET_LINES[key].fullmatch(line) for key in ("pins", "total", "counts")):
+        elif not any(NET_LINES[key].fullmatch(line) for key in ("pins", "counts")):
             raise StaError(f"{where}: cannot parse net report: {line}")
     return log
 
@@ -219,8 +230,9 @@ def judge(log: Log, net: str, driver: Driver, total_pf: float, driver_library: P
         raise StaError(f"unexpected annotation: unannotated {log.unannotated}, partially {log.partial}")
 
     # NET
-    if log.net != [net] or len(log.wire) != 1:
-        raise StaError(f"report_net printed nets {log.net} with {len(log.wire)} wire capacitances")
+    if log.net != [net] or len(log.wire) != 1 or len(log.total) != 1:
+        raise StaError(f"report_net printed nets {log.net} with {len(log.wire)} wire and {len(log.total)} total "
+                       f"capacitances")
     if not all(same(value, total_pf) for value in log.wire[0]):
         seen = " to ".join(f"{value:g}" for value in dict.fromkeys(log.wire[0]))
         raise StaError(f"OpenSTA sees {seen} pF of wire on {net}, the SPEF holds {total_pf:g} pF")
@@ -236,13 +248,17 @@ def judge(log: Log, net: str, driver: Driver, total_pf: float, driver_library: P
 
 # MAIN
 
-def run_testbench(spef_path, driver_cell: str, libraries, folder, slew: float = SLEW) -> WireTiming:
-    """The first library is the driver's own. It is read last so that its tables time the driver."""
+def run_testbench(spef_path, driver_cell: str, libraries, folder, slew: float = SLEW, driver: Driver | None = None,
+                  figures: str = "", timeout: float = TIMEOUT) -> WireTiming:
+    """The first library is the driver's own. It is read last so that its tables time the driver.
+
+    A caller's Tcl in figures runs after the testbench's own report, and its output comes back unparsed.
+    """
     spef_path, folder = Path(spef_path).resolve(), Path(folder)
     executable = shutil.which("sta")
     if executable is None:
         raise StaError("OpenSTA (sta) is not on PATH")
-    if driver_cell not in DRIVERS:
+    if driver is None and driver_cell not in DRIVERS:
         raise StaError(f"no testbench for driver {driver_cell}; known: {', '.join(DRIVERS)}")
     libraries = [Path(path).resolve() for path in libraries]
     if not libraries:
@@ -258,29 +274,53 @@ def run_testbench(spef_path, driver_cell: str, libraries, folder, slew: float = 
         raise StaError(f"{spef_path}: cells {info.driver.cell} and {info.receiver.cell} are not "
                        f"the testbench's {driver_cell} and {RECEIVER_CELL}")
 
-    driver = DRIVERS[driver_cell]
+    driver = driver or DRIVERS[driver_cell]
     folder.mkdir(parents=True, exist_ok=True)
     verilog = folder / f"{info.net}.v"
     verilog.write_text(verilog_text(info.design, info.net, driver_cell, driver))
     script = folder / f"{info.net}.tcl"
     read_order = libraries[1:] + libraries[:1]
-    script.write_text(sta_script(info.design, info.net, driver_cell, driver, read_order, verilog.name, spef_path,
-                                 slew))
+    text = sta_script(info.design, info.net, driver_cell, driver, read_order, verilog.name, spef_path, slew)
+    if figures:
+        text += f'\nputs "{FIGURES}"\n{figures}'
+    script.write_text(text)
     log_path = script.with_suffix(".log")
     with open(log_path, "w") as stream:
         try:
             code = tasks.run([executable, "-no_init", "-no_splash", "-exit", script.name], folder, stream,
-                             timeout=TIMEOUT)
+                             timeout=timeout)
         except subprocess.TimeoutExpired as error:
-            raise StaError(f"OpenSTA ran past {TIMEOUT} s; see {log_path}") from error
+            raise StaError(f"OpenSTA ran past {timeout} s; see {log_path}") from error
     if code != 0:
         raise StaError(f"OpenSTA exited with {code}; see {log_path}")
     try:
-        log = parse_log(log_path.read_text(errors="replace"))
-        judge(log, info.net, driver, info.total_capacitance / PICOFARAD, libraries[0])
+        log, tail = read_testbench(log_path.read_text(errors="replace"), info.net, driver,
+                                   info.total_capacitance / PICOFARAD, libraries[0], bool(figures))
     except StaError as error:
         raise StaError(f"{log_path}: {error}") from error
     return WireTiming(info.net, driver_cell, {edge: log.delays[("before", edge)] for edge in EDGES},
                       {edge: log.delays[("after", edge)] for edge in EDGES},
                       Annotation(tuple(log.unannotated), tuple(log.partial)), max(log.wire[0]), log.holders[-1],
-                      log.linked[0], log_path)
+                      log.linked[0], log_path, log.total[0], tail, verilog, script)
+
+
+def read_testbench(text: str, net: str, driver: Driver, total_pf: float, driver_library: Path,
+                   figures: bool = False) -> tuple[Log, str]:
+    """The judged report of the testbench, and what a caller's Tcl printed after it."""
+    own, tail = split_log(text, figures)
+    log = parse_log(own)
+    judge(log, net, driver, total_pf, driver_library)
+    return log, tail
+
+
+def split_log(text: str, figures: bool) -> tuple[str, str]:
+    """The testbench's own report and what the caller's Tcl printed after it."""
+    lines = text.splitlines(keepends=True)
+    marks = [number for number, line in enumerate(lines) if line.rstrip() == FIGURES]
+    if not figures:
+        if marks:
+            raise StaError(f"log holds a {FIGURES} line that no caller asked for")
+        return text, ""
+    if len(marks) != 1:
+        raise StaError(f"log holds {len(marks)} {FIGURES} lines; the caller's figures need exactly one")
+    return "".join(lines[:marks[0]]), "".join(lines[marks[0] + 1:])
