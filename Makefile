@@ -10,7 +10,7 @@ CORNER ?= tt
 # --kit and --jobs belong to obwire itself, so they come before the subcommand.
 OBWIRE_JOBS := $(OBWIRE) --kit $(KIT) --jobs $(JOBS)
 
-.PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi check-unseen test pytest signoff pending clean
+.PHONY: all install run lib write wires reduce check check-ccs check-extraction check-energy check-pi check-unseen check-sta test pytest signoff pending clean
 
 all: run
 
@@ -54,6 +54,9 @@ check-pi: wires
 
 check-unseen: install
 	$(OBWIRE_JOBS) check unseen
+
+check-sta: install
+	$(OBWIRE_JOBS) check sta
 
 pytest: install
 	$(PY) -m pytest -q
