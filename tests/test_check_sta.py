@@ -257,3 +257,30 @@ def test_opensta_run_is_read_whole(tmp_path):
     assert timing.wire.total_capacitance[0] == pytest.approx(0.06 + 0.00233, abs=1e-5)
     dmp = timing.figures[("dmp_ceff_elmore", 0.1, "rise")]
     assert dmp.far_arrival > dmp.pin_delay > 0
+
+
+# MOVES AGAINST THE EDGE
+
+def fall_block(late_move):
+    block = sta.Block("fall", {"u_drv/X": 0, f"u_rcv/{sta.RECEIVER_PIN}": 1})
+    voltages = [1.8, 1.5, 1.0, 0.5, 0.2, 0.1]
+    if late_move:
+        voltages += [0.1002, 0.05]                      # after the far node's last crossing at 1.004 ns
+    else:
+        voltages[2] = 1.5002                            # before it
+    block.samples = [(1.0 + 0.001 * k, 0.01, volts, -0.1) for k, volts in enumerate(voltages)]
+    block.crossings = [(1, 1.44, 1.0015), (1, 0.9, 1.0025), (1, 0.36, 1.004)]
+    block.gate = (0.1, 0.05)
+    return block
+
+
+def test_a_move_against_the_edge_after_the_far_end_settles_is_not_held():
+    trace = sta.summarise([fall_block(late_move=True)], "fall")
+    assert trace.against == 0.0
+    assert not sta.trace_problems(trace, "fall", (0.36, 0.9, 1.44))
+
+
+def test_a_move_against_the_edge_before_the_far_end_settles_fails():
+    trace = sta.summarise([fall_block(late_move=False)], "fall")
+    assert trace.against == pytest.approx(0.0002)
+    assert any("against the fall" in problem for problem in sta.trace_problems(trace, "fall", (0.36, 0.9, 1.44)))

@@ -17,7 +17,7 @@ CHARGE_BOUND = 0.005        # of the vector charge
 TIME_BOUND = 0.005          # of the 20-80 transition
 TIME_FLOOR = 1e-4           # ns
 TARGET_POINTS = 40
-MAX_POINTS = 100
+MAX_POINTS = 160
 
 
 def load_case(name: str):
@@ -172,7 +172,8 @@ def check_bounds(time, current, kept_time, kept_current, header):
     time_bound = max(TIME_BOUND * float(header["transition"]), TIME_FLOOR)
 
     assert kept_time[0] == time[0] and kept_time[-1] == time[-1]
-    assert np.all(np.isin(kept_time, time))
+    # Kept points lie on the simulated current, taken as straight between its samples.
+    assert np.allclose(np.interp(kept_time, time, current), kept_current, rtol=1e-9, atol=1e-12)
     full = charge(time, current)
     assert abs(charge(kept_time, kept_current) - full) <= CHARGE_BOUND * abs(full)
     for fraction in (0.2, 0.5, 0.8):
@@ -195,10 +196,18 @@ def test_compress_window_of_simulated_vector(name):
 def test_compress_simulated_vector_with_lobe(name):
     header, time, current = load_case(name)
     kept_time, kept_current = compress_vector(time, current, float(header["load"]), float(header["vdd"]),
-                                              header["edge"], float(header["transition"]))
+                                              header["edge"], float(header["transition"]), voltage_domain=False)
 
     assert kept_time.size <= TARGET_POINTS
     check_bounds(time, current, kept_time, kept_current, header)
+
+
+@pytest.mark.parametrize("name", VECTOR_FILES)
+def test_vector_with_lobe_cannot_be_read_in_the_voltage_domain(name):
+    header, time, current = load_case(name)
+    with pytest.raises(CompressionError, match="wrong sign"):
+        compress_vector(time, current, float(header["load"]), float(header["vdd"]), header["edge"],
+                        float(header["transition"]))
 
 
 def test_zero_delay_case_is_near_zero():
@@ -305,7 +314,9 @@ def slow_vector():
 def test_near_zero_delay_caps_the_crossing_bound():
     time, current = slow_vector()
     load = charge(time, current) / 1.8
-    kept_time, kept_current = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0)
+    # The edge starts from zero current, which prima cannot read, so only the time-domain bounds apply.
+    kept_time, kept_current = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0,
+                                              voltage_domain=False)
 
     for fraction in (0.2, 0.5, 0.8):
         reference = first_reach(time, current, 1.0, fraction * load * 1.8)
@@ -316,8 +327,8 @@ def test_large_delay_keeps_its_share():
     # 2.5 percent of a 0.4 ns delay is 10 ps, so 0.5 percent of the transition (5 ps) stands
     time, current = slow_vector()
     load = charge(time, current) / 1.8
-    capped = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0)[0].size
-    shared = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.4)[0].size
+    capped = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.0, voltage_domain=False)[0].size
+    shared = compress_vector(time, current, load, 1.8, "rise", 1.0, delay=0.4, voltage_domain=False)[0].size
     assert shared <= capped
 
 
@@ -375,3 +386,14 @@ def test_window_of_simulated_vector_reads_right_in_the_voltage_domain(name):
     domain = np.array(ccs._voltage_domain_times(kept_time, sign * kept_current, load, vdd, sign, (0.2, 0.5, 0.8)))
     bound = max(0.005 * float(header["transition"]), 1e-4)
     assert np.max(np.abs(domain - full)) <= bound
+
+
+def test_subdivision_keeps_the_current_and_bounds_each_ratio():
+    time, drive = np.array([0.0, 1.0, 1.5, 2.0]), np.array([0.01, 1.0, 1.05, 0.0])
+    fine_time, fine_drive = ccs._subdivide(time, drive)
+    assert np.allclose(np.interp(fine_time, time, drive), fine_drive)
+    assert set(time) <= set(fine_time)
+    ratios = fine_drive[1:-1] / fine_drive[:-2]
+    assert np.all(ratios <= ccs.SUBDIVISION_RATIO * (1 + 1e-12))
+    # 0.01 to 1 mA needs ceil(ln 100 / ln 1.1) = 49 intervals; 1 to 1.05 and the fall to zero need none.
+    assert fine_time.size == 4 + 48

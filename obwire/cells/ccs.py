@@ -11,6 +11,10 @@ TIME_FLOOR = 1e-4             # ns
 TIME_CAP = 1e-3               # ns
 DELAY_SHARE = 0.025
 CURRENT_BOUND = 0.01          # of the current peak
+SUBDIVISION_RATIO = 1.1       # largest current ratio across one interval of the voltage-domain reference
+# The voltage-domain bound on a slow edge with a near-zero delay needed 106 points (nor3_1 B falling at 7.97 ns,
+# 11 fF), so a vector may grow to 160.
+MAX_POINTS = 160
 
 
 class CompressionError(Exception):
@@ -147,6 +151,26 @@ def _voltage_domain_times(time, drive, load, vdd, sign, fractions):
     return result
 
 
+def _subdivide(time, drive, ratio: float = SUBDIVISION_RATIO):
+    """The same piecewise linear drive, with corners added wherever it grows or falls by more than ratio.
+
+    Corners sit on the straight segment at geometric steps of the current, so charge and time-domain
+    crossings are unchanged, while the voltage-domain reading of the foot, where the current grows
+    from almost nothing, converges on the time-domain one.
+    """
+    times, drives = [time[:1]], [drive[:1]]
+    for k in range(time.size - 1):
+        low, high = drive[k], drive[k + 1]
+        if low > 0.0 and high > 0.0 and max(low, high) / min(low, high) > ratio:
+            pieces = int(np.ceil(abs(np.log(high / low)) / np.log(ratio)))
+            inner = low * (high / low) ** (np.arange(1, pieces) / pieces)
+            times.append(time[k] + (inner - low) / (high - low) * (time[k + 1] - time[k]))
+            drives.append(inner)
+        times.append(time[k + 1:k + 2])
+        drives.append(drive[k + 1:k + 2])
+    return np.concatenate(times), np.concatenate(drives)
+
+
 def _interval_stretch(time, drive, index):
     """Time each kept interval takes in the voltage domain, less its own length."""
     start, end = drive[index[:-1]], drive[index[1:]]
@@ -241,7 +265,13 @@ def crossings(time, current, load, vdd, edge, fractions):
 
 def compress_vector(time, current, load: float, vdd: float, edge: str, transition: float,
                     lower: float = 0.2, middle: float = 0.5, upper: float = 0.8,
-                    target_points: int = 40, max_points: int = 100, delay: float | None = None):
+                    target_points: int = 40, max_points: int = MAX_POINTS, delay: float | None = None,
+                    voltage_domain: bool = True):
+    """Compressed vector within the charge, time-domain and, by default, voltage-domain bounds.
+
+    A vector that prima will read must hold the edge's sign throughout, as vector_window makes it; one
+    that does not fails here unless voltage_domain is False.
+    """
     sign = _edge_sign(edge)
     _require_positive(load=load, vdd=vdd, transition=transition)
     if not 0.0 < lower < middle < upper < 1.0:
@@ -251,6 +281,14 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         raise CompressionError(f"need 3 <= target_points <= max_points, got {target_points} and {max_points}")
 
     time, current = _prepare(time, current)
+    readable = bool(np.all(sign * current[:-1] > 0.0) and sign * current[-1] >= 0.0)
+    if voltage_domain and not readable:
+        raise CompressionError(f"{edge} vector holds samples of the wrong sign, so prima cannot read it as "
+                               f"current against voltage")
+    readable = readable and voltage_domain
+    if readable:
+        time, drive = _subdivide(time, sign * current)
+        current = sign * drive
     full_charge = _charge(time, current)
     if sign * full_charge <= 0:
         raise CompressionError(f"{edge} vector has net charge {full_charge:+.6g} pC, "
@@ -268,7 +306,6 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
 
     keep = np.zeros(time.size, dtype=bool)
     keep[[0, time.size - 1, peak_index]] = True
-    readable = bool(np.all(sign * current[:-1] > 0.0) and sign * current[-1] >= 0.0)
 
     # Greedy insertion
     # Where the charge or a crossing is off, the kept interval with the largest error area is
@@ -316,11 +353,16 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
             late = float(np.max(np.where(np.isfinite(domain_times), domain_times, time[-1])))
             stretch = np.abs(_interval_stretch(time, sign * current, index))
             stretch = np.where(time[index[:-1]] < max(late, float(np.max(full_times))), stretch, -1.0)
+            # It is split where the current is nearest the geometric mean of its ends, which halves
+            # the current ratio that the stretch grows with.
             worst = int(np.argmax(np.abs(error)))
+            drive = sign * current
             for interval in np.argsort(stretch)[::-1]:
                 low, high = index[interval], index[interval + 1]
                 if high - low >= 2 and stretch[interval] >= 0:
-                    worst = int(low + 1 + np.argmax(np.abs(error[low + 1:high])))
+                    inner = np.maximum(drive[low + 1:high], 1e-300)
+                    middle = 0.5 * (np.log(max(drive[low], 1e-300)) + np.log(max(drive[high], 1e-300)))
+                    worst = int(low + 1 + np.argmin(np.abs(np.log(inner) - middle)))
                     break
         elif time_error > time_bound:
             # A crossing moves with the charge gained before it, so the kept interval ahead of the

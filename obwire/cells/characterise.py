@@ -171,6 +171,9 @@ def simulate(job: Job) -> list[Result]:
             plot = raw.read_single(raws[point.name])
             try:
                 results[k] = reduce_point(job, job.points[k], plot)
+            except ccs.CompressionError as error:
+                raise CharacterisationError(f"{job.setting.cell} {job.arc.key} {job.points[k]}: {error}; "
+                                            f"raw kept in {where}") from error
             except measure.MeasureError as error:
                 if "not settled" not in str(error):
                     raise CharacterisationError(f"{job.setting.cell} {job.arc.key} {job.points[k]}: {error}; "

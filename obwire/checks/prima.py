@@ -551,14 +551,16 @@ def close_point(found: dict, key: tuple | None, inputs: int) -> None:
         raise PrimaError(f"{inputs} input lines for {' '.join(map(str, key))}")
 
 
-def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: float) -> dict[tuple, Figures]:
+def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: float,
+            scale: float = 1.0) -> dict[tuple, Figures]:
+    """The SPEF capacitor is the load times scale, for a library whose capacitance unit is scale times larger."""
     executable = shutil.which("sta")
     if executable is None:
         raise PrimaError("OpenSTA (sta) is not on PATH")
     design = f"prima_{plan.cell.removeprefix(kit_module.LIBRARY + '__')}_{related.lower()}"
     files = {"design": design, "verilog": f"{design}.v", "spef": f"{design}_{load_number}.spef"}
     (folder / files["verilog"]).write_text(verilog_text(design, plan.cell, plan.ports, related, plan.sides[related]))
-    (folder / files["spef"]).write_text(spef_text(design, plan.ports.outputs[0], load))
+    (folder / files["spef"]).write_text(spef_text(design, plan.ports.outputs[0], load * scale))
     script = folder / f"{design}_{load_number}.tcl"
     script.write_text(sta_script(plan, related, load, files))
     log = script.with_suffix(".log")
@@ -567,9 +569,42 @@ def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: 
     if code != 0:
         raise PrimaError(f"OpenSTA exited with {code}; see {log}")
     try:
-        return parse_log(log.read_text(errors="replace"), plan.cell, plan.ports.outputs[0], load, plan.senses)
+        return parse_log(log.read_text(errors="replace"), plan.cell, plan.ports.outputs[0], load * scale,
+                         plan.senses)
     except PrimaError as error:
         raise PrimaError(f"{log}: {error}") from error
+
+
+# ISOLATING TESTS
+
+VARIANTS = {"prima neutral": False, "prima neutral longer step": True}
+
+
+def variant_figures(plan: CellPlan, folder: Path, related: str, load_number: int, load: float, name: str) -> dict:
+    """prima on a copy of the library that differs only in prima's own artefacts: the weight of its 1e-6 S
+    leak, the reach of its first step past the load and, for the second copy, the length of its step."""
+    from dataclasses import replace
+
+    from obwire.checks import prima_proof
+
+    where = folder / name.replace(" ", "_") / f"{related}_{load_number}"
+    where.mkdir(parents=True, exist_ok=True)
+    text = plan.library.read_text()
+    found = {}
+    try:
+        for edge in ("rise", "fall"):
+            largest = prima_proof.first_step_limit(plan.library, plan.cell, plan.ports.outputs[0], related, edge,
+                                                   load)
+            copy = where / edge / plan.library.name
+            copy.parent.mkdir(exist_ok=True)
+            copy.write_text(prima_proof.neutral_library(text, largest, edge, VARIANTS[name]))
+            timed = run_sta(replace(plan, library=copy), copy.parent, related, load_number, load,
+                            prima_proof.LEAK_SCALE)
+            found.update({key: value for key, value in timed.items()
+                          if key[0] == "prima" and output_edge(plan.senses[related], key[2]) == edge})
+    except prima_proof.ProofError as error:
+        raise PrimaError(f"{plan.library}: {error}") from error
+    return found
 
 
 def sta_figures(plan: CellPlan, folder: Path) -> dict[tuple, Figures]:
@@ -614,10 +649,35 @@ def pending_reason(rows: list[Row]) -> str:
     else:
         where = f"at slews of {spoken([f'{slew:.3g}' for slew in slews])} ns"
     row, comparison = worst(misses, "prima")
-    return (f"tool: OpenSTA prima misses {100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps {where} "
-            f"(worst {comparison.name} {1000 * comparison.difference:+.0f} ps at {row.point.slew:.3g} ns, "
-            f"{1000 * row.point.load:.3g} fF), also at grid points where the written vector integrated into its "
-            f"own load meets ngspice; NLDM stands in, because ccs_ceff reads NLDM on a lumped load")
+    figures = (f"{100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps {where} (worst {comparison.name} "
+               f"{1000 * comparison.difference:+.0f} ps at {row.point.slew:.3g} ns, {1000 * row.point.load:.3g} fF)")
+    unexplained = [member for member in misses if not isolating_variant(member)]
+    if not unexplained:
+        causes = sorted({isolating_variant(member) for member in misses})
+        return (f"tool: OpenSTA prima misses {figures}, while the written vector integrated into its own load "
+                f"meets ngspice at grid points and every miss is met by "
+                f"{spoken([CAUSE_TEXT[cause] for cause in causes])}; NLDM stands in, because ccs_ceff reads NLDM "
+                f"on a lumped load")
+    row = max(unexplained, key=lambda member: abs(member.figures["prima neutral"].delay - member.reference.delay))
+    neutral = row.figures["prima neutral"]
+    return (f"open CCS miss: prima misses {figures}; with its leak, first step and step neutralised it still "
+            f"reads {1000 * neutral.delay:.0f} ps against ngspice {1000 * row.reference.delay:.0f} ps at "
+            f"{row.point.slew:.3g} ns, {1000 * row.point.load:.3g} fF, so the miss is not shown to be OpenSTA's, "
+            f"though the written vector integrated into its own load meets ngspice at grid points and NLDM meets "
+            f"it on every row")
+
+
+CAUSE_TEXT = {"prima neutral": "prima with its 1e-6 S driver-node leak a thousandth as large and its first "
+                                "step kept from vectors past the load",
+              "prima neutral longer step": "the same with its step 4 times longer"}
+
+
+def isolating_variant(row: Row) -> str | None:
+    """The first copy of the library on which prima meets ngspice at this row, if any."""
+    for name in VARIANTS:
+        if name in row.figures and row.agrees(name):
+            return name
+    return None
 
 
 def pending_key(key: tuple) -> str:
@@ -779,6 +839,21 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
             if point.grid:
                 found[OWN] = owns[plan.cell][point]
             rows.append(Row(point, reference[point], found))
+
+        # Where prima misses, it runs again on copies that differ only in its step or its leak.
+        missed = {(row.point.related, row.point.load) for row in rows
+                  if row.point.cell == plan.cell and not row.agrees("prima")}
+        for related, load in sorted(missed):
+            number = plan.loads[related].index(load)
+            for name in VARIANTS:
+                found = variant_figures(plan, folders[plan.cell], related, number, load, name)
+                for row in rows:
+                    point = row.point
+                    if (point.cell, point.related, point.load) == (plan.cell, related, load):
+                        key = ("prima", point.related, point.input_edge, float(f"{point.slew:.9g}"))
+                        if key not in found:
+                            raise PrimaError(f"OpenSTA reported nothing for {name} at {describe(point)}")
+                        row.figures[name] = found[key]
     return rows
 
 

@@ -75,6 +75,9 @@ class Trace:
     least_ceff: float        # pF
     largest_ceff: float      # pF
     gate_delay: float        # ns, as the last block printed it
+    nodes: dict = field(default_factory=dict)        # pin -> node number, of the last block
+    matrices: dict = field(default_factory=dict)     # title -> rows, prima's network as the last block printed it
+    times: tuple = ()        # ns, the step times of the last block
 
 
 @dataclass(frozen=True)
@@ -322,6 +325,7 @@ class Waveform:
     time: np.ndarray         # ns
     pin: np.ndarray          # V at the driver pin
     current: np.ndarray      # mA from the driver into the wire
+    input_time: float = math.nan     # ns, the input's 50 percent crossing
 
 
 @dataclass
@@ -427,8 +431,9 @@ def simulate(job: Job) -> dict[Point, Reference]:
                 again[point] = (figures.pin_slew / (STEPS_PER_EDGE * pi.STEP_MARGIN), stop, stretch)
                 raws[run.name].unlink()
                 continue
-            waveform = Waveform(plot["time"] * 1e9, np.array(plot[f"v({names['pin']})"]),
-                                plot["i(vdrv)"] * 1e3)
+            time = plot["time"] * 1e9
+            waveform = Waveform(time, np.array(plot[f"v({names['pin']})"]), plot["i(vdrv)"] * 1e3,
+                                pi.input_time(time, plot[f"v({names['input']})"], point, bench(job)))
             found[point] = Reference(figures, waveform, step, stop * stretch)
             raws[run.name].unlink()
         if not again:
@@ -526,6 +531,8 @@ class Block:
     crossings: list = field(default_factory=list)    # (node, V, ns)
     gate: tuple | None = None                        # (delay, slew) in ns
     load: tuple | None = None
+    matrices: dict = field(default_factory=dict)     # title -> rows
+    title: str | None = None
 
 
 def threshold_levels(header: liberty_read.Header) -> dict:
@@ -557,7 +564,14 @@ def trace_line(blocks: list[Block], line: str, cell: str, where: str) -> None:
         block.gate = (float(found.group(2)), float(found.group(3)))
     elif found := TRACE["load"].fullmatch(line):
         block.load = (found.group(1), MARK_EDGE[found.group(2)], float(found.group(3)), float(found.group(4)))
-    elif not any(TRACE[name].fullmatch(line) for name in ("title", "matrix", "step")):
+    elif TRACE["title"].fullmatch(line):
+        block.title = line
+        block.matrices[line] = []
+    elif TRACE["matrix"].fullmatch(line):
+        if block.title is None:
+            raise StaCheckError(f"{where}: a matrix row without a title: {line}")
+        block.matrices[block.title].append(tuple(float(value) for value in line.strip("| ").split()))
+    elif not TRACE["step"].fullmatch(line):
         raise StaCheckError(f"{where}: cannot parse: {line}")
 
 
@@ -568,7 +582,11 @@ def summarise(blocks: list[Block], edge: str) -> Trace | None:
     sign = 1.0 if edge == "rise" else -1.0
     against, steps, ceffs = 0.0, 0, []
     for block in own:
-        voltages = [sample[2] for sample in block.samples]
+        # Only the march up to the far node's last threshold crossing moves a figure, so moves after it
+        # are not held against the edge.
+        far_node = block.nodes.get(f"u_rcv/{RECEIVER_PIN}")
+        last = max((at for node, _, at in block.crossings if node == far_node), default=math.inf)
+        voltages = [sample[2] for sample in block.samples if sample[0] <= last]
         # Moves are rounded, so that one step of the printed 0.1 mV reads as exactly the limit.
         for earlier, later in zip(voltages, voltages[1:]):
             against = max(against, round(sign * (earlier - later), 9))
@@ -579,7 +597,9 @@ def summarise(blocks: list[Block], edge: str) -> Trace | None:
     if far is None or last.gate is None or not ceffs:
         raise StaCheckError(f"prima's {edge} trace lacks the far node, its gate delay or its steps")
     crossings = tuple((level, at) for node, level, at in last.crossings if node == far)
-    return Trace(len(own), steps, against, crossings, min(ceffs), max(ceffs), last.gate[0])
+    return Trace(len(own), steps, against, crossings, min(ceffs), max(ceffs), last.gate[0], dict(last.nodes),
+                 {title: tuple(rows) for title, rows in last.matrices.items()},
+                 tuple(sample[0] for sample in last.samples))
 
 
 def parse_figures(text: str, cell: str, slews, levels: dict) -> tuple[dict, dict]:
@@ -724,7 +744,7 @@ def case(row: Row) -> prima_proof.Case:
         point.cell, point.related, point.output, row.sense, point.input_edge, point.output_edge, point.wire,
         point.slew, files.libraries, files.spef, files.verilog, files.script, files.log, row.load, row.reference,
         row.waveform.time, row.waveform.pin, row.waveform.current, row.step, row.figures["prima"], row.trace,
-        tuple(row.problems), row.figures["dmp_ceff_elmore"], row.figures["ccs_ceff"])
+        tuple(row.problems), row.figures["dmp_ceff_elmore"], row.figures["ccs_ceff"], row.waveform.input_time)
 
 
 def judge_prima(row: Row, prove=None) -> None:
@@ -756,6 +776,9 @@ def measure_job(job: Job) -> list[Row]:
                         trace_problems(trace, point.output_edge, levels[point.output_edge]),
                         axis_problems(arc.currents[point.output_edge], timing.wire.total_capacitance, point.slew),
                         timing.wire.total_capacitance, reference.waveform, reference.step, files))
+    # Each job proves its own rows, in its own folder, so the proofs share the pool's workers.
+    for row in rows:
+        judge_prima(row)
     return rows
 
 
@@ -1015,8 +1038,6 @@ def main(build: Path = Path("build"), jobs: int | None = None, run: str = "the c
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         rows = measure_all(plan_jobs(build, kit, corner, folder, sweep), pi.workers(jobs))
-        for row in rows:
-            judge_prima(row)
         # The sweep reaches rows the pending list does not hold, so only the CI sample is held to the list.
         verdict = judge(rows, None if sweep else PENDING_LIST)
         report.parent.mkdir(parents=True, exist_ok=True)
