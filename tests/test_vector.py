@@ -205,7 +205,7 @@ def test_compress_simulated_vector_with_lobe(name):
 @pytest.mark.parametrize("name", VECTOR_FILES)
 def test_vector_with_lobe_cannot_be_read_in_the_voltage_domain(name):
     header, time, current = load_case(name)
-    with pytest.raises(CompressionError, match="wrong sign"):
+    with pytest.raises(CompressionError, match="wrong sign before its last threshold"):
         compress_vector(time, current, float(header["load"]), float(header["vdd"]), header["edge"],
                         float(header["transition"]))
 
@@ -397,3 +397,10 @@ def test_subdivision_keeps_the_current_and_bounds_each_ratio():
     assert np.all(ratios <= ccs.SUBDIVISION_RATIO * (1 + 1e-12))
     # 0.01 to 1 mA needs ceil(ln 100 / ln 1.1) = 49 intervals; 1 to 1.05 and the fall to zero need none.
     assert fine_time.size == 4 + 48
+
+
+def test_settled_zero_tail_after_the_last_threshold_is_readable():
+    time, current = steep_foot()
+    current = np.where(time > 0.95, 0.0, current)
+    kept_time, _ = compress_vector(time, current, 1.0, 1.8, "rise", 0.5)
+    assert kept_time[-1] == time[-1]

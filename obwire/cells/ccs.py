@@ -281,14 +281,6 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         raise CompressionError(f"need 3 <= target_points <= max_points, got {target_points} and {max_points}")
 
     time, current = _prepare(time, current)
-    readable = bool(np.all(sign * current[:-1] > 0.0) and sign * current[-1] >= 0.0)
-    if voltage_domain and not readable:
-        raise CompressionError(f"{edge} vector holds samples of the wrong sign, so prima cannot read it as "
-                               f"current against voltage")
-    readable = readable and voltage_domain
-    if readable:
-        time, drive = _subdivide(time, sign * current)
-        current = sign * drive
     full_charge = _charge(time, current)
     if sign * full_charge <= 0:
         raise CompressionError(f"{edge} vector has net charge {full_charge:+.6g} pC, "
@@ -297,6 +289,19 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
     # Reference figures
     fractions = (lower, middle, upper)
     full_times = np.array(_crossing_times(time, current, sign, load, vdd, fractions))
+
+    # Voltage-domain reference
+    # prima reads the vector as current against voltage up to the last threshold, so every sample up to
+    # there must carry the edge's sign. A tail that has settled to zero current after it does not matter.
+    reach = min(int(np.searchsorted(time, float(np.max(full_times)), side="right")) + 1, time.size)
+    readable = bool(np.all(sign * current[:reach] > 0.0))
+    if voltage_domain and not readable:
+        raise CompressionError(f"{edge} vector holds samples of the wrong sign before its last threshold, so "
+                               f"prima cannot read it as current against voltage")
+    readable = readable and voltage_domain
+    if readable:
+        time, drive = _subdivide(time, sign * current)
+        current = sign * drive
     time_bound = max(TIME_BOUND * transition, TIME_FLOOR)
     if delay is not None:
         time_bound = max(min(time_bound, max(TIME_CAP, DELAY_SHARE * abs(delay))), TIME_FLOOR)
