@@ -89,10 +89,18 @@ def test_prima_miss_alone_does_not_gate_a_row():
     assert missed.passes and not missed.agrees("prima")
 
 
+def neutralised(member, *figures):
+    """The row with prima's figures on the two neutral copies of the library."""
+    for name, value in zip(prima.VARIANTS, figures):
+        member.figures[name] = prima.Figures(*value)
+    return member
+
+
 def test_prima_miss_on_good_vector_is_held_against_the_tool():
     rows = [row(prima_figures=(0.205, 0.1), slew=0.05),
-            row(prima_figures=(-0.755, 0.1), slew=7.40589, load=0.01),
-            row(prima_figures=(0.3, 0.1), own=(0.201, 0.1), slew=6.841847, load=0.0827)]
+            neutralised(row(prima_figures=(-0.755, 0.1), slew=7.40589, load=0.01), REFERENCE, (0.3, 0.1)),
+            neutralised(row(prima_figures=(0.3, 0.1), own=(0.201, 0.1), slew=6.841847, load=0.0827),
+                        (0.3, 0.1), REFERENCE)]
     verdict = prima.judge(rows)
     assert verdict.passes
     assert not verdict.vector_misses
@@ -100,9 +108,20 @@ def test_prima_miss_on_good_vector_is_held_against_the_tool():
     key, reason = verdict.pending[0].split(maxsplit=1)
     assert key == f"prima:{CELL}/A/rise"
     assert reason == ("tool: OpenSTA prima misses 5 percent or 2 ps at slews of 6.84 ns and over "
-                      "(worst delay -955 ps at 7.41 ns, 10 fF), also at grid points where the written vector "
-                      "integrated into its own load meets ngspice; NLDM stands in, because ccs_ceff reads NLDM "
-                      "on a lumped load")
+                      "(worst delay -955 ps at 7.41 ns, 10 fF), while the written vector integrated into its own "
+                      "load meets ngspice at grid points and every miss is met by prima with its 1e-6 S "
+                      "driver-node leak a thousandth as large and its first step kept from vectors past the load "
+                      "and the same with its step 4 times longer; NLDM stands in, because ccs_ceff reads NLDM on "
+                      "a lumped load")
+
+
+def test_prima_miss_that_the_neutral_copies_keep_is_an_open_miss():
+    rows = [neutralised(row(prima_figures=(-0.755, 0.1), slew=7.40589, load=0.01), (0.2106, 0.1), (0.2106, 0.1)),
+            row(prima_figures=(0.3, 0.1), own=(0.201, 0.1), slew=6.841847, load=0.0827)]
+    verdict = prima.judge(rows)
+    assert verdict.passes and len(verdict.pending) == 1
+    reason = verdict.pending[0].split(maxsplit=1)[1]
+    assert reason.startswith("open CCS miss: ") and "still reads 211 ps against ngspice 200 ps at 7.41 ns" in reason
 
 
 def test_pending_lists_slews_that_are_not_a_run():

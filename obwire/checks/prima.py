@@ -578,6 +578,7 @@ def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: 
 # ISOLATING TESTS
 
 VARIANTS = {"prima neutral": False, "prima neutral longer step": True}
+NEUTRAL = "prima neutral"
 
 
 def variant_figures(plan: CellPlan, folder: Path, related: str, load_number: int, load: float, name: str) -> dict:
@@ -658,8 +659,12 @@ def pending_reason(rows: list[Row]) -> str:
                 f"meets ngspice at grid points and every miss is met by "
                 f"{spoken([CAUSE_TEXT[cause] for cause in causes])}; NLDM stands in, because ccs_ceff reads NLDM "
                 f"on a lumped load")
-    row = max(unexplained, key=lambda member: abs(member.figures["prima neutral"].delay - member.reference.delay))
-    neutral = row.figures["prima neutral"]
+    tried = [member for member in unexplained if NEUTRAL in member.figures]
+    if not tried:
+        return (f"open CCS miss: prima misses {figures}, and no copy with its own artefacts neutralised was "
+                f"timed, so the miss is not shown to be OpenSTA's")
+    row = max(tried, key=lambda member: abs(member.figures[NEUTRAL].delay - member.reference.delay))
+    neutral = row.figures[NEUTRAL]
     return (f"open CCS miss: prima misses {figures}; with its leak, first step and step neutralised it still "
             f"reads {1000 * neutral.delay:.0f} ps against ngspice {1000 * row.reference.delay:.0f} ps at "
             f"{row.point.slew:.3g} ns, {1000 * row.point.load:.3g} fF, so the miss is not shown to be OpenSTA's, "

@@ -55,6 +55,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
+| `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into a nor3_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
@@ -70,6 +71,7 @@ The commands write these reports under `build/reports/`. Each names the command 
 | `energy.md`, `energy_histograms.png` | `obwire check energy` |
 | `pi.md` | `obwire check pi` |
 | `prima.md`, `prima_pending.txt` | `obwire check prima` |
+| `sta.md`, `sta_sweep.md` | `obwire check sta`, and with `--all` |
 
 `obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
 
