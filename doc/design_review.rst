@@ -97,13 +97,16 @@ part and the row of ``signoff/pending`` that stands for it.
      - Five minutes of STA covers too few slews and wires, and one session per cell loads one core.
      - medium
      - A fixed CI sample and sessions split by arc group.
-     - ``obwire check sta``: one session per cell, arc and wire; ``--all`` runs the sweep.
+     - ``obwire check sta``: one ngspice session and one OpenSTA run per cell, arc and wire, on up to 4
+       workers; ``--all`` runs the sweep. The CI sample is 128 rows, and its run at 00a7c78 (with the local changes that became 7b61396) took
+       12 min 22 s on 4 workers, most of it in the proofs of prima misses, so it runs outside CI
+       until its rows pass (``release1:proof:sta``).
    * - DR-12
      - The far end of one driver on one wire was held to the 10 percent path bound.
      - medium
      - 5 percent or 2 ps at the driver pin and far end; 10 percent only for whole paths.
      - ``obwire check sta``, with cases just past 5 percent and 2 ps on each gated figure in
-       ``tests/test_check_sta.py``.
+       ``tests/test_check_sta.py``. It runs outside CI while rows miss (``release1:proof:sta``).
    * - DR-13
      - At ebufn_2's first load point the deck capacitor carries 0.9 fC, which OpenSTA integrates into
        3.254 fF and reaches 0.28 V.
@@ -164,15 +167,21 @@ part and the row of ``signoff/pending`` that stands for it.
      - The driver-pin slew on a resistive wire is 6 to 15 percent low in every calculator.
      - high
      - Driver-pin slew reported and listed; far-end arrival and slew gated.
-     - ``obwire check sta`` lists its misses under ``sta_pin_slew:`` in ``signoff/pending``.
+     - ``obwire check sta`` prints its misses as ``sta_pin_slew:`` rows and holds them to
+       ``signoff/pending``. While the check runs outside CI they are counted in the
+       ``release1:proof:sta`` row instead (buf_8 on 2 keys in the run of 00a7c78).
    * - DR-23
      - prima's effective load jumped between steps on the 100 and 500 um lines.
      - high
      - The STA check fails non-monotonic waveforms; a replay decides between our vectors and
        OpenSTA.
      - ``obwire check sta`` reads prima's trace and fails a step of more than 0.1 mV against the edge
-       or a far node that misses a threshold. The deciding proof is not written yet, so every such
-       row fails.
+       before the far node's last threshold, or a far node that misses a threshold. A row is held
+       against OpenSTA only when the replay of the transistor current through prima's printed
+       network at its step meets ngspice and prima meets it on a copy with its leak, first step and
+       step neutralised (``doc/opensta.rst``), tested in ``tests/test_prima_proof.py``. On the CI
+       sample in the run of 00a7c78, 31 rows failed a trace guard, and the buf_8 rows at 12.95 ns still move up
+       to 28 mV against the edge on the neutral copies.
    * - DR-24
      - Several ports on one net crash Magic's extresist, and an edge label loses the last segment.
      - high
@@ -183,6 +192,20 @@ part and the row of ``signoff/pending`` that stands for it.
        resistors against 10 drawn, and fails a second port, a moved far node, a dropped segment, a
        garbled or empty ``.res.ext`` and a missing ``.ext``. The planted fault
        ``extraction_segment_dropped`` drops a segment in the reader.
+   * - DR-25
+     - The replay cannot tell our falling vectors from prima's handling of a fall, and the mirror test
+       showed that prima treats both edges alike.
+     - high
+     - The mirror test decides a falling miss; a tool row needs a test that isolates what prima
+       misreads.
+     - What prima misread was not a feature of the falling vectors but its own step: buf_8's falling
+       drive resistance (529 ohm against 1313 ohm rising) sets a step 2.5 times shorter, and the same
+       library with only the largest-load entry of the fall transition table scaled to the rising
+       resistance read 478.8 ps and 51.8 ps against ngspice 481.3 and 52.3 ps (``doc/opensta.rst``).
+       The 12 nor3_1 falls that read 5 to 9 percent late were ours: compression lost the foot that
+       prima reads in the voltage domain, now held to the crossing bound (``tests/test_vector.py``).
+       ``tests/test_prima_proof.py`` holds the mirror test on the committed sample, with three cases
+       that the 1e-6 S leak makes edge-asymmetric listed as strict expected failures.
    * - DR-29
      - The paper gives no spread of element values, and eq. 14's largest error grows with the spread
        (+9.3 percent on uniform ladders, +84 percent at two decades), so one population of ladders
@@ -203,6 +226,70 @@ part and the row of ``signoff/pending`` that stands for it.
        limit, the wording of the report and the committed report. The plan puts eq. 15's largest mean
        error at 8.0 to 9.0 percent at every spread; the report finds that up to 2 decades only, with
        9.85 percent at 2.5 decades and 11.37 percent at 3.
+   * - Draw
+     - A random draw of 360 off-grid points (seed 20261223) found buf_8 A to X rising at 9.139 ns and
+       0.1939 pF 2.58 ps fast, because the refinement probes, each held only to its own bound, missed
+       a delay passing through zero between them.
+     - medium
+     - Between probes the error is interpolated and held to each point's own bound, and at a sign
+       change to the 0.8 ps floor (+12 percent points).
+     - ``obwire check unseen`` simulates the point afresh in CI (-0.63 ps at 5c9336e), and
+       ``tests/test_refine.py`` holds the floor between probes and at a sign change.
+
+
+Review of the STA check and the voltage-domain compression
+----------------------------------------------------------
+
+One reader who had no part in the work read the specification, the plan and a description of the
+changes (compression held in the voltage domain, the refinement between probes, the unseen points,
+the STA check and its proof of prima misses), and ran ngspice and OpenSTA on a buf_8 library of its
+own built on the shipped grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 25 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Vectors with samples of the wrong sign were left to the time-domain bounds, and a 19-point
+       nor3_1 vector (7.05 ns, 5 fF) read 107 to 144 ps late in the voltage domain.
+     - high
+     - Every vector the characteriser writes must hold the edge's sign up to its last threshold and
+       meet the voltage-domain bound; a settled tail of zero current after it is allowed.
+     - ``tests/test_vector.py`` (a vector with its lobe fails, a zero tail after 80 percent passes),
+       and ``obwire lib`` at 00a7c78.
+   * - R2-2
+     - On a geometric axis the most curved interval is always the last, so the two CI slews would be
+       one, and nothing below about 1 ns runs in CI.
+     - medium
+     - The most curved interval is taken from the intervals other than the last (1.29 ns for nor3_1
+       and 2.18 ns for buf_8). Slews below 1 ns run only in ``--all``.
+     - ``tests/test_check_sta.py`` (unequal curvatures in both orders). Open for CI below 1 ns.
+   * - R2-3
+     - The replay's verdict depends on its start and on the receiver: the network holds the
+       receiver's pin capacitance while the current was drawn by the real nor3_1 input (+6.3 percent
+       on a rising row).
+     - high
+     - The replay leaves out prima's 1e-6 S and starts at prima's first step. A second ngspice run
+       with the receiver as its pin capacitance is not built, so a row where the real receiver
+       differs from its pin capacitance is not proven and fails.
+     - Open: ``release1:proof:sta``.
+   * - R2-4
+     - The 0.1 mV limit fails rows that prima gets right, on moves after the far node's last
+       threshold (buf_8 on 2000 um at 0.63 ns).
+     - medium
+     - Moves are held only up to the far node's last threshold crossing; the limit stays 0.1 mV.
+     - ``tests/test_check_sta.py`` (a move after the last crossing passes, one before it fails).
+   * - R2-5
+     - The trace prints the step as 0.000 ns, so the step cannot be read from it.
+     - low
+     - The step is taken from the library and must agree within 2 percent with the span of the
+       trace's step times over their count.
+     - ``tests/test_prima_proof.py`` (too few steps fail).
 
 Review of the core's changes
 ----------------------------

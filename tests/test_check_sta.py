@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from obwire import kit as kit_module
 from obwire import measure
 from obwire.checks import pi, prima_proof, sta
 from obwire.corners import corner as find_corner
@@ -15,7 +16,7 @@ from obwire.wires.spef import Pin, write_spef
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sta"
 SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd__buf_8.tt.lib"
-SHIPPED = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+SHIPPED = kit_module.open_kit().liberty("tt_025C_1v80")
 BUF = "sky130_fd_sc_hd__buf_8"
 REFERENCE = (0.1, 0.05, 0.12, 0.06)      # ns: driver delay, pin slew, far arrival, far slew
 HEADER = liberty_read.read_header(SAMPLE)
