@@ -269,8 +269,8 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
                     voltage_domain: bool = True):
     """Compressed vector within the charge, time-domain and, by default, voltage-domain bounds.
 
-    A vector that prima will read must hold the edge's sign throughout, as vector_window makes it; one
-    that does not fails here unless voltage_domain is False.
+    A vector that prima will read must hold the edge's sign up to its last threshold, as vector_window
+    makes it; one that does not fails here unless voltage_domain is False.
     """
     sign = _edge_sign(edge)
     _require_positive(load=load, vdd=vdd, transition=transition)
@@ -331,8 +331,8 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
             time_error, late_crossing = np.inf, time[-1]
         # Voltage-domain crossings
         # prima reads the kept samples as current against voltage, so the crossings it integrates
-        # are held to the same bound as the time-domain ones. A vector that still holds samples of
-        # the wrong sign has no such reading and is left to the time-domain bounds.
+        # are held to the same bound as the time-domain ones, unless the caller asked for the
+        # time-domain bounds alone.
         domain_error, domain_times = 0.0, full_times
         if readable:
             domain_times = np.array(_voltage_domain_times(kept_time, sign * kept_current, load, vdd, sign,
@@ -366,8 +366,8 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
                 low, high = index[interval], index[interval + 1]
                 if high - low >= 2 and stretch[interval] >= 0:
                     inner = np.maximum(drive[low + 1:high], 1e-300)
-                    middle = 0.5 * (np.log(max(drive[low], 1e-300)) + np.log(max(drive[high], 1e-300)))
-                    worst = int(low + 1 + np.argmin(np.abs(np.log(inner) - middle)))
+                    centre = 0.5 * (np.log(max(drive[low], 1e-300)) + np.log(max(drive[high], 1e-300)))
+                    worst = int(low + 1 + np.argmin(np.abs(np.log(inner) - centre)))
                     break
         elif time_error > time_bound:
             # A crossing moves with the charge gained before it, so the kept interval ahead of the
