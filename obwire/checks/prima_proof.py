@@ -179,8 +179,8 @@ def replay(case: Case, step: float, leak: bool = True) -> Figures:
     if not leak:
         weight = project[driver]
         g = g - LEAK * np.outer(weight, weight)
-    vdd = float(case.pin[0] if case.output_edge == "fall" else case.pin[-1])
-    start = 0.0 if case.output_edge == "rise" else vdd
+    header = liberty_read.read_header(case.libraries[0])
+    start = 0.0 if case.output_edge == "rise" else header.voltage_map["VDD"]
     state = np.linalg.lstsq(project, np.full(project.shape[0], start), rcond=None)[0]
     previous = state
     seconds = step * 1e-9
@@ -200,11 +200,11 @@ def replay(case: Case, step: float, leak: bool = True) -> Figures:
         times.append(now)
         voltages.append(project @ state)
     times, voltages = np.array(times), np.array(voltages)
-    return Figures(*edge_figures(case, times, voltages[:, driver]), *edge_figures(case, times, voltages[:, far]))
+    return Figures(*edge_figures(case, header, times, voltages[:, driver]),
+                   *edge_figures(case, header, times, voltages[:, far]))
 
 
-def edge_figures(case: Case, time, signal) -> tuple[float, float]:
-    header = liberty_read.read_header(case.libraries[0])
+def edge_figures(case: Case, header, time, signal) -> tuple[float, float]:
     thresholds = header.thresholds
     vdd = header.voltage_map["VDD"]
     edge = case.output_edge
