@@ -100,7 +100,9 @@ The rows that fail the gate fall into these groups (figures of the CI sample in
   23 percent.
 
 On lumped loads prima with its artefacts neutralised still reads late between the slow-slew grid
-lines (nor3_1 A falling at 7.41 ns and 11 fF: 54 ps against ngspice 19 ps), where the linear
-interpolation of the two neighbouring vectors in slew gives the same figure. Five of the seven
-lumped rows of ``obwire check prima`` are therefore listed as open CCS misses rather than as
-OpenSTA's.
+lines. In a probe of the libraries built at 00a7c78, nor3_1 A falling at 7.41 ns and 11 fF read
+54 ps against ngspice's 19 ps, which is what linear interpolation between the two neighbouring
+vectors in slew gives (88 and 22 ps). Of the seven lumped rows that ``obwire check prima`` listed
+before, nor3_1 A and B falling no longer miss, buf_8 A and nor3_1 C rising are met at every miss on
+the neutral copies and stand as OpenSTA's, and nor3_1 A and B rising and C falling still miss at the
+slowest slews and are listed as open CCS misses.

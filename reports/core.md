@@ -42,7 +42,7 @@ No vector left its rail in the wrong direction. The delay check first failed six
 
 NLDM (`dmp_ceff_elmore`) met the bound on all 64 rows. `ccs_ceff` gave the NLDM figures on every row, because it reads the current vectors only when the reduced load has a resistance, so on a lumped load it is not a CCS reading. A probe with 1 ohm between two half capacitors made it read the vectors, and it then missed slew by 8 to 14 percent on nor3_1 A at 1.74 and 7.41 ns. That probe is not part of the check, and the miss stands on `signoff/pending`.
 
-`prima` met the bound at the fastest slews, and missed at 1 ns and over by up to 958 ps. It also missed at stored grid points, where nothing is interpolated, while the written vector integrated into its own load met ngspice within 0.5 percent on delay and slew. One weakness of our vectors was found on the way: read as current linear in voltage between samples, as prima reads them, a compressed slow-slew vector crossed 50 percent tens to hundreds of ps late (nor3_1 A at 6.84 ns and 52 fF: +41 ps with 47 points, against +2 ps for the 429 simulated samples), because the compression held the crossing only as read linearly in time. Since 4a7df00 compression also holds the voltage-domain crossings (`doc/opensta.rst`), and `obwire check prima` runs prima again on copies of the library with its own artefacts neutralised. In the run that wrote the rows now on `signoff/pending`, two of its seven rows are then met at every miss and stand as 'tool: OpenSTA prima'; the other five still miss at the slowest slews and stand as open CCS misses.
+`prima` met the bound at the fastest slews, and missed at 1 ns and over by up to 958 ps. It also missed at stored grid points, where nothing is interpolated, while the written vector integrated into its own load met ngspice within 0.5 percent on delay and slew. One weakness of our vectors was found on the way: read as current linear in voltage between samples, as prima reads them, a compressed slow-slew vector crossed 50 percent tens to hundreds of ps late (nor3_1 A at 6.84 ns and 52 fF: +41 ps with 47 points, against +2 ps for the 429 simulated samples), because the compression held the crossing only as read linearly in time. Since 4a7df00 compression also holds the voltage-domain crossings (`doc/opensta.rst`), and `obwire check prima` runs prima again on copies of the library with its own artefacts neutralised. In the CI run of 7b61396, nor3_1 A and B falling no longer missed, buf_8 A and nor3_1 C rising were met at every miss on those copies and stand as 'tool: OpenSTA prima', and nor3_1 A and B rising and C falling still missed at the slowest slews and stand as open CCS misses.
 
 ## Refinement where the delay passes through zero
 
