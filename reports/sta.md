@@ -16,6 +16,10 @@ prima gates driver delay, far arrival and far slew at 5 percent or 2 ps. A row a
 
 No row fell outside the output_current axes. The earlier run of the same sample at da5e31a, before the vectors were held in the voltage domain and before the proof was written, had prima within bound on 48 rows and 37 rows passing.
 
+## The 192 rows of the earlier probe
+
+The probe in the Proof against ngspice section of the architecture timed arc A of buf_8 and nor3_1 on all 12 wires at 0.01, 0.1, 0.5 and 1.5 ns on both edges. At 6086c43 we found the same counts as the probe: prima 163, dmp_ceff_elmore 164 and ccs_ceff 142 rows within bound on driver delay, far arrival and far slew, and every prima miss a falling output. In the sweep (`reports/sta_sweep.md`) these 192 rows give prima 170, dmp_ceff_elmore 166 and ccs_ceff 160, and 186 pass the gate: 166 on prima and 20 proven OpenSTA's with dmp_ceff_elmore standing in. The 6 that fail are at 1.5 ns on 2000 um wires (buf_8 on 4 wires, nor3_1 on the two 0.14 um wires).
+
 ## Rows that fail
 
 | Group | Rows | What was measured |
