@@ -41,8 +41,9 @@ time-domain bound, and before compression every interval whose current changes b
 ratio of 1.1 gets corners at geometric steps of the current on its straight segment. Kept points may
 lie between simulator samples, on the straight current. A vector may grow to 160 points, because
 nor3_1 B falling at 7.97 ns and 11 fF needed 106 under the 1 ps crossing cap. Every vector that the
-characteriser writes must hold the edge's sign up to its last threshold. Characterising buf_8 and
-nor3_1 took 13.1 CPU-minutes on 8 workers at commit 00a7c78 (6,588 points).
+characteriser writes must hold the edge's sign up to its last threshold. On 3 workers,
+``obwire --jobs 3 lib --cells buf_8 nor3_1`` took 11.3 CPU-minutes (251 s) at 5c9336e, before this
+change, and 13.9 CPU-minutes (313 s) at 85b24be, 6,588 points in both.
 
 Proof of a prima miss
 ---------------------
