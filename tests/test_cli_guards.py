@@ -302,3 +302,17 @@ def test_unknown_sample_wire_is_refused_like_other_unknown_wires(tmp_path):
     result = obwire(tmp_path, "sample", "--wire", "nokit")
     one_clean_line(result, "nokit")
     assert result.returncode == 2
+
+
+def test_check_all_leaves_out_the_sta_check_while_it_stands_on_the_pending_list(monkeypatch):
+    from argparse import Namespace
+
+    from obwire import cli
+
+    called = []
+    checks = {name: (lambda args, name=name: called.append(name) or 0) for name in cli.CHECKS}
+    monkeypatch.setattr(cli, "CHECKS", checks)
+    assert cli.command_check(Namespace(name="all")) == 0
+    assert "sta" not in called and set(called) == set(checks) - {"sta"}
+    assert "release1:proof:sta" in (ROOT / "signoff" / "pending").read_text()
+    assert cli.needed_tools(Namespace(command="check", name="all")) == ["ngspice", "sta"]
