@@ -462,11 +462,11 @@ def spef_text(design: str, output: str, load: float) -> str:
         f"1 {INSTANCE}:{output} {load:.9g}", "*END", ""])
 
 
-def sta_script(plan: CellPlan, related: str, load: float, files: dict) -> str:
+def sta_script(plan: CellPlan, related: str, load: float, files: dict, calculators=tuple(CALCULATORS)) -> str:
     if not STA_TEMPLATE.is_file():
         raise PrimaError(f"OpenSTA template missing: {STA_TEMPLATE}")
-    lines = [f"report_point {calculator} {point.input_edge} {point.slew:.9g}"
-             for calculator in CALCULATORS.values() for point in plan.points
+    lines = [f"report_point {CALCULATORS[calculator]} {point.input_edge} {point.slew:.9g}"
+             for calculator in calculators for point in plan.points
              if point.related == related and point.load == load]
     try:
         return TclTemplate(STA_TEMPLATE.read_text()).substitute(
@@ -552,7 +552,7 @@ def close_point(found: dict, key: tuple | None, inputs: int) -> None:
 
 
 def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: float,
-            scale: float = 1.0) -> dict[tuple, Figures]:
+            scale: float = 1.0, calculators=tuple(CALCULATORS)) -> dict[tuple, Figures]:
     """The SPEF capacitor is the load times scale, for a library whose capacitance unit is scale times larger."""
     executable = shutil.which("sta")
     if executable is None:
@@ -562,7 +562,7 @@ def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: 
     (folder / files["verilog"]).write_text(verilog_text(design, plan.cell, plan.ports, related, plan.sides[related]))
     (folder / files["spef"]).write_text(spef_text(design, plan.ports.outputs[0], load * scale))
     script = folder / f"{design}_{load_number}.tcl"
-    script.write_text(sta_script(plan, related, load, files))
+    script.write_text(sta_script(plan, related, load, files, calculators))
     log = script.with_suffix(".log")
     with open(log, "w") as stream:
         code = tasks.run([executable, "-no_init", "-no_splash", "-exit", script.name], folder, stream)
@@ -600,7 +600,7 @@ def variant_figures(plan: CellPlan, folder: Path, related: str, load_number: int
             copy.parent.mkdir(exist_ok=True)
             copy.write_text(prima_proof.neutral_library(text, largest, edge, VARIANTS[name]))
             timed = run_sta(replace(plan, library=copy), copy.parent, related, load_number, load,
-                            prima_proof.LEAK_SCALE)
+                            prima_proof.LEAK_SCALE, ("prima",))
             found.update({key: value for key, value in timed.items()
                           if key[0] == "prima" and output_edge(plan.senses[related], key[2]) == edge})
     except prima_proof.ProofError as error:
@@ -845,7 +845,7 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
                 found[OWN] = owns[plan.cell][point]
             rows.append(Row(point, reference[point], found))
 
-        # Where prima misses, it runs again on copies that differ only in its step or its leak.
+        # Where prima misses, it runs again on copies that differ only in prima's own artefacts.
         missed = {(row.point.related, row.point.load) for row in rows
                   if row.point.cell == plan.cell and not row.agrees("prima")}
         for related, load in sorted(missed):
