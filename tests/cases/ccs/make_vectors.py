@@ -33,7 +33,8 @@ def make_job(kit, corner, header, shipped, folder: Path, case) -> characterise.J
     netlist = folder / f"{cell}.spice"
     netlist.write_text(text)
     setting = characterise.Setting(cell, corner.short, corner.process, corner.vdd, corner.temperature,
-                                   str(kit.models), str(netlist), dict(header.thresholds),
+                                   str(kit.transistor_models(folder, corner.process)), str(netlist),
+                                   dict(header.thresholds),
                                    header.slew_derate_from_library, characterise.ramp_ratio(header))
     ports = arcs.ports(text, [output])
 
