@@ -246,3 +246,19 @@ def map_threads(function, items: list, workers: int, label: str, noun: str,
     """function over items in threads of this process, in order, with a progress line every interval seconds."""
     pool = futures.ThreadPoolExecutor(max_workers=max(1, workers))
     return map_pool(pool, function, items, label, noun, None, interval)
+
+
+def map_jobs(function, jobs: list, workers: int, label: str, noun: str, caught: tuple, failure, name) -> list:
+    """map_threads that lets every job finish and raises one failure naming each job that failed."""
+    def one(job):
+        try:
+            return function(job)
+        except caught as error:
+            return failure(f"{name(job)}: {error}")
+
+    results = map_threads(one, jobs, workers, label, noun)
+    errors = [str(result) for result in results if isinstance(result, Exception)]
+    if errors:
+        raise failure("; ".join(errors))
+    return results
+

@@ -133,3 +133,16 @@ def test_no_heartbeat_while_a_pool_prints(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert any(line.startswith("sleep: ") for line in lines)
     assert not any("running" in line for line in lines)
+
+
+def test_map_jobs_finishes_every_job_and_names_each_failure():
+    def work(job):
+        if job % 2:
+            raise ValueError(f"odd {job}")
+        return job * 10
+
+    assert tasks.map_jobs(work, [0, 2], 2, "jobs", "items", (ValueError,), RuntimeError, str) == [0, 20]
+    with pytest.raises(RuntimeError, match="^1: odd 1; 3: odd 3$"):
+        tasks.map_jobs(work, [0, 1, 2, 3], 2, "jobs", "items", (ValueError,), RuntimeError, str)
+    with pytest.raises(KeyError):
+        tasks.map_jobs(lambda job: {}[job], [1], 1, "jobs", "items", (ValueError,), RuntimeError, str)

@@ -443,17 +443,9 @@ def plan_jobs(bench: Bench, networks: dict[str, RCNetwork], models: dict[str, Pi
 
 
 def play(jobs: list[Job], workers: int) -> list[Row]:
-    def one(job):
-        try:
-            return simulate(job)
-        except (PiCheckError, session.SimulationError, raw.RawError, measure.MeasureError, KeyError,
-                OSError) as error:
-            return PiCheckError(f"{job.driver.cell} on {job.wire}: {error}")
-
-    results = tasks.map_threads(one, jobs, workers, "pi", "driver and wire pairs")
-    errors = [str(result) for result in results if isinstance(result, Exception)]
-    if errors:
-        raise PiCheckError("; ".join(errors))
+    results = tasks.map_jobs(simulate, jobs, workers, "pi", "driver and wire pairs",
+                             (PiCheckError, session.SimulationError, raw.RawError, measure.MeasureError, KeyError,
+                              OSError), PiCheckError, lambda job: f"{job.driver.cell} on {job.wire}")
     rows = [row for result in results for row in result]
     if not rows:
         raise PiCheckError("no playback rows")

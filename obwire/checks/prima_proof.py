@@ -17,7 +17,6 @@ if TYPE_CHECKING:
     from obwire.checks.sta import NetFigures, Trace
 
 TOOL_REASON = "tool: OpenSTA prima"
-GATED = ("driver delay", "far arrival", "far slew")
 STEP_FACTOR = 4.0            # the step test lengthens prima's step this many times
 LEAK = 1e-6                  # S, the conductance PrimaDelayCalc::stampEqns adds at the driver node
 STEP_SHARE = 0.02            # prima's step is this share of its drive resistance times the net load
@@ -64,28 +63,19 @@ class Proof:
     reason: str              # starts with TOOL_REASON
 
 
-@dataclass(frozen=True)
-class Figures:
-    pin_delay: float
-    pin_slew: float
-    far_arrival: float
-    far_slew: float
-
-
 # BOUND
+# The STA check's own gate, which imports this module, so it is read at call time.
 
 def gated_misses(figures, reference) -> list[Comparison]:
-    found = [Comparison("driver delay", figures.pin_delay, reference.pin_delay),
-             Comparison("far arrival", figures.far_arrival, reference.far_arrival),
-             Comparison("far slew", figures.far_slew, reference.far_slew)]
-    return [comparison for comparison in found if not comparison.passes]
+    from obwire.checks.sta import gated
+
+    return [comparison for comparison in gated(figures, reference, "prima") if not comparison.passes]
 
 
 def worst_text(figures, reference) -> str:
-    found = [Comparison("driver delay", figures.pin_delay, reference.pin_delay),
-             Comparison("far arrival", figures.far_arrival, reference.far_arrival),
-             Comparison("far slew", figures.far_slew, reference.far_slew)]
-    comparison = max(found, key=lambda item: item.usage)
+    from obwire.checks.sta import gated
+
+    comparison = max(gated(figures, reference, "prima"), key=lambda item: item.usage)
     return f"{comparison.name} {1000 * comparison.difference:+.1f} ps"
 
 
@@ -164,7 +154,7 @@ def network(trace) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
     return g, c, b[:, 0], project
 
 
-def replay(case: Case, step: float, leak: bool = True) -> Figures:
+def replay(case: Case, step: float, leak: bool = True) -> NetFigures:
     """ngspice's transistor current marched through prima's own network at prima's own step.
 
     Times are in ns and follow prima: the first step is the trace's first time, and each step takes the
@@ -200,7 +190,9 @@ def replay(case: Case, step: float, leak: bool = True) -> Figures:
         times.append(now)
         voltages.append(project @ state)
     times, voltages = np.array(times), np.array(voltages)
-    return Figures(*edge_figures(case, header, times, voltages[:, driver]),
+    from obwire.checks.sta import NetFigures
+
+    return NetFigures(*edge_figures(case, header, times, voltages[:, driver]),
                    *edge_figures(case, header, times, voltages[:, far]))
 
 

@@ -783,17 +783,9 @@ def measure_job(job: Job) -> list[Row]:
 
 
 def measure_all(jobs: list[Job], workers: int) -> list[Row]:
-    def one(job):
-        try:
-            return measure_job(job)
-        except (StaCheckError, session.SimulationError, raw.RawError, measure.MeasureError, KeyError,
-                OSError) as error:
-            return StaCheckError(f"{job.arc.cell} {job.arc.related} on {job.wire}: {error}")
-
-    results = tasks.map_threads(one, jobs, workers, "sta", "arc and wire sessions")
-    errors = [str(result) for result in results if isinstance(result, Exception)]
-    if errors:
-        raise StaCheckError("; ".join(errors))
+    results = tasks.map_jobs(measure_job, jobs, workers, "sta", "arc and wire sessions",
+                             (StaCheckError, session.SimulationError, raw.RawError, measure.MeasureError, KeyError,
+                              OSError), StaCheckError, lambda job: f"{job.arc.cell} {job.arc.related} on {job.wire}")
     rows = [row for result in results for row in result]
     if not rows:
         raise StaCheckError("no rows")
