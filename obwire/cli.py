@@ -145,7 +145,7 @@ def sample_wire(name: str) -> int:
 
 
 def command_run(args) -> int:
-    args.cells = None
+    args.cells = cell_table.names("ci")
     args.corner = "tt"
     args.wires = None
     status = command_lib(args)

@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from obwire import cli
@@ -8,7 +11,7 @@ NOR3 = "sky130_fd_sc_hd__nor3_1"
 
 
 def test_each_option_lists_its_cells_in_table_order():
-    for option in ("library", "lumped", "playback"):
+    for option in ("library", "ci", "lumped", "playback"):
         assert table.names(option) == [BUF, NOR3]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))
     assert table.names("lumped", cells) == [NOR3, BUF]
@@ -34,3 +37,16 @@ def test_cli_reads_the_table():
     assert cli.cells_argument(None) == table.names("library")
     assert cli.DEFAULT_CELLS == table.names("library")
     assert cli.parser().parse_args(["sample"]).cell == "buf_8"
+
+
+def test_ci_sample_is_what_signoff_reads():
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "obwire.toml").read_text())
+    assert config["library"]["cells"] == table.names("ci")
+    assert set(table.names("ci")) <= set(table.names("library"))
+
+
+def test_run_characterises_the_ci_sample(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(cli, "command_lib", lambda args: seen.setdefault("cells", args.cells) and 1)
+    assert cli.command_run(cli.parser().parse_args(["run"])) == 1
+    assert seen["cells"] == table.names("ci")

@@ -6,7 +6,8 @@ from obwire.kit import LIBRARY
 @dataclass(frozen=True)
 class Cell:
     name: str
-    library: bool = False    # characterised by obwire lib and obwire run when no cells are named
+    library: bool = False    # characterised by obwire lib when no cells are named, and by make release
+    ci: bool = False         # the CI sample, characterised by obwire run and named in signoff/obwire.toml
     lumped: bool = False     # timed on a lumped load by obwire check prima
     playback: bool = False   # drives the wires from input A in obwire check pi
     sample: bool = False     # the cell of the committed CCS sample
@@ -17,8 +18,8 @@ class Cell:
 
 
 CELLS = (
-    Cell(f"{LIBRARY}__buf_8", library=True, lumped=True, playback=True, sample=True),     # strong driver
-    Cell(f"{LIBRARY}__nor3_1", library=True, lumped=True, playback=True),                 # weakest driver
+    Cell(f"{LIBRARY}__buf_8", library=True, ci=True, lumped=True, playback=True, sample=True),     # strong driver
+    Cell(f"{LIBRARY}__nor3_1", library=True, ci=True, lumped=True, playback=True),                 # weakest driver
 )
 
 OPTIONS = tuple(item.name for item in fields(Cell) if item.type in (bool, "bool"))
