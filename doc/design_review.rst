@@ -29,8 +29,7 @@ part and the row of ``signoff/pending`` that stands for it.
      - Flat SPEF naming the testbench pins as ``*I`` connections; an STA run fails unless every net
        is annotated.
      - ``obwire check spef`` runs OpenSTA on each of the 12 written SPEF files behind the written
-       buf_8 into nor3_1 A (nor3_1 stands in for the plan's inv_1 receiver until inv_1 is
-       characterised). A run fails on any error or warning, on a driver that
+       buf_8 into inv_1 A, the plan's receiver. A run fails on any error or warning, on a driver that
        ``report_parasitic_annotation -report_unannotated`` lists, and on a driver delay that the SPEF
        does not move. ``tests/test_wire_sta.py`` fails a SPEF whose driver pin is not in the
        testbench, and a made-up log of a silent read. OpenSTA 3.1.0 warned or stopped on

@@ -155,7 +155,6 @@ def command_run(args) -> int:
 # WIRES
 
 DRIVER = "sky130_fd_sc_hd__buf_8"
-RECEIVER = "sky130_fd_sc_hd__nor3_1"
 
 
 def wire_specs(names: list[str] | None):

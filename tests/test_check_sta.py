@@ -329,7 +329,8 @@ def test_opensta_run_is_read_whole(tmp_path):
                                                     'voltage_map("VSS", 0.0000000000);\n    voltage_map("VDD", 1.8);', 1))
     timing = sta.time_arc(spef, BUF, "A", [SAMPLE, receiver], [0.1, 1.0], tmp_path / "sta")
     assert len(timing.figures) == 12 and len(timing.traces) == 4
-    assert timing.wire.total_capacitance[0] == pytest.approx(0.06 + 0.00233, abs=1e-5)
+    # the wire's 60 fF and the shipped inv_1 A fall_capacitance, the smaller of its two edges
+    assert timing.wire.total_capacitance[0] == pytest.approx(0.06 + 0.002214, abs=1e-5)
     dmp = timing.figures[("dmp_ceff_elmore", 0.1, "rise")]
     assert dmp.far_arrival > dmp.pin_delay > 0
 

@@ -1,7 +1,7 @@
 import math
-from dataclasses import dataclass, field
 import re
 import shutil
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -216,9 +216,9 @@ def leak_miss(text):
 
 @pytest.mark.parametrize("name, ohms, farads, slew", [
     ("w100", 89.3, 8.49e-15, 0.1),
-    pytest.param("w100", 89.3, 8.49e-15, 1.5, marks=leak_miss("mirrored fall 121.7 ps against rise 129.1 ps")),
-    pytest.param("w2000", 1785.7, 169.5e-15, 0.1, marks=leak_miss("mirrored fall 1781.3 ps against rise 1807.3 ps")),
-    pytest.param("w2000", 1785.7, 169.5e-15, 1.5, marks=leak_miss("mirrored fall 1790.4 ps against rise 1818.6 ps")),
+    pytest.param("w100", 89.3, 8.49e-15, 1.5, marks=leak_miss("mirrored fall 118.9 ps against rise 126.2 ps")),
+    pytest.param("w2000", 1785.7, 169.5e-15, 0.1, marks=leak_miss("mirrored fall 1780.3 ps against rise 1806.3 ps")),
+    pytest.param("w2000", 1785.7, 169.5e-15, 1.5, marks=leak_miss("mirrored fall 1789.4 ps against rise 1817.6 ps")),
 ])
 def test_prima_times_both_edges_of_a_mirrored_library_alike(tmp_path, name, ohms, farads, slew):
     from obwire import kit as kit_module
@@ -234,12 +234,13 @@ def test_prima_times_both_edges_of_a_mirrored_library_alike(tmp_path, name, ohms
     receiver = tmp_path / "receiver.lib"
     shipped = shipped.replace('voltage_map("VSS", 0.0000000000);',
                               'voltage_map("VSS", 0.0000000000);\n    voltage_map("VDD", 1.8);', 1)
-    # The receiver's library holds nor3_1 alone, because OpenSTA takes buf_8's drive resistance, and with
-    # it prima's step, from the first library that holds buf_8. Its A pin gets one capacitance for both
-    # edges, so that both edges see the same net load.
-    start = shipped.index('cell ("sky130_fd_sc_hd__nor3_1")')
+    # The receiver's library holds the receiver alone, because OpenSTA takes buf_8's drive resistance, and
+    # with it prima's step, from the first library that holds buf_8. Its A pin gets its rise capacitance on
+    # both edges, so that both edges see the same net load.
+    start = shipped.index(f'cell ("{sta.RECEIVER}")')
     cell = shipped[start:prima_proof.group_span(shipped, start)]
-    cell = cell.replace("fall_capacitance : 0.0023310000;", "fall_capacitance : 0.0025510000;", 1)
+    rise = re.search(r"rise_capacitance : ([0-9.]+);", cell).group(1)
+    cell = re.sub(r"fall_capacitance : [0-9.]+;", f"fall_capacitance : {rise};", cell, count=1)
     receiver.write_text(shipped[:shipped.index("cell (")] + cell + "\n}\n")
 
     # met1 at 0.14 um, as extracted

@@ -9,7 +9,7 @@ from obwire.wires.spef import Pin, write_spef
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVER_CELL = "sky130_fd_sc_hd__buf_8"
-RECEIVER = Pin("u_rcv", "A", "sky130_fd_sc_hd__nor3_1")
+RECEIVER = Pin("u_rcv", sta.RECEIVER_PIN, sta.RECEIVER_CELL)
 # The shipped library is read only for the receiver's pin A. It holds a buf_8 as well, which the
 # testbench shadows by reading the sample last.
 LIBRARIES = [ROOT / "samples" / "sky130_fd_sc_hd__buf_8.tt.lib",

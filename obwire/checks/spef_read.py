@@ -8,7 +8,7 @@ CORNER = "tt"
 
 
 def main(build: Path, jobs: int) -> int:
-    """OpenSTA reads every written wire SPEF behind the characterised buf_8 into nor3_1 A."""
+    """OpenSTA reads every written wire SPEF behind the characterised buf_8 into inv_1 A."""
     libraries = [build / "lib" / CORNER / f"{DRIVER}.lib", build / "lib" / CORNER / f"{sta.RECEIVER_CELL}.lib"]
 
     def one(spec):

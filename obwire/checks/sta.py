@@ -1020,7 +1020,8 @@ def markdown(rows: list[Row], verdict: Verdict, run: str, sweep: bool) -> str:
     lines = [f"# OpenSTA against ngspice{' (sweep)' if sweep else ''}", "",
              f"Written by `{command}` from {run}.", "",
              "OpenSTA 3.1.0 times each written cell library driving an extracted wire into "
-             f"{RECEIVER.removeprefix(kit_module.LIBRARY + '__')} input {RECEIVER_PIN} (the other inputs tied low), "
+             f"{RECEIVER.removeprefix(kit_module.LIBRARY + '__')} input {RECEIVER_PIN}"
+             f"{' (the other inputs tied low)' if RECEIVER_TIES else ''}, "
              "with the prima, dmp_ceff_elmore and ccs_ceff delay calculators. ngspice runs the kit netlists of the "
              "same driver and receiver on the full extracted network, with the side inputs at the sensitising state "
              "and the library's input ramp. A second ngspice run replaces the receiver by a capacitor of the pin's "

@@ -9,10 +9,10 @@ from obwire.text import NUMBER, TclTemplate
 from obwire.wires.spef import PICOFARAD, SpefError, read_spef
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "sta" / "wire.tcl"
-RECEIVER_CELL = "sky130_fd_sc_hd__nor3_1"
+RECEIVER_CELL = "sky130_fd_sc_hd__inv_1"
 RECEIVER_PIN = "A"
 RECEIVER_OUTPUT = "Y"
-RECEIVER_TIES = ("B", "C")
+RECEIVER_TIES = ()
 INPUT_PORT = "driver_in"
 OUTPUT_PORT = "receiver_out"
 SLEW = 0.1                   # ns at the driver input
