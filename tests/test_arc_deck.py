@@ -36,6 +36,48 @@ def test_expected_transition_interpolates_and_keeps_its_floor():
     assert characterise.expected_transition(table, 0.0, 0.0201) == pytest.approx(0.00201)
 
 
+# A cell whose last slew interval flattens the load slope, so bilinear extrapolation past both ends turns
+# negative at (5, 5) (9 - 24 - 36 + 40 = -11 ns).
+CROSSED = ([1.0, 2.0], [1.0, 2.0], [[1.0, 3.0], [2.0, 2.5]])
+
+
+def test_expected_transition_past_both_ends_follows_each_axis():
+    assert characterise.expected_transition(CROSSED, 5.0, 5.0) == pytest.approx(2.5 + 0.5 * 3.0)
+    assert characterise.expected_transition(CROSSED, 2.0, 5.0) == pytest.approx(4.0)
+
+
+def test_expected_transition_is_unchanged_inside_and_along_one_axis():
+    assert characterise.expected_transition(CROSSED, 1.5, 1.5) == pytest.approx(2.125)
+    assert characterise.expected_transition(CROSSED, 1.0, 4.0) == pytest.approx(1.0 + 2.0 * 3.0)
+    assert characterise.expected_transition(CROSSED, 4.0, 1.0) == pytest.approx(2.0 + 1.0 * 2.0)
+
+
+def test_expected_transition_never_falls_along_an_axis_past_its_end():
+    # Along the slew axis the load column at 2 falls from 3 to 2.5, so past the end it holds 2.5.
+    assert characterise.expected_transition(CROSSED, 2.000001, 2.0) == pytest.approx(2.5)
+    assert characterise.expected_transition(CROSSED, 9.0, 2.0) == pytest.approx(2.5)
+
+
+def test_expected_transition_holds_the_edge_before_the_start():
+    assert characterise.expected_transition(CROSSED, 0.5, 0.5) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("table", [([1.0], [1.0, 2.0], [[1.0, 2.0]]),
+                                   ([2.0, 1.0], [1.0, 2.0], [[1.0, 2.0], [1.0, 2.0]]),
+                                   ([1.0, 2.0], [1.0, 2.0], [[1.0, 2.0]]),
+                                   ([1.0, 2.0], [1.0, 2.0], [[1.0, 2.0], [1.0, float("nan")]])],
+                         ids=["one slew", "falling slews", "short rows", "not a number"])
+def test_expected_transition_refuses_a_garbled_table(table):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.expected_transition(table, 1.5, 1.5)
+
+
+def test_stop_time_past_both_ends_covers_the_extended_edge():
+    point = characterise.session_points(job([(0, 5.0, 5.0)], settle=CROSSED), 1.0)[0]
+    assert point.tstop == pytest.approx((0.05 + 5.0 / 0.6 + 6 * 4.0 + 0.1) * 1e-9)
+    assert point.tmax == pytest.approx(4.0 / 40 * 1e-9)
+
+
 # STEPS
 
 def test_characteriser_step_follows_the_output_alone():

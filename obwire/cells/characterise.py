@@ -102,9 +102,37 @@ def arc_deck(job: Job, points: list[session.Point]) -> str:
 
 
 def expected_transition(table, slew: float, load: float) -> float:
-    """A transition table at a point, extrapolated linearly past its axes."""
+    """A transition table at a point, carried past its axes along each axis from the nearest edge.
+
+    Bilinear extrapolation past both ends at once carries the cross term of the last cell, which on inv_1
+    falls below zero near 8 ns and 1.3 pF, where the real edge takes 10 ns. So the table is read at the nearest
+    point inside, and each axis passed adds its own last-interval slope, taken as no less than zero.
+    """
     slews, loads, values = table
-    return max(grid.bilinear(slews, loads, values, slew, load), SMALLEST_TRANSITION)
+    slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if (slews.ndim != 1 or loads.ndim != 1 or slews.size < 2 or loads.size < 2
+            or np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0)):
+        raise CharacterisationError(f"transition table axes must rise and hold two points or more: "
+                                    f"{slews.tolist()}, {loads.tolist()}")
+    if values.shape != (slews.size, loads.size) or not np.all(np.isfinite(values)):
+        raise CharacterisationError(f"transition table of shape {values.shape} does not fit its axes "
+                                    f"{slews.size} by {loads.size}, or holds a non-finite value")
+
+    inner_slew = float(np.clip(slew, slews[0], slews[-1]))
+    inner_load = float(np.clip(load, loads[0], loads[-1]))
+    estimate = grid.bilinear(slews, loads, values, inner_slew, inner_load)
+
+    # Past the last slew or load
+    if slew > slews[-1]:
+        step = grid.bilinear(slews, loads, values, slews[-1], inner_load) - \
+            grid.bilinear(slews, loads, values, slews[-2], inner_load)
+        estimate += max(step / (slews[-1] - slews[-2]), 0.0) * (slew - slews[-1])
+    if load > loads[-1]:
+        step = grid.bilinear(slews, loads, values, inner_slew, loads[-1]) - \
+            grid.bilinear(slews, loads, values, inner_slew, loads[-2])
+        estimate += max(step / (loads[-1] - loads[-2]), 0.0) * (load - loads[-1])
+    return max(estimate, SMALLEST_TRANSITION)
 
 
 def session_points(job: Job, stretch: float) -> list[session.Point]:
