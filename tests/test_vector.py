@@ -404,3 +404,49 @@ def test_settled_zero_tail_after_the_last_threshold_is_readable():
     current = np.where(time > 0.95, 0.0, current)
     kept_time, _ = compress_vector(time, current, 1.0, 1.8, "rise", 0.5)
     assert kept_time[-1] == time[-1]
+
+
+# SLOW FOOT AHEAD OF A FLAT TOP
+
+def test_slow_foot_compresses_within_the_voltage_domain_bound():
+    header, time, current = load_case("inv_1_slow_foot.txt")
+    edge, load, vdd = header["edge"], float(header["load"]), float(header["vdd"])
+    transition, delay = float(header["transition"]), float(header["delay"])
+    time, current = vector_window(time, current, edge)
+    kept_time, kept_current = compress_vector(time, current, load, vdd, edge, transition, delay=delay)
+
+    assert kept_time.size <= MAX_POINTS
+    check_bounds(time, current, kept_time, kept_current, header)
+    full = np.array(ccs._crossing_times(time, current, 1.0, load, vdd, (0.2, 0.5, 0.8)))
+    domain = np.array(ccs._voltage_domain_times(kept_time, kept_current, load, vdd, 1.0, (0.2, 0.5, 0.8)))
+    assert np.max(np.abs(domain - full)) <= TIME_BOUND * transition
+
+
+def foot_and_top():
+    # A current that grows e^8 times over 1 ns, then a small half sine on top of 1 mA for another ns.
+    time = np.linspace(0.0, 2.0, 2001)
+    drive = np.where(time < 1.0, np.exp(8.0 * (time - 1.0)), 1.0 + 0.1 * np.sin(np.pi * (time - 1.0)))
+    load = float(np.trapezoid(drive, time)) / 1.8
+    return time, drive, load
+
+
+def domain_split(time, drive, load, index):
+    fractions = (0.2, 0.5, 0.8)
+    full = np.array(ccs._crossing_times(time, drive, 1.0, load, 1.8, fractions))
+    domain = np.array(ccs._voltage_domain_times(time[index], drive[index], load, 1.8, 1.0, fractions))
+    error = np.abs(np.interp(time, time[index], drive[index]) - drive)
+    return ccs._domain_split(time, drive, index, domain, full, error)
+
+
+def test_domain_split_goes_to_a_coarse_top_behind_a_fine_foot():
+    # The chord under the half sine misses 5 percent of the charge, which delays the last crossing most.
+    time, drive, load = foot_and_top()
+    index = np.concatenate((np.arange(0, 1000, 20), [1000, 2000]))
+    assert domain_split(time, drive, load, index) == 1500
+
+
+def test_domain_split_goes_to_a_coarse_foot_below_a_fine_top():
+    # One interval across the whole foot stretches most, and is split where the current is e^-4.
+    time, drive, load = foot_and_top()
+    index = np.concatenate(([0], np.arange(1000, 2001, 20)))
+    assert domain_split(time, drive, load, index) == 500

@@ -354,27 +354,69 @@ def compress_vector(time, current, load: float, vdd: float, edge: str, transitio
         if charge_error > charge_bound:
             worst = _worst_interval_sample(time, error, index)
         elif domain_error > time_bound and time_error <= time_bound:
-            # The interval whose voltage-domain crossing runs longest past its own length is split.
-            late = float(np.max(np.where(np.isfinite(domain_times), domain_times, time[-1])))
-            stretch = np.abs(_interval_stretch(time, sign * current, index))
-            stretch = np.where(time[index[:-1]] < max(late, float(np.max(full_times))), stretch, -1.0)
-            # It is split where the current is nearest the geometric mean of its ends, which halves
-            # the current ratio that the stretch grows with.
-            worst = int(np.argmax(np.abs(error)))
-            drive = sign * current
-            for interval in np.argsort(stretch)[::-1]:
-                low, high = index[interval], index[interval + 1]
-                if high - low >= 2 and stretch[interval] >= 0:
-                    inner = np.maximum(drive[low + 1:high], 1e-300)
-                    centre = 0.5 * (np.log(max(drive[low], 1e-300)) + np.log(max(drive[high], 1e-300)))
-                    worst = int(low + 1 + np.argmin(np.abs(np.log(inner) - centre)))
-                    break
+            worst = _domain_split(time, sign * current, index, domain_times, full_times, error)
         elif time_error > time_bound:
             # A crossing moves with the charge gained before it, so the kept interval ahead of the
             # crossing whose signed error area is largest is split.
             signed = np.interp(time, kept_time, kept_current) - current
             worst = _worst_interval_sample(time, signed, index, late_crossing)
         keep[worst] = True
+
+
+def _domain_split(time, drive, index, domain_times, full_times, error) -> int:
+    """The sample to keep where the voltage-domain crossing misses its bound.
+
+    That miss is the time-domain error of the kept vector at the crossing plus the stretch of every kept
+    interval ahead of it. Splitting on the stretch alone starved inv_1 A falling at 7.97 ns and 0.7 fF,
+    where 137 of 160 points went to a 3 ns foot and 1.16 of its 2.53 ps came from 3 points across the
+    flat top. So each interval is charged with both parts and the one that moves the worst crossing most
+    is split.
+    """
+    stretch = _interval_stretch(time, drive, index)
+    low_ends, high_ends = index[:-1], index[1:]
+    splittable = high_ends - low_ends >= 2
+    misses = np.abs(domain_times - full_times)
+    target = int(np.argmax(np.where(np.isfinite(misses), misses, np.inf)))
+
+    # Crossing never reached
+    # A kept interval that starts at zero current stretches without end, so it goes first.
+    if not np.isfinite(domain_times[target]):
+        late = float(np.max(np.where(np.isfinite(domain_times), domain_times, time[-1])))
+        ahead = time[low_ends] < max(late, float(np.max(full_times)))
+        ranked = np.where(ahead & splittable, np.abs(stretch), -1.0)
+        return _geometric_sample(drive, low_ends, high_ends, int(np.argmax(ranked)), error)
+
+    # Charge and stretch ahead of the crossing
+    # A charge shortfall dQ ahead of the crossing delays it by dQ over the current there.
+    direction = 1.0 if domain_times[target] > full_times[target] else -1.0
+    gap = drive - np.interp(time, time[index], drive[index])
+    shortfall = np.concatenate(([0.0], np.cumsum(0.5 * (gap[1:] + gap[:-1]) * np.diff(time))))
+    crossing_drive = float(np.interp(full_times[target], time, drive))
+    charge_delay = (shortfall[high_ends] - shortfall[low_ends]) / crossing_drive if crossing_drive > 0.0 \
+        else np.zeros(low_ends.size)
+    ahead = time[low_ends] < max(float(full_times[target]), float(domain_times[target]))
+    pull = direction * (np.where(np.isfinite(stretch), stretch, 0.0) + charge_delay)
+    ranked = np.where(ahead & splittable, pull, -np.inf)
+    interval = int(np.argmax(ranked))
+    if not np.isfinite(ranked[interval]) or ranked[interval] <= 0.0:
+        return int(np.argmax(np.abs(error)))
+    if direction * stretch[interval] >= direction * charge_delay[interval]:
+        return _geometric_sample(drive, low_ends, high_ends, interval, error)
+    low, high = low_ends[interval], high_ends[interval]
+    return int(low + 1 + np.argmax(np.abs(error[low + 1:high])))
+
+
+def _geometric_sample(drive, low_ends, high_ends, interval, error) -> int:
+    """The inner sample whose current is nearest the geometric mean of the interval's ends.
+
+    Splitting there halves the current ratio that the stretch grows with.
+    """
+    low, high = low_ends[interval], high_ends[interval]
+    if high - low < 2:
+        return int(np.argmax(np.abs(error)))
+    inner = np.maximum(drive[low + 1:high], 1e-300)
+    centre = 0.5 * (np.log(max(drive[low], 1e-300)) + np.log(max(drive[high], 1e-300)))
+    return int(low + 1 + np.argmin(np.abs(np.log(inner) - centre)))
 
 
 def _worst_interval_sample(time, error, index, before: float | None = None) -> int:

@@ -13,6 +13,9 @@ from obwire.spice import raw, session
 
 HERE = Path(__file__).resolve().parent
 SETTLED = 0.001     # of vdd, the file ends once the output stays this close to its rail
+# Kept to the end of the run, because the window ends where the integrated voltage peaks, 5 ns after the output
+# is within 0.1 percent of its rail, and the points the compression places depend on that tail.
+WHOLE_RUN = {"inv_1_slow_foot.txt"}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 # cell, related pin, output pin, input edge, slew (ns), load (pF), file
@@ -21,6 +24,8 @@ CASES = [
     ("sky130_fd_sc_hd__buf_8", "A", "X", "fall", 0.01, 0.0005, "buf_8_fall.txt"),
     # At a 0.9 ns slew the output of nor3_1 crosses 50 percent within a picosecond of its input.
     ("sky130_fd_sc_hd__nor3_1", "C", "Y", "rise", 0.9, 0.0005, "nor3_1_zero_delay.txt"),
+    # A 13 ns ramp into 0.7 fF leaves a 3 ns foot ahead of a flat top, the case that ran out of points.
+    ("sky130_fd_sc_hd__inv_1", "A", "Y", "fall", 7.969934, 0.0007087925, "inv_1_slow_foot.txt"),
 ]
 
 
@@ -37,7 +42,7 @@ def make_job(kit, corner, header, shipped, folder: Path, case) -> characterise.J
                                    header.slew_derate_from_library, characterise.ramp_ratio(header))
     ports = arcs.ports(text, [output])
 
-    # Side inputs are held low, which sensitises every arc of buf_8 and nor3_1.
+    # Side inputs are held low, which sensitises every arc of buf_8 and nor3_1 (inv_1 has none).
     shipped_arc = next(a for a in shipped.arcs if a.related_pin == related and a.pin == output)
     output_edge = input_edge if shipped_arc.timing_sense == "positive_unate" else OPPOSITE[input_edge]
     side = tuple((pin, 0) for pin in ports.inputs if pin != related)
@@ -71,14 +76,15 @@ def make_case(kit, corner, header, shipped, folder: Path, case) -> Path:
     rail = setting.vdd if output_edge == "rise" else 0.0
     unsettled = np.flatnonzero(np.abs(v_out - rail) > SETTLED * setting.vdd)
     first = int(np.searchsorted(time, characterise.T_START))
-    last = min(int(unsettled[-1]) + 1, time.size - 1)
+    last = time.size - 1 if name in WHOLE_RUN else min(int(unsettled[-1]) + 1, time.size - 1)
 
     path = HERE / name
     lines = [
         f"# {cell} {related} {input_edge} to {output} {output_edge}, slew {slew:g} ns, load {load:g} pF, "
         f"{corner.process} {setting.vdd:g} V {setting.temperature:g} C",
-        "# written by make_vectors.py from the characteriser's arc deck, cut once the output stays within "
-        f"{SETTLED * 100:g} percent of vdd of its rail",
+        "# written by make_vectors.py from the characteriser's arc deck, "
+        + ("kept to the end of the run" if name in WHOLE_RUN else
+           f"cut once the output stays within {SETTLED * 100:g} percent of vdd of its rail"),
         f"# edge: {output_edge}",
         f"# load: {load:g}",
         f"# vdd: {setting.vdd:g}",
