@@ -12,9 +12,10 @@ INV = "sky130_fd_sc_hd__inv_1"
 
 
 def test_each_option_lists_its_cells_in_table_order():
-    for option in ("ci", "lumped", "playback"):
+    for option in ("lumped", "playback"):
         assert table.names(option) == [BUF, NOR3]
-    assert table.names("library") == [BUF, NOR3, INV]
+    assert table.names("ci") == [BUF, NOR3, INV]
+    assert table.names("library")[:3] == [BUF, NOR3, INV]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))
     assert table.names("lumped", cells) == [NOR3, BUF]
     assert table.names("library", cells) == [BUF]
@@ -52,3 +53,9 @@ def test_run_characterises_the_ci_sample(monkeypatch):
     monkeypatch.setattr(cli, "command_lib", lambda args: seen.setdefault("cells", args.cells) and 1)
     assert cli.command_run(cli.parser().parse_args(["run"])) == 1
     assert seen["cells"] == table.names("ci")
+
+
+def test_make_writes_the_ci_sample():
+    makefile = (Path(__file__).parent.parent / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if line.startswith("CELLS ?="))
+    assert line.split("?=")[1].split() == [table.Cell(name).short for name in table.names("ci")]

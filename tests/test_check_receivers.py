@@ -232,3 +232,11 @@ def test_crossing_no_capacitance_can_give_fails():
     levels = receivers.levels(THRESHOLDS, "rise")
     with pytest.raises(check.ReceiverCheckError, match="no capacitance in pF"):
         check.fitted(probe, check.Crossings(0.01, 0.02, 0.03), VDD, levels, 0.002)     # before the ramp starts
+
+
+def test_arcs_of_two_cells_on_the_same_pins_run_in_their_own_folders(tmp_path):
+    # nor3_1 and inv_1 both have an arc A to Y, and the pool runs them at once.
+    arcs = [check.Arc(cell, "A", "Y", "rise", (), (), (), (), 0.002)
+            for cell in ("sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__inv_1")]
+    folders = {check.run_folder(tmp_path, arc, kind) for arc in arcs for kind in ("pin", "model")}
+    assert len(folders) == 4

@@ -331,6 +331,11 @@ def side_state(arc: Arc, plan: characterise.CellPlan) -> tuple:
     return candidates[0].side
 
 
+def run_folder(folder: Path, arc: Arc, kind: str) -> str:
+    """One folder for each cell, arc, edge and kind of run, since the pool runs them side by side."""
+    return str(folder / arc.cell / f"{arc.related}_{arc.output}_{arc.edge}_{kind}")
+
+
 def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, levels: tuple,
             probes_list: list[Probe]) -> Job:
     points = []
@@ -349,7 +354,7 @@ def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, lev
         related_node=arcs_module.node(arc.related), side_sources=side_sources,
         instance_nodes=" ".join(arcs_module.node(pin) for pin in plan.ports.order),
         output_node=arcs_module.node(arc.output), points=session.control_lines(points, [node]))
-    return Job(f"{arc.place} pin", str(folder / f"{arc.related}_{arc.output}_{arc.edge}_pin"), deck, points, node,
+    return Job(f"{arc.place} pin", run_folder(folder, arc, "pin"), deck, points, node,
                vdd, arc.edge, levels)
 
 
@@ -364,7 +369,7 @@ def model_job(arc: Arc, folder: Path, vdd: float, levels: tuple, probes_list: li
     deck = session.render("receiver_model.sp", edge=arc.edge, seed=session.SEED, start=probes_list[0].corners[0][1],
                           clip="min" if arc.edge == "rise" else "max", threshold=f"{levels[1] * vdd:.9g}",
                           points=session.control_lines(points, ["v(model)"]))
-    return Job(f"{arc.place} model", str(folder / f"{arc.related}_{arc.output}_{arc.edge}_model"), deck, points,
+    return Job(f"{arc.place} model", run_folder(folder, arc, "model"), deck, points,
                "v(model)", vdd, arc.edge, levels)
 
 
