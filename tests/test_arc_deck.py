@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -73,12 +74,15 @@ def test_session_points_set_ramp_load_and_sides():
 
 # PRIMA ON THE ARC DECK
 
-def prima_plan():
+def prima_plan(extra=()):
+    """A and C of nor3_1, with `extra` states added to A's points at 1 ns."""
     header = read.read_header(SMALL)
     ports = arcs.ports(SUBCIRCUIT, ["Y"])
-    points = [prima.Point(NOR3, related, "Y", edge, "fall" if edge == "rise" else "rise", slew, 0.075)
-              for related in ("A", "C") for edge in ("rise", "fall") for slew in (0.05, 1.0)]
     sides = {"A": {"B": 0, "C": 0}, "C": {"A": 0, "B": 0}}
+    points = [prima.Point(NOR3, related, "Y", edge, "fall" if edge == "rise" else "rise", slew, 0.075,
+                          states=(tuple(sides[related].items()),) + (tuple(extra) if (related, slew) == ("A", 1.0)
+                                                                     else ()))
+              for related in ("A", "C") for edge in ("rise", "fall") for slew in (0.05, 1.0)]
     transitions = {(related, edge): FLAT for related in sides for edge in ("rise", "fall")}
     return prima.CellPlan(NOR3, Path("unused.lib"), header, ports, SUBCIRCUIT, sides,
                           {"A": "negative_unate", "C": "negative_unate"}, points, transitions)
@@ -88,13 +92,37 @@ def test_prima_runs_one_arc_deck_session_per_related_pin(tmp_path):
     plan = prima_plan()
     jobs = prima.reference_jobs(plan, find_corner("tt"), tmp_path / "models.spice", tmp_path)
     assert [job.arc.related for job, _ in jobs] == ["A", "C"]
-    for job, members in jobs:
+    for job, runs in jobs:
         assert [(c.input_edge, c.output_edge) for c in job.arc.candidates] == [("rise", "fall"), ("fall", "rise")]
         assert all(dict(c.side) == plan.sides[job.arc.related] for c in job.arc.candidates)
         assert [(job.arc.candidates[k].input_edge, slew, load) for k, slew, load in job.points] == [
-            (point.input_edge, point.slew, point.load) for point in members]
+            (point.input_edge, point.slew, point.load) for point, _ in runs]
         assert job.steps == prima.STEPS
         deck = characterise.arc_deck(job, characterise.session_points(job, 1.0))
         assert re.search(rf"^vin pin_{job.arc.related.lower()} 0 pwl", deck, re.M)
-        assert deck.count("\ntran ") == len(members)
-    assert sum(len(members) for _, members in jobs) == len(plan.points)
+        assert deck.count("\ntran ") == len(runs)
+    assert sum(len(runs) for _, runs in jobs) == len(plan.points)
+
+
+def test_prima_runs_every_state_a_point_carries(tmp_path):
+    other = (("B", 0), ("C", 1))
+    plan = prima_plan(extra=[other])
+    jobs = dict((job.arc.related, (job, runs)) for job, runs in
+                prima.reference_jobs(plan, find_corner("tt"), tmp_path / "models.spice", tmp_path))
+    job, runs = jobs["A"]
+    assert len(runs) == 6
+    assert sorted((point.input_edge, point.slew, state) for point, state in runs if point.slew == 1.0) == [
+        ("fall", 1.0, (("B", 0), ("C", 0))), ("fall", 1.0, other),
+        ("rise", 1.0, (("B", 0), ("C", 0))), ("rise", 1.0, other)]
+    for (k, slew, load), (point, state) in zip(job.points, runs):
+        candidate = job.arc.candidates[k]
+        assert (candidate.side, candidate.input_edge, slew) == (state, point.input_edge, point.slew)
+    alters = [point.alters for point in characterise.session_points(job, 1.0)]
+    assert sum("alter vside_c dc=1.8" in lines for lines in alters) == 2
+
+
+def test_prima_point_without_a_state_fails(tmp_path):
+    plan = prima_plan()
+    plan.points[0] = replace(plan.points[0], states=())
+    with pytest.raises(prima.PrimaError, match="no side state"):
+        prima.reference_jobs(plan, find_corner("tt"), tmp_path / "models.spice", tmp_path)

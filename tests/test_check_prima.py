@@ -1,7 +1,8 @@
 import pytest
 
-from obwire.checks import prima
+from obwire.checks import prima, states
 from obwire.liberty.read import Table
+from stored_states import A21OI, A21OI_SUBCIRCUIT, LOADS, a21oi_arcs, a21oi_library, uniform, write_tables
 
 CELL = "sky130_fd_sc_hd__nor3_1"
 SENSES = {"B": "negative_unate"}
@@ -334,3 +335,86 @@ def test_listing_absent_file_fails(tmp_path):
 def test_nan_never_passes():
     assert not prima.Comparison("delay", float("nan"), 0.1).passes
     assert not prima.Comparison("delay", 0.1, float("nan")).passes
+
+
+# SIDE STATES
+
+LOW, HIGH = (("A1", 0), ("A2", 0)), (("A1", 1), ("A2", 0))
+
+
+class Kit:
+    def subcircuit(self, cell):
+        assert cell == A21OI
+        return A21OI_SUBCIRCUIT
+
+
+def two_state_rows():
+    """B1 falling: A1 low on the first two slews, A1 high on the last."""
+    rows = uniform(dict(LOW))
+    rows[2] = [dict(HIGH) for _ in LOADS]
+    return rows
+
+
+def a21oi_plan(tmp_path, stored=None):
+    library = tmp_path / f"{A21OI}.lib"
+    library.write_text(a21oi_library())
+    tables = write_tables(tmp_path / "tables" / f"{A21OI}.json", A21OI,
+                          stored if stored is not None else a21oi_arcs(two_state_rows()))
+    return prima.plan_cell(library, Kit(), 1.8, tables)
+
+
+def test_two_state_arc_runs_the_state_of_each_point(tmp_path):
+    plan = a21oi_plan(tmp_path)
+    found = {(point.related, point.input_edge, point.slew, point.load, point.grid): point.states
+             for point in plan.points}
+    assert found[("B1", "rise", 0.5, 0.05, True)] == (LOW,)
+    assert found[("B1", "rise", 0.255, 0.075, False)] == (LOW,)
+    assert found[("B1", "rise", 1.0, 0.075, False)] == (LOW, HIGH)
+    assert found[("B1", "rise", 1.0, 0.01, False)] == (LOW, HIGH)
+    assert found[("B1", "fall", 1.0, 0.075, False)] == (LOW,)
+    assert found[("A1", "rise", 1.0, 0.075, False)] == ((("A2", 1), ("B1", 0)),)
+    assert plan.sides["B1"] == dict(LOW)
+    two = [point for point in plan.points if len(point.states) == 2]
+    assert len(two) == 2
+
+
+@pytest.mark.parametrize("delays, slowest", [((0.301, 0.3), LOW), ((0.3, 0.301), HIGH)])
+def test_reference_is_the_slowest_of_the_point_states(delays, slowest):
+    point = prima.Point(A21OI, "B1", "Y", "rise", "fall", 1.0, 0.075, states=(LOW, HIGH))
+    figures = {(point, LOW): prima.Figures(delays[0], 0.2), (point, HIGH): prima.Figures(delays[1], 0.1)}
+    state, reference = prima.slowest_reference(point, figures)
+    assert state == slowest and reference == figures[(point, slowest)]
+    swapped = prima.Point(A21OI, "B1", "Y", "rise", "fall", 1.0, 0.075, states=(HIGH, LOW))
+    figures = {(swapped, state): value for (_, state), value in figures.items()}
+    assert prima.slowest_reference(swapped, figures)[0] == slowest
+
+
+def test_reference_missing_a_state_fails():
+    point = prima.Point(A21OI, "B1", "Y", "rise", "fall", 1.0, 0.075, states=(LOW, HIGH))
+    with pytest.raises(prima.PrimaError, match="ran 1 of its 2 side states"):
+        prima.slowest_reference(point, {(point, LOW): prima.Figures(0.3, 0.1)})
+
+
+def test_tables_without_the_state_fail(tmp_path):
+    stored = a21oi_arcs(two_state_rows())
+    del stored[2]["worst_state"]["fall"]
+    with pytest.raises(states.StateError, match="worst_state must hold"):
+        a21oi_plan(tmp_path, stored)
+
+
+def test_main_without_stored_states_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    def never(*arguments):
+        raise AssertionError("the check ran a library it should have refused")
+
+    monkeypatch.setattr(prima, "simulate", never)
+    monkeypatch.setattr(prima, "run_sta", never)
+    library = tmp_path / "lib" / "tt" / f"{A21OI}.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(a21oi_library())
+    assert prima.main([str(library)], build=tmp_path) == 1
+    assert "prima: FAIL:" in (out := capsys.readouterr().out) and "no stored tables" in out
+
+
+def test_stored_arc_missing_fails(tmp_path):
+    with pytest.raises(prima.PrimaError, match="B1->Y has no stored side states"):
+        a21oi_plan(tmp_path, a21oi_arcs()[:2])

@@ -1,12 +1,15 @@
-import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from obwire.cells import receivers
+from obwire.cells import arcs, receivers
+from obwire.checks import prima
 from obwire.checks import receivers as check
+from obwire.checks import states
+from stored_states import A21OI, LOADS, a21oi_arcs, a21oi_library, stamped, uniform, write_tables
 
 CASES = Path(__file__).resolve().parent / "cases" / "receivers"
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -17,14 +20,17 @@ THRESHOLDS = {f"{name}_{edge}": value for edge in ("rise", "fall")
                                   ("slew_upper_threshold_pct", 80.0))}
 
 
-def prepare(tmp_path, text=None, listing="# nothing pending\n"):
+def prepare(tmp_path, text=None, listing="# nothing pending\n", cell=CELL, stored=None):
+    """A written library in a build folder, with the stored tables it was written from."""
     build = tmp_path / "build"
     (build / "lib" / "tt").mkdir(parents=True)
-    path = build / "lib" / "tt" / f"{CELL}.lib"
-    if text is None:
-        shutil.copy(LIBRARY, path)
-    else:
-        path.write_text(text)
+    path = build / "lib" / "tt" / f"{cell}.lib"
+    path.write_text(stamped(LIBRARY.read_text()) if text is None else text)
+    if stored is None:
+        stored = [{"related": "A", "output": "Y", "slews": [0.01, 1.5], "loads": [0.0005, 0.181284],
+                   "worst_state": {"rise": uniform({}, [0.01, 1.5], [0.0005, 0.181284]),
+                                   "fall": uniform({}, [0.01, 1.5], [0.0005, 0.181284])}}]
+    write_tables(states.tables_path(build, "tt", cell), cell, stored)
     (tmp_path / "pending").write_text(listing)
     return build, path
 
@@ -148,7 +154,7 @@ def no_simulation(*arguments):
 ])
 def test_garbled_or_missing_receivers_fail(tmp_path, monkeypatch, capsys, edit, says):
     monkeypatch.setattr(check, "simulate", no_simulation)
-    build, path = prepare(tmp_path, text=edit(LIBRARY.read_text()))
+    build, path = prepare(tmp_path, text=edit(stamped(LIBRARY.read_text())))
     assert check.main([path], build, 1, "a test", listing=tmp_path / "pending") == 1
     out = capsys.readouterr().out
     assert "receivers: FAIL:" in out and says in out
@@ -156,7 +162,7 @@ def test_garbled_or_missing_receivers_fail(tmp_path, monkeypatch, capsys, edit, 
 
 def test_library_without_any_receiver_group_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(check, "simulate", no_simulation)
-    build, path = prepare(tmp_path, text=(CASES.parent / "liberty" / "small.lib").read_text())
+    build, path = prepare(tmp_path, text=stamped((CASES.parent / "liberty" / "small.lib").read_text()))
     assert check.main([path], build, 1, "a test") == 1
     assert "receiver_capacitance1_rise: table missing" in capsys.readouterr().out
 
@@ -232,3 +238,97 @@ def test_crossing_no_capacitance_can_give_fails():
     levels = receivers.levels(THRESHOLDS, "rise")
     with pytest.raises(check.ReceiverCheckError, match="no capacitance in pF"):
         check.fitted(probe, check.Crossings(0.01, 0.02, 0.03), VDD, levels, 0.002)     # before the ramp starts
+
+
+# SIDE STATES
+
+LOW, HIGH = (("A1", 0), ("A2", 0)), (("A1", 1), ("A2", 0))
+
+
+def two_state_rows():
+    """B1 falling output, so B1 rising input: A1 low on the first two slews, A1 high on the last."""
+    rows = uniform(dict(LOW))
+    rows[2] = [dict(HIGH) for _ in LOADS]
+    return rows
+
+
+def run_a21oi(tmp_path, monkeypatch, delays, stored=None):
+    """The check on a21oi_2 with ngspice's delays replaced by delays[state]."""
+    asked = []
+
+    def state_delays(points, build, workers, kit_name):
+        asked.extend(points)
+        return {(point, state): prima.Figures(delays[state], 0.1) for point in points for state in point.states}
+
+    monkeypatch.setattr(check, "state_delays", state_delays)
+    status, calls = run(tmp_path, monkeypatch, text=a21oi_library(), cell=A21OI,
+                        stored=stored if stored is not None else a21oi_arcs(two_state_rows()))
+    return status, calls, asked
+
+
+@pytest.mark.parametrize("delays, slowest", [({LOW: 0.31, HIGH: 0.3}, LOW), ({LOW: 0.3, HIGH: 0.31}, HIGH)])
+def test_two_state_probe_is_driven_in_the_slowest_state(tmp_path, monkeypatch, capsys, delays, slowest):
+    status, calls, asked = run_a21oi(tmp_path, monkeypatch, delays)
+    assert status == 0, capsys.readouterr().out
+    assert sorted((point.related, point.input_edge, point.slew) for point in asked) == [("B1", "rise", 1.0)] * 3
+    assert all(point.output_edge == "fall" and point.states == (LOW, HIGH) for point in asked)
+    found = {(case.arc.related, case.arc.edge, probe.slew, probe.load): probe.state
+             for case in calls[0] for probe in case.probes}
+    assert len(found) == 3 * 2 * 9
+    for (related, edge, slew, load), state in found.items():
+        if (related, edge, slew) == ("B1", "rise", 1.0):
+            assert state == slowest
+        elif related == "B1":
+            assert state == LOW
+        else:
+            assert state == ((("A2", 1), ("B1", 0)) if related == "A1" else (("A1", 1), ("B1", 0)))
+    report = (tmp_path / "build" / "reports" / "receivers.md").read_text()
+    assert f"| B1->Y rise | {states.text(slowest)} | 1 |" in report.replace("a21oi_2 ", "")
+
+
+def test_receivers_without_stored_states_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(check, "simulate", no_simulation)
+    monkeypatch.setattr(check, "state_delays", no_simulation)
+    stored = a21oi_arcs(two_state_rows())
+    del stored[2]["worst_state"]
+    build, path = prepare(tmp_path, text=a21oi_library(), cell=A21OI, stored=stored)
+    assert check.main([path], build, 1, "a test", listing=tmp_path / "pending") == 1
+    assert "receivers: FAIL:" in (out := capsys.readouterr().out) and "worst_state must hold" in out
+
+
+def test_receivers_of_a_library_written_from_other_tables_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(check, "simulate", no_simulation)
+    build, path = prepare(tmp_path)
+    path.write_text(stamped(LIBRARY.read_text(), revision="fedcba9"))
+    assert check.main([path], build, 1, "a test", listing=tmp_path / "pending") == 1
+    assert "write the Liberty again" in capsys.readouterr().out
+
+
+def side_plan():
+    candidates = [arcs.Candidate(state, "rise", "fall") for state in (LOW, HIGH)]
+    arc = arcs.Arc("B1", "Y", "negative_unate", candidates)
+    return SimpleNamespace(arcs=[SimpleNamespace(arc=arc)])
+
+
+def side_arc():
+    return check.Arc(A21OI, "B1", "Y", "rise", (0.01, 1.5), (0.0005, 0.18), ((1, 1), (1, 1)), ((1, 1), (1, 1)),
+                     0.004, "negative_unate")
+
+
+def test_pin_is_driven_in_the_probe_state():
+    probe = check.Probe(0.06, 0.06, 0.001, 30.0, (), receivers.Receiver(0.002, 0.002), (LOW, HIGH), HIGH)
+    assert check.side_alters(side_arc(), side_plan(), probe, 1.8) == ["alter vside_a1 dc=1.8", "alter vside_a2 dc=0"]
+
+
+@pytest.mark.parametrize("state", [None, (("A1", 1), ("A2", 1)), (("A1", 0),)])
+def test_pin_state_the_netlist_does_not_sensitise_fails(state):
+    probe = check.Probe(0.06, 0.06, 0.001, 30.0, (), receivers.Receiver(0.002, 0.002), (LOW,), state)
+    with pytest.raises(check.ReceiverCheckError, match="not one of the kit netlist's sensitising states"):
+        check.side_alters(side_arc(), side_plan(), probe, 1.8)
+
+
+def test_probe_without_a_state_fails(tmp_path):
+    probe = check.Probe(0.06, 0.06, 0.001, 30.0, (), receivers.Receiver(0.002, 0.002))
+    case = check.Case(side_arc(), (0.2, 0.5, 0.8), 1.0, (probe,))
+    with pytest.raises(check.ReceiverCheckError, match="no side state"):
+        check.choose_states([case], tmp_path, 1, "sky130A")

@@ -14,6 +14,7 @@ from obwire.cells import table as cell_table
 from obwire.cells.ccs import swing_crossing
 from obwire.cells.delay import Figures, Thresholds, input_time, levels, output_figures
 from obwire.checks import ccs as ccs_check
+from obwire.checks import states as states_module
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
 from obwire.spice import raw, session
@@ -51,6 +52,7 @@ class Point:
     slew: float              # ns
     load: float              # pF
     grid: bool = False       # a stored grid slew and load, nothing interpolated
+    states: tuple = ()       # side states the written table carries at the grid points its lookup here weights
 
 
 @dataclass(frozen=True)
@@ -95,6 +97,7 @@ class Row:
     point: Point
     reference: Figures       # ngspice
     figures: dict            # source -> Figures; every calculator, and own on grid rows
+    state: tuple = ()        # the side state of the reference, the slowest of the point's states
 
     def comparisons(self, *sources: str) -> list[Comparison]:
         result = []
@@ -132,7 +135,7 @@ class CellPlan:
     header: liberty_read.Header
     ports: arcs_module.Ports
     subcircuit: str
-    sides: dict              # related pin -> {side pin: level}
+    sides: dict              # related pin -> {side pin: level}, the tie-offs of the OpenSTA netlist
     senses: dict             # related pin -> timing sense
     points: list[Point]
     transitions: dict        # (related, output edge) -> written transition table
@@ -214,7 +217,8 @@ def library_paths(paths, build: Path) -> list[Path]:
     return chosen
 
 
-def plan_cell(path: Path, kit, vdd: float) -> CellPlan:
+def plan_cell(path: Path, kit, vdd: float, tables: Path) -> CellPlan:
+    """Points of one written library, each with the side states its stored tables carry there."""
     cell = path.stem
     header, cells = liberty_read.read_library(path, [cell])
     shipped = cells[cell]
@@ -225,19 +229,28 @@ def plan_cell(path: Path, kit, vdd: float) -> CellPlan:
     if len(outputs) != 1:
         raise PrimaError(f"{path}: {cell} has {len(outputs)} outputs; the check drives one")
     ports = arcs_module.ports(subcircuit, outputs)
+    functions = {}
+    for output in outputs:
+        if not shipped.pins[output].function:
+            raise PrimaError(f"{path}: {cell} {output} has no function")
+        functions[output] = shipped.pins[output].function
+    stored = states_module.read_states(path, tables, cell, ports.inputs, functions)
     points, sides, senses, transitions = [], {}, {}, {}
     for arc in shipped.arcs:
-        function = shipped.pins[arc.pin].function
-        if not function:
-            raise PrimaError(f"{path}: {cell} {arc.pin} has no function")
         if arc.related_pin in sides:
             raise PrimaError(f"{path}: {cell} has more than one arc from {arc.related_pin}")
-        sides[arc.related_pin] = sensitising_sides(function, ports.inputs, arc.related_pin)
-        senses[arc.related_pin] = arc.timing_sense
         where = f"{cell} {arc.related_pin}->{arc.pin}"
+        if (arc.related_pin, arc.pin) not in stored:
+            raise PrimaError(f"{path}: {where} has no stored side states in {tables}")
+        arc_states = stored[(arc.related_pin, arc.pin)]
+
+        # The written arc has no when, so OpenSTA times it alike under every sensitising tie-off.
+        sides[arc.related_pin] = dict(arc_states.rows["rise"][0][0])
+        senses[arc.related_pin] = arc.timing_sense
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if name not in arc.tables:
                 raise PrimaError(f"{path}: {where} has no {name} table")
+            arc_states.match_axes(arc.tables[name].index_1, arc.tables[name].index_2, f"{path}: {where} {name}")
         for edge in ("rise", "fall"):
             table = arc.tables[f"{edge}_transition"]
             transitions[(arc.related_pin, edge)] = (table.index_1, table.index_2, table.values)
@@ -247,11 +260,13 @@ def plan_cell(path: Path, kit, vdd: float) -> CellPlan:
             for load in LOADS:
                 for slew in chosen_slews(arc.tables["cell_rise"].index_1):
                     check_axes(table, slew, load, where)
-                    points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load))
+                    points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load,
+                                        states=arc_states.around(edge, slew, load)))
             load = nearest_load(table.index_2, GRID_LOAD)
             for slew in grid_slews(table.index_1):
                 check_axes(table, slew, load, where)
-                points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load, grid=True))
+                points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load, grid=True,
+                                    states=arc_states.around(edge, slew, load)))
     if not points:
         raise PrimaError(f"{path}: {cell} has no timing arcs")
     loads = {related: list(dict.fromkeys(p.load for p in points if p.related == related)) for related in sides}
@@ -266,8 +281,23 @@ STEPS = characterise.Steps(per_transition=STEPS_PER_EDGE, per_ramp=STEPS_PER_EDG
                            settle=SETTLE_TRANSITIONS, margin=0.2)
 
 
+def delay_job(setting: characterise.Setting, ports: arcs_module.Ports, sense: str, settle: dict, runs: list,
+              folder: Path) -> tuple[characterise.Job, list]:
+    """One arc deck session over (point, side state) runs of one related pin and output."""
+    if not runs:
+        raise PrimaError("no runs for an arc deck session")
+    first = runs[0][0]
+    candidates = list(dict.fromkeys(arcs_module.Candidate(state, point.input_edge, point.output_edge)
+                                    for point, state in runs))
+    arc = arcs_module.Arc(first.related, first.output, sense, candidates)
+    points = [(candidates.index(arcs_module.Candidate(state, point.input_edge, point.output_edge)), point.slew,
+               point.load) for point, state in runs]
+    return characterise.Job(setting, str(folder), ports, arc, list(range(len(candidates))), points, settle,
+                            STEPS), runs
+
+
 def reference_jobs(plan: CellPlan, corner, models: Path, folder: Path) -> list[tuple[characterise.Job, list]]:
-    """One arc deck session per related pin, both input edges in it, with the points it runs."""
+    """One arc deck session per related pin, both input edges and every side state of its points in it."""
     netlist = folder / f"{plan.cell}.spice"
     netlist.write_text(plan.subcircuit)
     header = plan.header
@@ -275,15 +305,14 @@ def reference_jobs(plan: CellPlan, corner, models: Path, folder: Path) -> list[t
                                    str(models), str(netlist.resolve()), dict(header.thresholds),
                                    header.slew_derate_from_library, characterise.ramp_ratio(header))
     jobs = []
-    for related, side in plan.sides.items():
+    for related in plan.sides:
         members = [point for point in plan.points if point.related == related]
-        edges = list(dict.fromkeys((point.input_edge, point.output_edge) for point in members))
-        candidates = [arcs_module.Candidate(tuple(side.items()), *pair) for pair in edges]
-        arc = arcs_module.Arc(related, members[0].output, plan.senses[related], candidates)
-        points = [(edges.index((point.input_edge, point.output_edge)), point.slew, point.load) for point in members]
+        stateless = [point for point in members if not point.states]
+        if stateless:
+            raise PrimaError(f"{describe(stateless[0])}: no side state to simulate")
+        runs = [(point, state) for point in members for state in point.states]
         settle = {edge: plan.transitions[(related, edge)] for edge in ("rise", "fall")}
-        jobs.append((characterise.Job(setting, str(folder / f"ngspice_{related}"), plan.ports, arc,
-                                      list(range(len(candidates))), points, settle, STEPS), members))
+        jobs.append(delay_job(setting, plan.ports, plan.senses[related], settle, runs, folder / f"ngspice_{related}"))
     return jobs
 
 
@@ -293,20 +322,34 @@ def reduce_point(plot, point: Point, thresholds: Thresholds) -> Figures:
     return output_figures(time, plot[f"v({arcs_module.node(point.output)})"], point.output_edge, t_in, thresholds)
 
 
-def simulate(job: characterise.Job, members: list[Point]) -> dict[Point, Figures]:
+def simulate(job: characterise.Job, runs: list) -> dict[tuple, Figures]:
+    """ngspice delay and slew of every (point, side state) run of a session."""
     points = characterise.session_points(job, 1.0)
     raws = session.run(characterise.arc_deck(job, points), Path(job.folder), points)
     setting = job.setting
     thresholds = Thresholds(setting.thresholds, setting.derate, setting.vdd)
     figures = {}
-    for point, run in zip(members, points):
+    for (point, state), run in zip(runs, points):
         plot = raw.read_single(raws[run.name])
         try:
-            figures[point] = reduce_point(plot, point, thresholds)
+            figures[(point, state)] = reduce_point(plot, point, thresholds)
         except measure.MeasureError as error:
-            raise PrimaError(f"{describe(point)}: {error}; raw kept in {raws[run.name]}") from error
+            raise PrimaError(f"{describe(point)} {states_module.text(state)}: {error}; raw kept in "
+                             f"{raws[run.name]}") from error
         raws[run.name].unlink()
     return figures
+
+
+def slowest_reference(point: Point, reference: dict) -> tuple[tuple, Figures]:
+    """The reference of the slowest of a point's states, which is what its written table carries."""
+    found = {state: reference[(point, state)] for state in point.states if (point, state) in reference}
+    if not point.states or len(found) != len(point.states):
+        raise PrimaError(f"{describe(point)}: ngspice ran {len(found)} of its {len(point.states)} side states")
+    try:
+        state = states_module.slowest(found)
+    except states_module.StateError as error:
+        raise PrimaError(f"{describe(point)}: {error}") from error
+    return state, found[state]
 
 
 # OWN INTEGRAL
@@ -699,14 +742,16 @@ def figure_text(comparison: Comparison) -> str:
 
 
 SOURCES = (OWN, "ccs_ceff", "dmp", "prima")
-COLUMNS = ["cell", "arc", "input", "point", "slew (ns)", "load (pF)", "ngspice delay", "ngspice slew"] + [
+COLUMNS = ["cell", "arc", "input", "point", "side state", "slew (ns)", "load (pF)", "ngspice delay",
+           "ngspice slew"] + [
     f"{source} {name}" for source in SOURCES for name in ("delay", "slew")]
 
 
 def row_cells(row: Row) -> list[str]:
     point = row.point
     cells = [point.cell.removeprefix(kit_module.LIBRARY + "__"), f"{point.related}->{point.output}",
-             point.input_edge, "grid" if point.grid else "mid", f"{point.slew:.6g}", f"{point.load:.6g}",
+             point.input_edge, "grid" if point.grid else "mid", states_module.text(row.state), f"{point.slew:.6g}",
+             f"{point.load:.6g}",
              f"{1000 * row.reference.delay:.1f}", f"{1000 * row.reference.slew:.1f}"]
     for source in SOURCES:
         if source in row.figures:
@@ -760,6 +805,11 @@ def markdown(rows: list[Row], verdict: Verdict) -> str:
              "and the last interval of the slew axis. Grid rows sit on a stored slew and the stored load nearest "
              f"{1000 * GRID_LOAD:g} fF, where nothing is interpolated, and there we also integrate the written "
              "vector into its own load (own).", "",
+             "The side inputs of each ngspice run hold the state that the stored tables carry at the grid points "
+             "the lookup weights. Where those points carry more than one state, every one of them is run and "
+             "the slowest by delay is the reference, as the written table holds the slowest state at each point. "
+             "OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no "
+             "when condition.", "",
              "## Bound and verdict", "",
              f"- A figure agrees when it is within {100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps of "
              "ngspice, whichever is larger.",
@@ -793,7 +843,8 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
         raise PrimaError("OpenSTA (sta) is not on PATH")
     kit = kit_module.open_kit(kit_name)
     corner = find_corner(CORNER)
-    plans = [plan_cell(path, kit, corner.vdd) for path in libraries]
+    plans = [plan_cell(path, kit, corner.vdd, states_module.tables_path(build, corner.short, path.stem))
+             for path in libraries]
     owns = {plan.cell: integrate_grid(plan, corner.vdd) for plan in plans}
     folders, jobs = {}, []
     for plan in plans:
@@ -813,7 +864,8 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
             found = {name: lookup(figures, name, point) for name in CALCULATORS}
             if point.grid:
                 found[OWN] = owns[plan.cell][point]
-            rows.append(Row(point, reference[point], found))
+            state, figures_at = slowest_reference(point, reference)
+            rows.append(Row(point, figures_at, found, state))
 
         # Where prima misses, it runs again on copies that differ only in prima's own artefacts.
         missed = {(row.point.related, row.point.load) for row in rows
@@ -889,7 +941,7 @@ def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("bu
         report = write_reports(rows, verdict, Path(build) / "reports")
     except (PrimaError, kit_module.KitError, liberty_read.LibertyError, session.SimulationError,
             raw.RawError, measure.MeasureError, characterise.CharacterisationError, arcs_module.ArcError,
-            logic.LogicError, OSError) as error:
+            logic.LogicError, states_module.StateError, OSError) as error:
         print(f"prima: FAIL: {error}")
         return 1
     print(text_table(rows))

@@ -1,6 +1,6 @@
 import math
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +10,8 @@ from obwire import kit as kit_module
 from obwire import measure, tasks
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid, receivers
+from obwire.checks import prima
+from obwire.checks import states as states_module
 from obwire.checks.prima import listing_errors, stale_reasons
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
@@ -52,6 +54,7 @@ class Arc:
     c1: tuple               # pF, rows by slew
     c2: tuple
     pin_capacitance: float  # pF, the pin's capacitance attribute
+    sense: str
 
     @property
     def place(self) -> str:
@@ -66,6 +69,8 @@ class Probe:
     resistance: float       # kohm
     corners: tuple          # (ns, V) of the source
     table: receivers.Receiver   # written, at the probe's slew and load
+    states: tuple = ()      # side states the stored tables carry at the grid points the lookup weights
+    state: tuple | None = None  # the one the pin is driven in
 
 
 @dataclass(frozen=True)
@@ -161,7 +166,8 @@ def written_arcs(path: Path, cell: str) -> tuple[liberty_read.Header, list[Arc]]
                                          f"have different axes")
             found.append(Arc(cell, arc.related_pin, arc.pin, edge, tuple(first.index_1), tuple(first.index_2),
                              finite_rows(first.values, f"{path}: {cell} C1 {edge}"),
-                             finite_rows(second.values, f"{path}: {cell} C2 {edge}"), capacitance))
+                             finite_rows(second.values, f"{path}: {cell} C2 {edge}"), capacitance,
+                             arc.timing_sense))
     if not found:
         raise ReceiverCheckError(f"{path}: {cell} has no timing arcs")
     return header, found
@@ -321,14 +327,20 @@ def crossings_of(job: Job) -> list[Crossings]:
     return found
 
 
-def side_state(arc: Arc, plan: characterise.CellPlan) -> tuple:
-    matches = [p.arc for p in plan.arcs if (p.arc.related, p.arc.output) == (arc.related, arc.output)]
+def arc_plan(arc: Arc, plan: characterise.CellPlan) -> characterise.ArcPlan:
+    matches = [p for p in plan.arcs if (p.arc.related, p.arc.output) == (arc.related, arc.output)]
     if len(matches) != 1:
         raise ReceiverCheckError(f"{arc.place}: the kit netlist has {len(matches)} such arcs")
-    candidates = [c for c in matches[0].candidates if c.input_edge == arc.edge]
-    if len(candidates) != 1:
-        raise ReceiverCheckError(f"{arc.place}: {len(candidates)} sensitising side states, and the check drives one")
-    return candidates[0].side
+    return matches[0]
+
+
+def side_alters(arc: Arc, plan: characterise.CellPlan, probe: Probe, vdd: float) -> list[str]:
+    """The probe's side state, which must be one in which the kit netlist's related pin switches the output."""
+    sensitising = {c.side for c in arc_plan(arc, plan).arc.candidates if c.input_edge == arc.edge}
+    if probe.state not in sensitising:
+        raise ReceiverCheckError(f"{arc.place} at {probe.slew:g} ns, {probe.load:g} pF: side state "
+                                 f"{probe.state} is not one of the kit netlist's sensitising states")
+    return [f"alter vside_{pin.lower()} dc={level * vdd:.9g}" for pin, level in probe.state]
 
 
 def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, levels: tuple,
@@ -337,12 +349,12 @@ def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, lev
     for number, probe in enumerate(probes_list):
         tau = probe.resistance * arc.pin_capacitance
         alters = [ramp_alter(probe), f"alter rpin r={probe.resistance * 1e3:.9g}",
-                  f"alter cload c={probe.load * 1e-12:.9g}"]
+                  f"alter cload c={probe.load * 1e-12:.9g}"] + side_alters(arc, plan, probe, vdd)
         points.append(session.Point(f"p{number:03d}", {}, *run_times(probe, tau), alters))
     node = f"v({arcs_module.node(arc.related)})"
     setting = plan.setting
-    side_sources = "\n".join(f"vside_{pin.lower()} {arcs_module.node(pin)} 0 {level * vdd:.9g}"
-                             for pin, level in side_state(arc, plan))
+    side_sources = "\n".join(f"vside_{pin.lower()} {arcs_module.node(pin)} 0 0"
+                             for pin in plan.ports.inputs if pin != arc.related)
     deck = session.render(
         "receivers.sp", cell=arc.cell, related=arc.related, models=setting.models, netlist=setting.netlist,
         temperature=setting.temperature, seed=session.SEED, vdd=vdd, start=probes_list[0].corners[0][1],
@@ -368,6 +380,86 @@ def model_job(arc: Arc, folder: Path, vdd: float, levels: tuple, probes_list: li
                "v(model)", vdd, arc.edge, levels)
 
 
+# SIDE STATES
+
+def stored_states(path: Path, cell: str, build: Path) -> dict:
+    """The side states of the cell's stored tables, which must be the tables this Liberty was written from."""
+    pins = liberty_read.read_cells(path, [cell])[cell].pins.values()
+    inputs = [pin.name for pin in pins if pin.direction == "input"]
+    functions = {pin.name: pin.function for pin in pins if pin.direction == "output"}
+    missing = [name for name, function in functions.items() if not function]
+    if missing:
+        raise ReceiverCheckError(f"{path}: {cell} {', '.join(missing)} has no function")
+    tables = states_module.tables_path(build, find_corner(CORNER).short, cell)
+    return states_module.read_states(path, tables, cell, inputs, functions)
+
+
+def with_states(arc: Arc, probes_list: list[Probe], stored: dict) -> list[Probe]:
+    """Each probe with the states the stored tables carry at the grid points its lookup weights.
+
+    The receiver tables of an input edge come from the state that its output edge's delay table carries.
+    """
+    if (arc.related, arc.output) not in stored:
+        raise ReceiverCheckError(f"{arc.place}: the stored tables hold no side states for the arc")
+    arc_states = stored[(arc.related, arc.output)]
+    arc_states.match_axes(arc.slews, arc.loads, arc.place)
+    edge = states_module.receiver_edge(arc.sense, arc.edge)
+    return [replace(probe, states=arc_states.around(edge, probe.slew, probe.load)) for probe in probes_list]
+
+
+def delay_point(arc: Arc, probe: Probe) -> prima.Point:
+    return prima.Point(arc.cell, arc.related, arc.output, arc.edge, states_module.receiver_edge(arc.sense, arc.edge),
+                       probe.slew, probe.load, states=probe.states)
+
+
+def state_delays(points: list[prima.Point], build: Path, workers: int, kit_name: str) -> dict:
+    """ngspice delay and slew of every state of every point, on the characteriser's arc deck."""
+    folder = build / "runs" / find_corner(CORNER).short / "receivers" / "states"
+    plans = cell_plans(sorted({point.cell for point in points}), folder, kit_name)
+    jobs = []
+    for cell, related, output in dict.fromkeys((point.cell, point.related, point.output) for point in points):
+        plan = plans[cell]
+        matches = [p for p in plan.arcs if (p.arc.related, p.arc.output) == (related, output)]
+        if len(matches) != 1:
+            raise ReceiverCheckError(f"{cell} {related}->{output}: the kit netlist has {len(matches)} such arcs")
+        runs = [(point, state) for point in points
+                if (point.cell, point.related, point.output) == (cell, related, output) for state in point.states]
+        jobs.append(prima.delay_job(plan.setting, plan.ports, matches[0].arc.sense, matches[0].settle, runs,
+                                    folder / f"{cell}_{related}_{output}"))
+    figures = {}
+    for found in tasks.map_threads(lambda pair: prima.simulate(*pair), jobs, workers, "receivers states", "sessions"):
+        figures.update(found)
+    return figures
+
+
+def choose_states(cases: list, build: Path, workers: int, kit_name: str) -> list:
+    """Each probe with the one state its pin is driven in.
+
+    Where the stored tables carry several states around a probe, the characteriser took each grid point's
+    receiver from the slowest, so the pin is driven in the slowest of them by delay at the probe's slew and load.
+    """
+    points = [delay_point(case.arc, probe) for case in cases for probe in case.probes if len(probe.states) > 1]
+    try:
+        figures = state_delays(points, build, workers, kit_name) if points else {}
+    except prima.PrimaError as error:
+        raise ReceiverCheckError(str(error)) from error
+    chosen = []
+    for case in cases:
+        probes_list = []
+        for probe in case.probes:
+            if not probe.states:
+                raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: no side state")
+            state = probe.states[0]
+            if len(probe.states) > 1:
+                try:
+                    state, _ = prima.slowest_reference(delay_point(case.arc, probe), figures)
+                except prima.PrimaError as error:
+                    raise ReceiverCheckError(str(error)) from error
+            probes_list.append(replace(probe, state=state))
+        chosen.append(replace(case, probes=tuple(probes_list)))
+    return chosen
+
+
 # COMPARISON
 
 @dataclass(frozen=True)
@@ -378,15 +470,18 @@ class Case:
     probes: tuple
 
 
-def simulate(cases: list[Case], build: Path, workers: int, kit_name: str, vdd: float) -> list[tuple[list, list]]:
-    """Crossings of the real pin and of the written model at every probe of every case."""
+def cell_plans(cells: list[str], folder: Path, kit_name: str) -> dict[str, characterise.CellPlan]:
     kit = kit_module.open_kit(kit_name)
     corner = find_corner(CORNER)
-    folder = build / "runs" / corner.short / "receivers"
-    cells = sorted({case.arc.cell for case in cases})
     shipped_header, shipped = liberty_read.read_library(kit.liberty(corner.name), cells)
-    plans = {cell: characterise.plan_cell(kit, corner, shipped_header, shipped[cell], folder, kit.subcircuit(cell))
-             for cell in cells}
+    return {cell: characterise.plan_cell(kit, corner, shipped_header, shipped[cell], folder, kit.subcircuit(cell))
+            for cell in cells}
+
+
+def simulate(cases: list[Case], build: Path, workers: int, kit_name: str, vdd: float) -> list[tuple[list, list]]:
+    """Crossings of the real pin and of the written model at every probe of every case."""
+    folder = build / "runs" / find_corner(CORNER).short / "receivers"
+    plans = cell_plans(sorted({case.arc.cell for case in cases}), folder, kit_name)
     jobs = []
     for case in cases:
         jobs.append(pin_job(case.arc, plans[case.arc.cell], folder, vdd, case.levels, list(case.probes)))
@@ -406,9 +501,12 @@ def compare(paths: list[Path], build: Path, workers: int, kit_name: str) -> list
                                      f"{corner.vdd} V")
         ratio = characterise.ramp_ratio(header)
         derate = header.slew_derate_from_library
+        stored = stored_states(Path(path), cell, build)
         for arc in arcs:
+            found = probes(arc, corner.vdd, header.thresholds, ratio, derate)
             cases.append(Case(arc, receivers.levels(header.thresholds, arc.edge), derate,
-                              tuple(probes(arc, corner.vdd, header.thresholds, ratio, derate))))
+                              tuple(with_states(arc, found, stored))))
+    cases = choose_states(cases, build, workers, kit_name)
 
     rows = []
     for case, (pins, models) in zip(cases, simulate(cases, build, workers, kit_name, corner.vdd)):
@@ -438,14 +536,14 @@ def model_line(row: Row, name: str) -> str:
 
 
 def table_lines(rows: list[Row]) -> list[str]:
-    lines = ["| Arc | Probe slew (ns) | Source slew (ns) | R (kohm) | Load (pF) | Pin slew (ns) | C1 written (fF) | "
-             "C1 pin (fF) | C1 error (%) | C2 written (fF) | C2 pin (fF) | C2 error (%) | |",
-             "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    lines = ["| Arc | Side state | Probe slew (ns) | Source slew (ns) | R (kohm) | Load (pF) | Pin slew (ns) | "
+             "C1 written (fF) | C1 pin (fF) | C1 error (%) | C2 written (fF) | C2 pin (fF) | C2 error (%) | |",
+             "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for row in rows:
         mark = "MISS " + " ".join(name.upper() for name in row.misses) if row.misses else ""
-        lines.append(f"| {row.arc.place} | {row.probe.slew:.4g} | {row.probe.source_slew:.4g} | "
-                     f"{row.probe.resistance:.4g} | {row.probe.load:.4g} | {row.pin_slew:.4g} | "
-                     f"{row.table.c1 * 1e3:.4f} | {row.pin.c1 * 1e3:.4f} | "
+        lines.append(f"| {row.arc.place} | {states_module.text(row.probe.state)} | {row.probe.slew:.4g} | "
+                     f"{row.probe.source_slew:.4g} | {row.probe.resistance:.4g} | {row.probe.load:.4g} | "
+                     f"{row.pin_slew:.4g} | {row.table.c1 * 1e3:.4f} | {row.pin.c1 * 1e3:.4f} | "
                      f"{percent(row.table.c1, row.pin.c1):+.2f} | {row.table.c2 * 1e3:.4f} | {row.pin.c2 * 1e3:.4f} | "
                      f"{percent(row.table.c2, row.pin.c2):+.2f} | {mark} |")
     return lines
@@ -465,7 +563,9 @@ def write_report(rows: list[Row], path: Path, label: str, verdict: str) -> Path:
                f"then the second slew threshold at the pin's own times, C1 holding from the start of the edge. The "
                f"written figures are read at the probe's slew and load, and must match within "
                f"{100 * FRACTION:g} percent or {1000 * FLOOR:g} fF. A second run drives the written C1 and C2 "
-               f"model and must read its own figures back within {100 * MODEL_FRACTION:g} percent.", ""]
+               f"model and must read its own figures back within {100 * MODEL_FRACTION:g} percent. The side inputs "
+               f"hold the state that the stored tables carry at the grid points the lookup weights, and where they "
+               f"carry several, the slowest of them by delay at the probe's slew and load.", ""]
     return replace_text(path, "\n".join(heading + table_lines(rows) + ["", verdict]) + "\n")
 
 
@@ -494,7 +594,7 @@ def main(paths, build: Path = Path("build"), jobs: int | None = None, label: str
         rows = compare(paths, build, max(1, jobs or 1), kit_name)
     except (ReceiverCheckError, kit_module.KitError, liberty_read.LibertyError, session.SimulationError,
             raw.RawError, measure.MeasureError, characterise.CharacterisationError, arcs_module.ArcError,
-            OSError) as error:
+            states_module.StateError, OSError) as error:
         print(f"receivers: FAIL: {error}")
         return 1
 
