@@ -10,7 +10,7 @@ CORNER ?= tt
 # --kit and --jobs belong to obwire itself, so they come before the subcommand.
 OBWIRE_JOBS := $(OBWIRE) --kit $(KIT) --jobs $(JOBS)
 
-.PHONY: all install run lib write wires reduce check check-ccs check-receivers check-extraction check-energy check-pi check-unseen check-sta test pytest signoff pending clean
+.PHONY: all install run lib write wires reduce check check-ccs check-receivers check-extraction check-energy check-pi check-unseen check-sta test pytest signoff pending release clean
 
 all: run
 
@@ -72,6 +72,19 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
 test: pytest run check signoff pending
+
+# RELEASE
+# Every step runs and leaves its exit code under build/release/status, so the report names each step that failed.
+RELEASE_STATUS := build/release/status
+
+release: install
+	$(PY) -m obwire.release lib --jobs $(JOBS) --kit $(KIT) --command "make release JOBS=$(JOBS) KIT=$(KIT)"; \
+		echo $$? > $(RELEASE_STATUS)/lib
+	$(OBWIRE_JOBS) wires; echo $$? > $(RELEASE_STATUS)/wires
+	$(OBWIRE_JOBS) reduce; echo $$? > $(RELEASE_STATUS)/reduce
+	$(OBWIRE_JOBS) check all; echo $$? > $(RELEASE_STATUS)/check
+	signoff run signoff/release.toml $$($(PY) -m obwire.release flags); echo $$? > $(RELEASE_STATUS)/signoff
+	$(PY) -m obwire.release report
 
 # obwire clean holds build/.lock, so it is refused while a run uses the folder.
 clean:
