@@ -108,20 +108,29 @@ def step_status(folder: Path, step: str) -> int | None:
     return int(text)
 
 
-def verdict_lines(path: Path = SIGNOFF_REPORT) -> list[str]:
-    """The verdict and each check's outcome, as signoff recorded them in its report.json."""
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+SIGNED = ("PASS", "OPEN")        # OPEN stands only where everything that failed is on the pending list
+
+
+def verdict_lines(path: Path = SIGNOFF_REPORT) -> tuple[list[str], str]:
+    """Each check's outcome and the verdict, as signoff recorded them in its report.json."""
     if not Path(path).is_file():
         raise ReleaseError(f"{path} is missing, so signoff run gave no verdict")
     try:
         data = json.loads(Path(path).read_text())
-        verdict = data["verdict"]
-        checks = data["checks"]
-        lines = [f"{check['name']}: {check['status']}" for check in checks]
-    except (ValueError, KeyError, TypeError) as error:
+        verdict, bars = data["verdict"], data["release"]
+        lines = []
+        for name, check in data["checks"].items():
+            items = check["items"]
+            passed = sum(item["status"] == "pass" for item in items)
+            detail = f"{passed} of {len(items)} items passed" if items else "; ".join(check["notes"])
+            lines.append(f"{check['status'].upper():<5} {name:<10} {detail}")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise ReleaseError(f"{path}: no verdict and checks to read ({error!r})") from error
-    if not isinstance(verdict, str) or not verdict.startswith("SIGNOFF "):
+    if verdict not in VERDICTS:
         raise ReleaseError(f"{path}: verdict {verdict!r} is not a signoff verdict")
-    return lines + [verdict]
+    bars = "with the release bars" if bars is True else "without the release bars"
+    return lines + [f"SIGNOFF {verdict}, {bars}"], verdict
 
 
 def cost_table(record: dict) -> list[str]:
@@ -157,7 +166,8 @@ def report_text(record: dict, statuses: dict, verdicts: list[str], ended: str, n
 def write_report(folder: Path, signoff_report: Path = SIGNOFF_REPORT, out: Path = REPORT) -> int:
     record = read_cost(folder)
     statuses = {step: step_status(folder, step) for step in STEPS}
-    verdicts = verdict_lines(signoff_report) if statuses["signoff"] is not None else ["signoff did not run"]
+    verdicts, verdict = (verdict_lines(signoff_report) if statuses["signoff"] is not None
+                         else (["signoff did not run"], None))
     now_commit = provenance.commit()
     text = report_text(record, statuses, verdicts, provenance.now(), now_commit)
     replace_text(out, text)
@@ -167,6 +177,8 @@ def write_report(folder: Path, signoff_report: Path = SIGNOFF_REPORT, out: Path 
     if missing:
         failed.append(f"no characterisation of {', '.join(missing)}")
     failed += [STEPS[step] for step, status in statuses.items() if status != 0]
+    if verdict is not None and verdict not in SIGNED:
+        failed.append(f"signoff's verdict {verdict}")
     if now_commit != record["commit"]:
         failed.append(f"the checkout, which moved from {record['commit']} to {now_commit}")
     print(f"release: wrote {out}; " + (f"FAIL, {'; '.join(failed)}" if failed else "every step passed"))

@@ -86,10 +86,18 @@ def cost(tmp_path, statuses=None, cells=None):
     return record
 
 
-def signoff_report(tmp_path, verdict="SIGNOFF OPEN"):
+def signoff_report(tmp_path, verdict="OPEN", bars=False):
+    """A report.json in the shape signoff 1.6c writes."""
+    checks = {"liberty": {"status": "pass", "seconds": 0.8, "figures": {}, "notes": [],
+                          "items": [{"name": "a", "status": "pass", "text": ""}] * 2},
+              "arcs": {"status": "open", "seconds": 2.0, "figures": {}, "notes": ["not simulated: output_current"],
+                       "items": [{"name": "b", "status": "pass", "text": ""}, {"name": "c", "status": "fail",
+                                                                              "text": ""}]},
+              "goals": {"status": "n/a", "seconds": 0.0, "figures": {}, "notes": ["no [[goal]] has a bound"],
+                        "items": []}}
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"verdict": verdict, "checks": [{"name": "liberty", "status": "PASS"},
-                                                               {"name": "arcs", "status": "OPEN"}]}))
+    path.write_text(json.dumps({"version": "1.6c", "name": "release", "verdict": verdict, "release": bars,
+                                "not_run": [], "checks": checks}))
     return path
 
 
@@ -108,7 +116,16 @@ def test_report_names_command_commit_cost_and_verdict(tmp_path, monkeypatch, cap
     for k, cell in enumerate(CELLS):
         assert f"| {cell} | {2.0 + k:.1f} | {60 + k} | written |" in text
     assert f"| all {len(CELLS)} cells |" in text
-    assert "liberty: PASS\narcs: OPEN\nSIGNOFF OPEN\n" in text
+    assert ("PASS  liberty    2 of 2 items passed\nOPEN  arcs       1 of 2 items passed\n"
+            "N/A   goals      no [[goal]] has a bound\nSIGNOFF OPEN, without the release bars\n") in text
+
+
+@pytest.mark.parametrize("verdict, passes", [("PASS", True), ("OPEN", True), ("PARTIAL", False), ("FAIL", False)])
+def test_report_passes_on_a_signed_verdict_alone(tmp_path, monkeypatch, capsys, verdict, passes):
+    cost(tmp_path)
+    status, text = write(tmp_path, monkeypatch, signoff=signoff_report(tmp_path, verdict, bars=True))
+    assert status == (0 if passes else 1)
+    assert f"SIGNOFF {verdict}, with the release bars" in text
 
 
 @pytest.mark.parametrize("step", list(release.STEPS))
@@ -139,9 +156,10 @@ def test_report_fails_when_the_checkout_moved(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("text, says", [
-    (None, "missing"), ("{", "no verdict"), ('{"verdict": "SIGNOFF PASS"}', "no verdict"),
-    ('{"verdict": "PASS", "checks": []}', "is not a signoff verdict"),
-    ('{"verdict": "SIGNOFF PASS", "checks": [{"name": "arcs"}]}', "no verdict"),
+    (None, "missing"), ("{", "no verdict"), ('{"verdict": "PASS", "release": false}', "no verdict"),
+    ('{"verdict": "SIGNOFF PASS", "release": false, "checks": {}}', "is not a signoff verdict"),
+    ('{"verdict": "PASS", "release": false, "checks": {"arcs": {"status": "pass", "notes": []}}}', "no verdict"),
+    ('{"verdict": "PASS", "release": false, "checks": [{"name": "arcs", "status": "pass"}]}', "no verdict"),
 ])
 def test_missing_or_garbled_signoff_report_fails(tmp_path, monkeypatch, text, says):
     cost(tmp_path)

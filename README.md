@@ -60,6 +60,15 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
+| `make release` | every cell that the cell table marks `library`, characterised at tt one cell at a time, then the wires, `obwire check all` and `signoff run signoff/release.toml`, with the report `reports/release.md` |
+
+### Side states
+
+A cell such as a21oi_2 has arcs that several side states sensitise, and its stored tables record at each grid point the state whose delay is the slowest (`worst_state`). `obwire check prima` and `obwire check receivers` hold the side inputs of their ngspice references in the state that the stored tables carry at the grid points around each compared point. Where those points carry more than one state, every one of them is simulated and the slowest by delay is the reference, as at a grid point. The receiver tables of an input edge come from the state of the output edge that the arc's sense gives, so a non-unate arc is refused. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+
+### Release
+
+`make release` runs each step even when an earlier one fails, keeps its exit code under `build/release/status/`, and ends with `reports/release.md`, which names the command, the commit, the CPU-minutes and wall time of each cell and the verdict that `signoff` recorded for each check. It fails unless every step passed and the verdict is SIGNOFF PASS or SIGNOFF OPEN. `signoff run` gets `--release` only when `signoff/pending` holds no row. `signoff/release.toml` has the include and faults of `signoff/obwire.toml` and lists every library cell, which `tests/test_release.py` holds to the cell table.
 
 ### Reports
 
@@ -75,7 +84,7 @@ The commands write these reports under `build/reports/`. Each names the command 
 | `receivers.md` | `obwire check receivers` |
 | `sta.md`, `sta_sweep.md` | `obwire check sta`, and with `--all` |
 
-`obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
+`obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json` (`build/signoff/release/report.json` for `make release`).
 
 ## Tools
 
