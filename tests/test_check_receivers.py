@@ -232,3 +232,29 @@ def test_crossing_no_capacitance_can_give_fails():
     levels = receivers.levels(THRESHOLDS, "rise")
     with pytest.raises(check.ReceiverCheckError, match="no capacitance in pF"):
         check.fitted(probe, check.Crossings(0.01, 0.02, 0.03), VDD, levels, 0.002)     # before the ramp starts
+
+
+def test_rows_of_a_cell_not_checked_are_left_as_they_stand(tmp_path, monkeypatch, capsys):
+    other = "receivers:sky130_fd_sc_hd__nor3_1/A/fall  a miss of a cell outside this run"
+    status, _ = run(tmp_path, monkeypatch, listing=other + "\n")
+    out = capsys.readouterr().out
+    assert status == 0 and "1 receivers rows of cells not checked here" in out and "nor3_1/A/fall" in out
+    status, _ = run(tmp_path / "both", monkeypatch, listing=f"{other}\nreceivers:{CELL}/A/fall  an old miss\n")
+    assert status == 1 and f"receivers:{CELL}/A/fall is listed but no longer misses" in capsys.readouterr().out
+
+
+def test_missing_pending_list_still_fails(tmp_path, monkeypatch, capsys):
+    build, path = prepare(tmp_path)
+    monkeypatch.setattr(check, "simulate", lambda cases, *rest: [
+        ([check.model_crossings(p.corners, p.resistance, p.table, VDD, case.levels) for p in case.probes],) * 2
+        for case in cases])
+    assert check.main([path], build, 1, "a test", listing=tmp_path / "nowhere") == 1
+    assert "is missing" in capsys.readouterr().out
+
+
+def test_listed_cell_reads_keys_and_messages():
+    assert check.listed_cell("receivers:sky130_fd_sc_hd__inv_1/A/rise  a reason") == "sky130_fd_sc_hd__inv_1"
+    assert check.listed_cell("receivers:sky130_fd_sc_hd__inv_1/A/rise is listed but no longer misses") == \
+        "sky130_fd_sc_hd__inv_1"
+    assert check.listed_cell("signoff/pending is missing") is None
+    assert check.listed_cell("") is None

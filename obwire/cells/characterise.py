@@ -105,7 +105,7 @@ def expected_transition(table, slew: float, load: float) -> float:
     """A transition table at a point, carried past its axes along each axis from the nearest edge.
 
     Bilinear extrapolation past both ends at once carries the cross term of the last cell, which on inv_1
-    falls below zero near 8 ns and 1.3 pF, where the real edge takes 10 ns. So the table is read at the nearest
+    falls below zero near 8 ns and 1.3 pF, where the edge takes 13.6 ns. So the table is read at the nearest
     point inside, and each axis passed adds its own last-interval slope, taken as no less than zero.
     """
     slews, loads, values = table

@@ -482,6 +482,20 @@ def pending_lines(rows: list[Row]) -> list[str]:
             f"behind a series resistor: {'; '.join(figures)}" for key, figures in sorted(found.items())]
 
 
+def listed_cell(line: str) -> str | None:
+    """The cell of a receivers row or of a message that starts with one, None for any other line."""
+    key = line.split(maxsplit=1)[0] if line.split() else ""
+    if not key.startswith(PENDING_KEY + ":"):
+        return None
+    return key.removeprefix(PENDING_KEY + ":").split("/", 1)[0]
+
+
+def listed_keys(listing: Path) -> list[str]:
+    if not listing.is_file():
+        return []
+    return [line.split()[0] for line in listing.read_text().splitlines() if listed_cell(line)]
+
+
 def main(paths, build: Path = Path("build"), jobs: int | None = None, label: str = "",
          kit_name: str = kit_module.KIT_NAME, listing: Path = PENDING_LIST) -> int:
     build = Path(build)
@@ -517,7 +531,16 @@ def main(paths, build: Path = Path("build"), jobs: int | None = None, label: str
     print(f"receivers misses ({len(pending)}), each of which must stand on {listing}:")
     for line in pending:
         print(f"  {line}")
-    problems = listing_errors(pending, Path(listing), PENDING_KEY) + stale_reasons(pending, Path(listing), PENDING_KEY)
+    # Rows of cells outside this run
+    # A cell that is built outside the CI sample keeps its rows while CI checks the sample alone, so its
+    # rows are neither confirmed nor dropped here, and they are counted in the output.
+    checked = {row.arc.cell for row in rows}
+    problems = [problem for problem in listing_errors(pending, Path(listing), PENDING_KEY)
+                + stale_reasons(pending, Path(listing), PENDING_KEY) if listed_cell(problem) in checked | {None}]
+    unjudged = sorted(key for key in listed_keys(Path(listing)) if listed_cell(key) not in checked)
+    if unjudged:
+        print(f"pending list: {len(unjudged)} receivers rows of cells not checked here are left as they stand: "
+              f"{', '.join(unjudged)}")
     for problem in problems:
         print(f"pending list: {problem}")
     passes = not problems
