@@ -21,6 +21,7 @@ CELLS = (
     Cell(f"{LIBRARY}__buf_8", library=True, ci=True, lumped=True, playback=True, sample=True),     # strong driver
     Cell(f"{LIBRARY}__nor3_1", library=True, ci=True, lumped=True, playback=True),                 # weakest driver
     Cell(f"{LIBRARY}__inv_1", library=True),                                                      # STA receiver
+    Cell(f"{LIBRARY}__nand2_1", library=True),                                                    # two-input gate for ABC
 )
 
 OPTIONS = tuple(item.name for item in fields(Cell) if item.type in (bool, "bool"))
