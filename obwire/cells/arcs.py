@@ -100,6 +100,8 @@ def derive_arcs(inputs: list[str], tables: dict[str, tuple[bool, ...]]) -> list[
     arcs = []
     width = len(inputs)
     for output, table in tables.items():
+        if len(table) != 2 ** width:
+            raise ArcError(f"the truth table of {output} holds {len(table)} rows for {width} inputs")
         for position, related in enumerate(inputs):
             others = [name for name in inputs if name != related]
             arc = Arc(related, output, "")
@@ -125,6 +127,10 @@ def derive_arcs(inputs: list[str], tables: dict[str, tuple[bool, ...]]) -> list[
                 continue
             arc.sense = senses.pop() if len(senses) == 1 else "non_unate"
             arcs.append(arc)
+    for pin in inputs:
+        if not any(arc.related == pin for arc in arcs):
+            raise ArcError(f"input {pin} sensitises no output: no level of the other inputs lets it switch "
+                           f"{', '.join(tables)}")
     return arcs
 
 

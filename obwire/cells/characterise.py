@@ -234,6 +234,12 @@ class ArcPlan:
     open_loads: set = field(default_factory=set)
     results: dict = field(default_factory=dict)     # (candidate, slew, load) -> Result
     pending: tuple = ()      # a refine round's midpoints and probe axes, between its probes and its fill
+    shipped_slews: list = field(default_factory=list)    # the shipped grid, where every side state is simulated
+    shipped_loads: list = field(default_factory=list)
+    kept: list | None = None     # side states carried past the shipped grid, every one until they are chosen
+
+    def states(self) -> list[int]:
+        return list(range(len(self.arc.candidates))) if self.kept is None else list(self.kept)
 
 
 @dataclass
@@ -304,13 +310,13 @@ def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netl
             raise CharacterisationError(f"{cell} {arc.key}: sense {arc.sense}, shipped {matches[0].timing_sense}")
         table = matches[0].tables["cell_rise"]
         slews, loads = grid.starting_grid(table.index_1, table.index_2)
-        plans.append(ArcPlan(arc, slews, loads, settle_estimate(matches[0]),
-                             set(slews[:-1]), set(loads[:-1])))
+        plans.append(ArcPlan(arc, slews, loads, settle_estimate(matches[0]), set(slews[:-1]), set(loads[:-1]),
+                             shipped_slews=slews[:len(table.index_1)], shipped_loads=loads[:len(table.index_2)]))
     shipped_keys = {(a.related_pin, a.pin) for a in shipped.arcs}
     ours = {(p.arc.related, p.arc.output) for p in plans}
-    if shipped_keys != ours:
-        raise CharacterisationError(f"{cell}: arcs from the netlist {sorted(ours)} differ from the shipped "
-                                    f"{sorted(shipped_keys)}")
+    if shipped_keys - ours:
+        raise CharacterisationError(f"{cell}: no side state of the netlist sensitises the shipped arcs "
+                                    f"{', '.join(f'{pin}->{output}' for pin, output in sorted(shipped_keys - ours))}")
     return CellPlan(setting, cell_ports, shipped, functions, plans, leakage)
 
 
@@ -361,7 +367,60 @@ def simulate_points(cells: list[CellPlan], wanted: dict, build: Path, tag: str, 
 
 
 def all_points(plan: ArcPlan, slews, loads) -> set:
-    return {(k, s, l) for k in range(len(plan.arc.candidates)) for s in slews for l in loads}
+    return {(k, s, l) for k in plan.states() for s in slews for l in loads}
+
+
+def single_state(plan: ArcPlan) -> bool:
+    """True where each input edge has one sensitising side state, which is then the slowest everywhere."""
+    edges = [candidate.input_edge for candidate in plan.arc.candidates]
+    return all(edges.count(edge) <= 1 for edge in ("rise", "fall"))
+
+
+def describe(candidate: arcs_module.Candidate) -> str:
+    sides = " ".join(f"{pin}={level}" for pin, level in candidate.side) or "no side input"
+    return f"{sides} {candidate.input_edge}"
+
+
+# SIDE STATES
+
+def slowest_states(plan: ArcPlan) -> list[int]:
+    """Every side state that is the slowest of its output edge or of its input edge somewhere on the shipped grid."""
+    chosen = set()
+    for slew in plan.shipped_slews:
+        for load in plan.shipped_loads:
+            for edge in ("rise", "fall"):
+                chosen.add(worst_at(plan, edge, slew, load).candidate)
+                chosen.add(worst_input(plan, edge, slew, load).candidate)
+    return sorted(chosen)
+
+
+def simulate_grid(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
+    """Every side state on the shipped grid, then the slowest of them over the rest of the starting grid.
+
+    An arc with one side state for each input edge takes its whole starting grid in the first pass.
+    """
+    first = {}
+    for cell in cells:
+        for plan in cell.arcs:
+            if single_state(plan):
+                first[id(plan)] = all_points(plan, plan.slews, plan.loads)
+            else:
+                first[id(plan)] = all_points(plan, plan.shipped_slews, plan.shipped_loads)
+    simulate_points(cells, first, build, "grid", workers, effort)
+
+    notes = []
+    for cell in cells:
+        for plan in cell.arcs:
+            plan.kept = slowest_states(plan)
+            if not single_state(plan):
+                dropped = [describe(c) for k, c in enumerate(plan.arc.candidates) if k not in plan.kept]
+                notes.append(f"{cell.setting.cell} {plan.arc.key}: {len(plan.kept)} of {len(plan.arc.candidates)} "
+                             f"side states carried past the shipped grid "
+                             f"({'; '.join(describe(plan.arc.candidates[k]) for k in plan.kept)}), dropped: "
+                             f"{'; '.join(dropped) or 'none'}")
+    simulate_points(cells, {id(p): all_points(p, p.slews, p.loads) for c in cells for p in c.arcs},
+                    build, "extend", workers, effort)
+    return notes
 
 
 # TABLES
@@ -373,17 +432,27 @@ def worst(results: list[Result]) -> Result:
     return max(results, key=lambda r: r.delay)
 
 
-def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Result:
-    found = [plan.results[(k, slew, load)] for k, c in enumerate(plan.arc.candidates)
-             if c.output_edge == output_edge]
+def slowest_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -> Result:
+    found = []
+    for k in plan.states():
+        candidate = plan.arc.candidates[k]
+        if getattr(candidate, which) != edge:
+            continue
+        if (k, slew, load) not in plan.results:
+            raise CharacterisationError(f"{plan.arc.key}: side state {describe(candidate)} was not simulated at "
+                                        f"{slew:g} ns, {load:g} pF")
+        found.append(plan.results[(k, slew, load)])
     return worst(found)
+
+
+def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Result:
+    """The side state with the largest delay among those carried that give this output edge."""
+    return slowest_of(plan, "output_edge", output_edge, slew, load)
 
 
 def worst_input(plan: ArcPlan, input_edge: str, slew: float, load: float) -> Result:
-    """The side state with the largest delay among those that switch the related pin on this edge."""
-    found = [plan.results[(k, slew, load)] for k, c in enumerate(plan.arc.candidates)
-             if c.input_edge == input_edge]
-    return worst(found)
+    """The side state with the largest delay among those carried that switch the related pin on this edge."""
+    return slowest_of(plan, "input_edge", input_edge, slew, load)
 
 
 def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
@@ -477,8 +546,8 @@ def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:
     load = plan.loads[0]
     for edge in ("rise", "fall"):
         per_state = []
-        for k, candidate in enumerate(plan.arc.candidates):
-            if candidate.input_edge != edge:
+        for k in plan.states():
+            if plan.arc.candidates[k].input_edge != edge:
                 continue
             charges = [plan.results[(k, s, load)].input_charge for s in plan.slews]
             per_state.append(abs(float(np.mean(charges))) / vdd)
@@ -543,9 +612,8 @@ def characterise(kit, corner, cells: list[str], build: Path, workers: int | None
         text = (netlists or {}).get(cell) or kit.subcircuit(cell)
         plans.append(plan_cell(kit, corner, header, shipped[cell], build, text))
     effort = Effort()
-    simulate_points(plans, {id(p): all_points(p, p.slews, p.loads) for c in plans for p in c.arcs},
-                    build, "grid", workers, effort)
-    notes = refine(plans, build, workers, effort)
+    notes = simulate_grid(plans, build, workers, effort)
+    notes += refine(plans, build, workers, effort)
     for cell in plans:
         print(cell.leakage.summary(cell.setting.cell), flush=True)
         origin = provenance.stamp(kit.name, corner.name, simulator)

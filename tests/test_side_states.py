@@ -1,0 +1,192 @@
+import pytest
+
+from obwire.cells import arcs, characterise, power, receivers
+
+SHIPPED = [1.0, 2.0]              # ns and pF alike, the shipped grid of every plan below
+EXTENDED = [1.0, 2.0, 4.0]
+FAST = (("A2", 1), ("B1", 0))      # side states of a21oi_2 A1, named only to tell them apart
+SLOW = (("A2", 0), ("B1", 1))
+
+
+def states(order):
+    """Two side states, each with its rising and falling input edge, in the given order."""
+    return [arcs.Candidate(side, edge, "fall" if edge == "rise" else "rise") for side in order
+            for edge in ("rise", "fall")]
+
+
+def result(candidate, slew, load, delay):
+    # Every figure but the delay carries the state's own mark, so a mixed-up pick shows in each of them.
+    mark = delay * 1000.0
+    return characterise.Result(candidate, slew, load, delay, mark, 0.0, [0.0, mark], [0.0, mark], mark,
+                               receivers.Receiver(mark, mark), energy=mark)
+
+
+def plan(order, delay, slews=SHIPPED, loads=SHIPPED):
+    """An arc plan with every state simulated on the grid, delay(side, slew, load) in ns."""
+    arc = arcs.Arc("A1", "Y", "negative_unate", states(order))
+    made = characterise.ArcPlan(arc, list(slews), list(loads), {}, shipped_slews=list(SHIPPED),
+                                shipped_loads=list(SHIPPED))
+    for k, candidate in enumerate(arc.candidates):
+        for slew in slews:
+            for load in loads:
+                made.results[(k, slew, load)] = result(k, slew, load, delay(candidate.side, slew, load))
+    return made
+
+
+def sides(made, chosen):
+    return {(made.arc.candidates[k].side, made.arc.candidates[k].input_edge) for k in chosen}
+
+
+def always_slow(side, slew, load):
+    return 0.1 * slew + 0.05 * load + (0.01 if side == SLOW else 0.0)
+
+
+def crossing(side, slew, load):
+    # SLOW is the slower at slew 1 and FAST at slew 2; they meet at slew 1.5.
+    return 0.1 + (0.02 * (1.5 - slew) if side == SLOW else 0.02 * (slew - 1.5)) + 0.01 * load
+
+
+# SLOWEST STATE
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)], ids=["slow second", "slow first"])
+def test_slowest_state_is_kept_in_either_order(order):
+    made = plan(order, always_slow)
+    assert sides(made, characterise.slowest_states(made)) == {(SLOW, "rise"), (SLOW, "fall")}
+    made.kept = characterise.slowest_states(made)
+    for edge in ("rise", "fall"):
+        picked = characterise.worst_at(made, edge, 2.0, 1.0)
+        assert made.arc.candidates[picked.candidate].side == SLOW
+        assert picked.transition == pytest.approx(always_slow(SLOW, 2.0, 1.0) * 1000.0)
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)], ids=["slow second", "slow first"])
+def test_states_that_cross_on_the_grid_are_both_kept_and_each_point_takes_its_own(order):
+    made = plan(order, crossing)
+    made.kept = characterise.slowest_states(made)
+    assert sides(made, made.kept) == {(side, edge) for side in (FAST, SLOW) for edge in ("rise", "fall")}
+
+    leakage = power.Leakage(1.8, [power.State((("A1", 0), ("A2", 0), ("B1", 0)), 1e-12)])
+    setting = characterise.Setting("cell", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A1", "A2", "B1", "Y"], ["A1", "A2", "B1"], ["Y"])
+    cell = characterise.CellPlan(setting, ports, None, {"Y": "!A1"}, [made], leakage)
+    written = characterise.tables(cell)["arcs"][0]
+    for row, slew in enumerate(SHIPPED):
+        side = SLOW if slew == 1.0 else FAST
+        for column, load in enumerate(SHIPPED):
+            mark = crossing(side, slew, load) * 1000.0
+            assert written["worst_state"]["fall"][row][column] == dict(side)
+            assert written["tables"]["cell_fall"][row][column] == pytest.approx(mark / 1000.0)
+            assert written["tables"]["fall_transition"][row][column] == pytest.approx(mark)
+            assert written["currents"]["fall"][row][column]["values"] == [0.0, mark]
+            assert written["power"]["fall"][row][column] == pytest.approx(mark)
+            assert written["receivers"]["rise"]["c1"][row][column] == pytest.approx(mark)
+
+
+def test_slowest_state_ignores_points_past_the_shipped_grid():
+    # FAST turns slower only at slew 4, which lies past the shipped grid, so it is not carried.
+    def late(side, slew, load):
+        return 0.1 + (0.5 if side == FAST and slew > 2.0 else 0.0) + (0.01 if side == SLOW else 0.0)
+    made = plan((FAST, SLOW), late, slews=EXTENDED)
+    assert sides(made, characterise.slowest_states(made)) == {(SLOW, "rise"), (SLOW, "fall")}
+
+
+def test_a_state_not_carried_is_left_out_of_every_pick():
+    made = plan((FAST, SLOW), always_slow)
+    made.kept = [k for k, c in enumerate(made.arc.candidates) if c.side == FAST]
+    picked = characterise.worst_at(made, "fall", 1.0, 1.0)
+    assert made.arc.candidates[picked.candidate].side == FAST
+
+
+def test_a_carried_state_missing_at_a_point_fails():
+    made = plan((FAST, SLOW), always_slow)
+    made.kept = characterise.slowest_states(made)
+    with pytest.raises(characterise.CharacterisationError, match="A2=0 B1=1 rise was not simulated at 4 ns"):
+        characterise.worst_input(made, "rise", 4.0, 1.0)
+
+
+# FLOW
+
+def fake_run(delay):
+    """run_jobs with ngspice replaced by delay(side, slew, load), recording each job's points."""
+    seen = []
+
+    def run_jobs(jobs, workers, tag=""):
+        if jobs:
+            seen.append((tag, [(job.arc.key, point) for job in jobs for point in job.points]))
+        return [[result(k, slew, load, delay(job.arc.candidates[k].side, slew, load))
+                 for k, slew, load in job.points] for job in jobs]
+    return run_jobs, seen
+
+
+def cell_of(plans):
+    setting = characterise.Setting("cell", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A1", "A2", "B1", "Y"], ["A1", "A2", "B1"], ["Y"])
+    return characterise.CellPlan(setting, ports, None, {}, plans, None)
+
+
+def test_only_the_slowest_states_go_past_the_shipped_grid(monkeypatch, tmp_path):
+    run_jobs, seen = fake_run(always_slow)
+    monkeypatch.setattr(characterise, "run_jobs", run_jobs)
+    made = plan((FAST, SLOW), always_slow, slews=EXTENDED, loads=EXTENDED)
+    made.results.clear()
+    notes = characterise.simulate_grid([cell_of([made])], tmp_path, 1, characterise.Effort())
+
+    (grid_tag, grid_points), (extend_tag, extend_points) = seen
+    assert (grid_tag, extend_tag) == ("grid", "extend")
+    assert len(grid_points) == 4 * len(SHIPPED) ** 2
+    assert {made.arc.candidates[k].side for _, (k, _, _) in extend_points} == {SLOW}
+    assert len(extend_points) == 2 * (len(EXTENDED) ** 2 - len(SHIPPED) ** 2)
+    assert notes == ["cell A1->Y: 2 of 4 side states carried past the shipped grid (A2=0 B1=1 rise; "
+                     "A2=0 B1=1 fall), dropped: A2=1 B1=0 rise; A2=1 B1=0 fall"]
+
+
+def test_one_state_per_edge_takes_its_whole_grid_at_once(monkeypatch, tmp_path):
+    run_jobs, seen = fake_run(always_slow)
+    monkeypatch.setattr(characterise, "run_jobs", run_jobs)
+    arc = arcs.Arc("A", "Y", "negative_unate", states((FAST,)))
+    made = characterise.ArcPlan(arc, list(EXTENDED), list(EXTENDED), {}, shipped_slews=list(SHIPPED),
+                                shipped_loads=list(SHIPPED))
+    assert characterise.simulate_grid([cell_of([made])], tmp_path, 1, characterise.Effort()) == []
+    assert [tag for tag, _ in seen] == ["grid"]
+    assert len(seen[0][1]) == 2 * len(EXTENDED) ** 2
+
+
+# REFINEMENT ACROSS A CHANGE OF STATE
+
+def kinked(side, slew, load):
+    # Each state is straight along the load, and the slower of the two is not: 0.2 ns at both ends, 0.15 between.
+    return 0.1 + 0.1 * (load - 1.0) if side == FAST else 0.2 - 0.1 * (load - 1.0)
+
+
+def test_a_change_of_state_between_neighbours_is_refined():
+    made = plan((FAST, SLOW), kinked, loads=[1.0, 1.5, 2.0])
+    made.loads = [1.0, 2.0]
+    made.kept = characterise.slowest_states(made)
+    assert characterise.load_split(made, 1.0, 1.5, characterise.sampled(made.slews))
+
+    # Either state alone interpolates exactly, so only the written table asks for the split.
+    for side in (FAST, SLOW):
+        made.kept = [k for k, c in enumerate(made.arc.candidates) if c.side == side]
+        assert not characterise.load_split(made, 1.0, 1.5, characterise.sampled(made.slews))
+
+
+# ARCS FROM THE TRUTH TABLE
+
+def test_a_pin_that_sensitises_nothing_fails_by_name():
+    # Y = !A whatever B is, so no side state lets B through
+    with pytest.raises(arcs.ArcError, match="B sensitises no output"):
+        arcs.derive_arcs(["A", "B"], {"Y": (True, True, False, False)})
+
+
+def test_a_truth_table_of_the_wrong_length_fails():
+    with pytest.raises(arcs.ArcError, match="3 rows for 2 inputs"):
+        arcs.derive_arcs(["A", "B"], {"Y": (True, True, False)})
+
+
+def test_every_side_state_of_a21oi_b1_is_a_candidate():
+    # Y = !(A1 & A2 | B1), with A1 the top bit
+    table = tuple(not ((a1 and a2) or b1) for a1 in (0, 1) for a2 in (0, 1) for b1 in (0, 1))
+    found = {arc.related: arc for arc in arcs.derive_arcs(["A1", "A2", "B1"], {"Y": table})}
+    assert {c.side for c in found["B1"].candidates} == {(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)),
+                                                       (("A1", 1), ("A2", 0))}
+    assert {c.side for c in found["A1"].candidates} == {(("A2", 1), ("B1", 0))}
