@@ -10,12 +10,13 @@ BUF = "sky130_fd_sc_hd__buf_8"
 NOR3 = "sky130_fd_sc_hd__nor3_1"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
+A21OI = "sky130_fd_sc_hd__a21oi_2"
 
 
 def test_each_option_lists_its_cells_in_table_order():
     for option in ("ci", "lumped", "playback"):
         assert table.names(option) == [BUF, NOR3]
-    assert table.names("library") == [BUF, NOR3, INV, NAND2]
+    assert table.names("library") == [BUF, NOR3, INV, NAND2, A21OI]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))
     assert table.names("lumped", cells) == [NOR3, BUF]
     assert table.names("library", cells) == [BUF]

@@ -22,6 +22,7 @@ CELLS = (
     Cell(f"{LIBRARY}__nor3_1", library=True, ci=True, lumped=True, playback=True),                 # weakest driver
     Cell(f"{LIBRARY}__inv_1", library=True),                                                      # STA receiver
     Cell(f"{LIBRARY}__nand2_1", library=True),                                                    # two-input gate for ABC
+    Cell(f"{LIBRARY}__a21oi_2", library=True),                                                    # complex gate, three B1 states
 )
 
 OPTIONS = tuple(item.name for item in fields(Cell) if item.type in (bool, "bool"))
