@@ -212,6 +212,24 @@ part and the row of ``signoff/pending`` that stands for it.
        prima reads in the voltage domain, now held to the crossing bound (``tests/test_vector.py``).
        ``tests/test_prima_proof.py`` holds the mirror test on the committed sample, with three cases
        that the 1e-6 S leak makes edge-asymmetric listed as strict expected failures.
+   * - DR-26
+     - Every side state simulated on every refined point raises the simulated tables from 48 to 74 and
+       puts fa_1 alone at 63 to 79 CPU-minutes, past a 60-minute CI on 2 cores.
+     - high
+     - Every side state is simulated on the shipped grid. Only the states that are the slowest of their
+       output or input edge at one of its points or more are carried onto the extended axes and into
+       refinement, which reads the written (slowest) table, so a change of state between neighbours is
+       split like any other bend. An arc with one state for each edge takes its whole starting grid at
+       once. CI characterises the cells marked ``ci`` in the cell table.
+     - ``tests/test_side_states.py``: the slowest state kept with the two states given in both orders,
+       two states that cross on the grid both kept with each point taking its own delay, slew, current,
+       C1, C2 and energy, a state slower only past the shipped grid left behind, only carried states
+       simulated past it, a kink between two straight states split by refinement, and an input that
+       sensitises no output failing by name. A made-up cell name fails before any simulation in
+       ``tests/test_cli_guards.py``. ``obwire --jobs 3 lib --cells a21oi_2`` at 95ce507 carried 2 of
+       B1's 6 states (A1=1 A2=0), and the buf_8 and nor3_1 tables of f4311ca equal those of da42a33.
+       A state that is the slowest only between shipped points is not carried, and the pin
+       capacitance is taken over the carried states alone.
    * - DR-27
      - The arc deck's input ramp had corners at its ends only, so a 10 ps input left one time point
        in each C1 and C2 window and buf_8's C2 came out 8 percent high.

@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the default cells (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -20,7 +20,7 @@ The main job characterises the default cells (buf_8 and nor3_1) at tt and writes
 | `JOBS` | `--jobs N` | `nproc` | ngspice, Magic and OpenSTA processes run at once, one thread each |
 | `KIT` | `--kit NAME` | sky130A | the process kit under `$PDK_ROOT`; any other name is refused before anything runs |
 | `CORNER` | `--corner NAME` | tt | the corner of `lib` and `write` (tt, ss or ff, or the shipped name such as tt_025C_1v80) |
-| `CELLS` | `--cells ...` | buf_8 nor3_1 | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
+| `CELLS` | `--cells ...` | buf_8 nor3_1 (`make`), every built cell of the cell table (`obwire`) | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
 
 `--kit` and `--jobs` belong to `obwire` itself, so they come before the subcommand: `obwire --jobs 3 lib --corner tt --cells nor3_1`. An unknown kit, corner, cell, check or wire, a `--jobs` below 1, an empty or missing kit file, or a tool missing from PATH, is refused in one line with exit code 2 before any simulation and before any file under `build/` is touched.
 
