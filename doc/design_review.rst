@@ -227,9 +227,12 @@ part and the row of ``signoff/pending`` that stands for it.
        simulated past it, a kink between two straight states split by refinement, and an input that
        sensitises no output failing by name. A made-up cell name fails before any simulation in
        ``tests/test_cli_guards.py``. ``obwire --jobs 3 lib --cells a21oi_2`` at 95ce507 carried 2 of
-       B1's 6 states (A1=1 A2=0), and the buf_8 and nor3_1 tables of f4311ca equal those of da42a33.
-       A state that is the slowest only between shipped points is not carried, and the pin
-       capacitance is taken over the carried states alone.
+       B1's 6 states (A1=1 A2=0) in 5264 points and 4.2 CPU-minutes, against 8880 points and 6.9
+       CPU-minutes with every state everywhere, with equal tables. The buf_8 and nor3_1 tables of
+       f4311ca equal those of da42a33. ``obwire check receivers`` times every state at each probe and
+       drives the pin in the slowest. A state that is the slowest only between shipped points is not
+       carried, and the pin capacitance is taken over the carried states alone (a21oi_2 B1 falling
+       4.1124 fF against 4.1128 fF with every state).
    * - DR-27
      - The arc deck's input ramp had corners at its ends only, so a 10 ps input left one time point
        in each C1 and C2 window and buf_8's C2 came out 8 percent high.

@@ -258,3 +258,59 @@ def test_listed_cell_reads_keys_and_messages():
         "sky130_fd_sc_hd__inv_1"
     assert check.listed_cell("signoff/pending is missing") is None
     assert check.listed_cell("") is None
+
+
+# SIDE STATES
+
+def state_plan(order, delays):
+    """An arc plan of B1 rising in the given side states, each timed at the probe with its own delay."""
+    from obwire.cells import arcs, characterise
+    candidates = [arcs.Candidate(side, "rise", "fall") for side in order]
+    made = characterise.ArcPlan(arcs.Arc("B1", "Y", "negative_unate", candidates), [], [], {})
+    for k, side in enumerate(order):
+        made.results[(k, 0.1, 0.01)] = characterise.Result(k, 0.1, 0.01, delays[side], 0.05, 0.0, [], [], 0.0)
+    return made
+
+
+def probe_at(slew, load):
+    return check.Probe(slew, slew, load, 10.0, ((0.0, 0.0), (1.0, 1.8)), receivers.Receiver(0.002, 0.002))
+
+
+LOW_LOW, HIGH_LOW = (("A1", 0), ("A2", 0)), (("A1", 1), ("A2", 0))
+
+
+@pytest.mark.parametrize("order", [(LOW_LOW, HIGH_LOW), (HIGH_LOW, LOW_LOW)])
+def test_pin_is_driven_in_the_slowest_state_in_either_order(order):
+    made = state_plan(order, {LOW_LOW: 0.030, HIGH_LOW: 0.031})
+    arc = check.Arc(CELL, "B1", "Y", "rise", (), (), (), (), 0.002)
+    assert check.slowest_sides(arc, made, [0, 1], [probe_at(0.1, 0.01)]) == [HIGH_LOW]
+
+
+def test_a_state_not_timed_at_a_probe_fails():
+    made = state_plan((LOW_LOW, HIGH_LOW), {LOW_LOW: 0.030, HIGH_LOW: 0.031})
+    arc = check.Arc(CELL, "B1", "Y", "rise", (), (), (), (), 0.002)
+    with pytest.raises(check.ReceiverCheckError, match="no delay run of side state A1=0 A2=0 rise at 0.2 ns"):
+        check.slowest_sides(arc, made, [0, 1], [probe_at(0.2, 0.01)])
+
+
+def test_a_single_state_needs_no_delay_run():
+    made = state_plan((HIGH_LOW,), {HIGH_LOW: 0.031})
+    made.results.clear()
+    arc = check.Arc(CELL, "B1", "Y", "rise", (), (), (), (), 0.002)
+    assert check.slowest_sides(arc, made, [0], [probe_at(0.1, 0.01), probe_at(0.2, 0.02)]) == [HIGH_LOW] * 2
+
+
+def test_each_probe_sets_its_own_side_state(tmp_path):
+    from obwire.cells import arcs, characterise
+    setting = characterise.Setting("sky130_fd_sc_hd__a21oi_2", "tt", "tt", 1.8, 25.0, "models.spice", "cell.spice",
+                                   {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A1", "A2", "B1"], ["Y"])
+    plan = characterise.CellPlan(setting, ports, None, {}, [], None)
+    arc = check.Arc("sky130_fd_sc_hd__a21oi_2", "B1", "Y", "rise", (), (), (), (), 0.002)
+    job = check.pin_job(arc, plan, tmp_path, 1.8, (0.2, 0.5, 0.8), [probe_at(0.1, 0.01), probe_at(0.2, 0.02)],
+                        [LOW_LOW, HIGH_LOW])
+    assert "vside_a1 pin_a1 0 0\n" in job.deck
+    assert [alter for alter in job.points[1].alters if "vside" in alter] == ["alter vside_a1 dc=1.8",
+                                                                            "alter vside_a2 dc=0"]
+    with pytest.raises(ValueError):
+        check.pin_job(arc, plan, tmp_path, 1.8, (0.2, 0.5, 0.8), [probe_at(0.1, 0.01)], [LOW_LOW, HIGH_LOW])

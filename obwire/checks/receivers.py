@@ -321,28 +321,48 @@ def crossings_of(job: Job) -> list[Crossings]:
     return found
 
 
-def side_state(arc: Arc, plan: characterise.CellPlan) -> tuple:
-    matches = [p.arc for p in plan.arcs if (p.arc.related, p.arc.output) == (arc.related, arc.output)]
+def arc_states(arc: Arc, plan: characterise.CellPlan) -> tuple[characterise.ArcPlan, list[int]]:
+    """The kit netlist's plan of an arc and its side states that switch the related pin on the arc's edge."""
+    matches = [p for p in plan.arcs if (p.arc.related, p.arc.output) == (arc.related, arc.output)]
     if len(matches) != 1:
         raise ReceiverCheckError(f"{arc.place}: the kit netlist has {len(matches)} such arcs")
-    candidates = [c for c in matches[0].candidates if c.input_edge == arc.edge]
-    if len(candidates) != 1:
-        raise ReceiverCheckError(f"{arc.place}: {len(candidates)} sensitising side states, and the check drives one")
-    return candidates[0].side
+    indexes = [k for k, c in enumerate(matches[0].arc.candidates) if c.input_edge == arc.edge]
+    if not indexes:
+        raise ReceiverCheckError(f"{arc.place}: no side state of the kit netlist sensitises the arc")
+    return matches[0], indexes
+
+
+def slowest_sides(arc: Arc, arc_plan: characterise.ArcPlan, indexes: list[int], probes_list: list[Probe]) -> list:
+    """The side state with the largest delay at each probe, which is the state the written tables hold there."""
+    if len(indexes) == 1:
+        return [arc_plan.arc.candidates[indexes[0]].side] * len(probes_list)
+    sides = []
+    for probe in probes_list:
+        found = []
+        for k in indexes:
+            result = arc_plan.results.get((k, probe.slew, probe.load))
+            if result is None:
+                raise ReceiverCheckError(f"{arc.place}: no delay run of side state "
+                                         f"{characterise.describe(arc_plan.arc.candidates[k])} at {probe.slew:g} ns, "
+                                         f"{probe.load:g} pF")
+            found.append(result)
+        sides.append(arc_plan.arc.candidates[characterise.worst(found).candidate].side)
+    return sides
 
 
 def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, levels: tuple,
-            probes_list: list[Probe]) -> Job:
+            probes_list: list[Probe], sides: list) -> Job:
     points = []
-    for number, probe in enumerate(probes_list):
+    for number, (probe, side) in enumerate(zip(probes_list, sides, strict=True)):
         tau = probe.resistance * arc.pin_capacitance
         alters = [ramp_alter(probe), f"alter rpin r={probe.resistance * 1e3:.9g}",
                   f"alter cload c={probe.load * 1e-12:.9g}"]
+        alters += [f"alter vside_{pin.lower()} dc={level * vdd:.9g}" for pin, level in side]
         points.append(session.Point(f"p{number:03d}", {}, *run_times(probe, tau), alters))
     node = f"v({arcs_module.node(arc.related)})"
     setting = plan.setting
     side_sources = "\n".join(f"vside_{pin.lower()} {arcs_module.node(pin)} 0 {level * vdd:.9g}"
-                             for pin, level in side_state(arc, plan))
+                             for pin, level in sides[0])
     deck = session.render(
         "receivers.sp", cell=arc.cell, related=arc.related, models=setting.models, netlist=setting.netlist,
         temperature=setting.temperature, seed=session.SEED, vdd=vdd, start=probes_list[0].corners[0][1],
@@ -387,10 +407,29 @@ def simulate(cases: list[Case], build: Path, workers: int, kit_name: str, vdd: f
     shipped_header, shipped = liberty_read.read_library(kit.liberty(corner.name), cells)
     plans = {cell: characterise.plan_cell(kit, corner, shipped_header, shipped[cell], folder, kit.subcircuit(cell))
              for cell in cells}
-    jobs = []
+
+    # Side state at each probe
+    # Where several states sensitise an arc, each is timed at every probe with the characteriser's arc deck,
+    # and the pin is driven in the slowest, as the written tables are.
+    states, state_jobs, owners = [], [], []
     for case in cases:
-        jobs.append(pin_job(case.arc, plans[case.arc.cell], folder, vdd, case.levels, list(case.probes)))
-        jobs.append(model_job(case.arc, folder, vdd, case.levels, list(case.probes)))
+        arc_plan, indexes = arc_states(case.arc, plans[case.arc.cell])
+        states.append((arc_plan, indexes))
+        if len(indexes) > 1:
+            wanted = {(k, probe.slew, probe.load) for k in indexes for probe in case.probes}
+            for job in characterise.jobs_for(plans[case.arc.cell], arc_plan, wanted, folder / "states", "receivers"):
+                state_jobs.append(job)
+                owners.append(arc_plan)
+    for arc_plan, results in zip(owners, characterise.run_jobs(state_jobs, workers, "receiver states")):
+        for result in results:
+            arc_plan.results[(result.candidate, result.slew, result.load)] = result
+
+    jobs = []
+    for case, (arc_plan, indexes) in zip(cases, states):
+        probes_list = list(case.probes)
+        sides = slowest_sides(case.arc, arc_plan, indexes, probes_list)
+        jobs.append(pin_job(case.arc, plans[case.arc.cell], folder, vdd, case.levels, probes_list, sides))
+        jobs.append(model_job(case.arc, folder, vdd, case.levels, probes_list))
     runs = tasks.map_processes(crossings_of, jobs, workers, "receivers", "sessions", [len(job.points) for job in jobs])
     return list(zip(runs[0::2], runs[1::2]))
 

@@ -53,7 +53,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
-| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
+| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in the side state that is the slowest at each probe, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
 | `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into a nor3_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
