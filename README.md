@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the CI sample of the cell table (buf_8, nor3_1 and inv_1, the wires' receiver) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8, nor3_1 and inv_1, the wires' receiver) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -20,7 +20,7 @@ The main job characterises the CI sample of the cell table (buf_8, nor3_1 and in
 | `JOBS` | `--jobs N` | `nproc` | ngspice, Magic and OpenSTA processes run at once, one thread each |
 | `KIT` | `--kit NAME` | sky130A | the process kit under `$PDK_ROOT`; any other name is refused before anything runs |
 | `CORNER` | `--corner NAME` | tt | the corner of `lib` and `write` (tt, ss or ff, or the shipped name such as tt_025C_1v80) |
-| `CELLS` | `--cells ...` | buf_8 nor3_1 | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
+| `CELLS` | `--cells ...` | buf_8 nor3_1 (`make`), every built cell of the cell table (`obwire`) | cells of `lib` and `write`, with or without the sky130_fd_sc_hd__ prefix |
 
 `--kit` and `--jobs` belong to `obwire` itself, so they come before the subcommand: `obwire --jobs 3 lib --corner tt --cells nor3_1`. An unknown kit, corner, cell, check or wire, a `--jobs` below 1, an empty or missing kit file, or a tool missing from PATH, is refused in one line with exit code 2 before any simulation and before any file under `build/` is touched.
 
@@ -53,7 +53,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into inv_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
-| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
+| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in the side state that is the slowest at each probe, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
 | `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into a nor3_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
