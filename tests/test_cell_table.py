@@ -14,9 +14,9 @@ A21OI = "sky130_fd_sc_hd__a21oi_2"
 
 
 def test_each_option_lists_its_cells_in_table_order():
-    for option in ("lumped", "playback"):
-        assert table.names(option) == [BUF, NOR3]
-    assert table.names("ci") == [BUF, NOR3, INV]
+    assert table.names("playback") == [BUF, NOR3]
+    assert table.names("ci") == [BUF, NOR3, INV, A21OI]
+    assert table.names("lumped") == [BUF, NOR3, INV, NAND2, A21OI]
     assert table.names("library") == [BUF, NOR3, INV, NAND2, A21OI]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))
     assert table.names("lumped", cells) == [NOR3, BUF]

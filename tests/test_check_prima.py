@@ -308,6 +308,41 @@ def test_missing_library_fails(tmp_path, capsys):
     assert "library missing" in capsys.readouterr().out
 
 
+def lumped_table(monkeypatch):
+    """A cell table with buf_8 in the CI sample and nand2_1 built outside it, both timed on a lumped load."""
+    from obwire.cells import table
+    cells = (table.Cell("sky130_fd_sc_hd__buf_8", library=True, ci=True, lumped=True),
+             table.Cell("sky130_fd_sc_hd__nand2_1", library=True, lumped=True))
+    names = table.names
+    monkeypatch.setattr(table, "names", lambda option: names(option, cells))
+
+
+def test_a_built_cell_outside_the_ci_sample_is_timed_only_where_written(tmp_path, monkeypatch, capsys):
+    lumped_table(monkeypatch)
+    folder = tmp_path / "lib" / prima.CORNER
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__buf_8.lib").write_text("")
+    assert prima.library_paths(None, tmp_path) == [folder / "sky130_fd_sc_hd__buf_8.lib"]
+    assert "sky130_fd_sc_hd__nand2_1 not built here" in capsys.readouterr().out
+    (folder / "sky130_fd_sc_hd__nand2_1.lib").write_text("")
+    assert len(prima.library_paths(None, tmp_path)) == 2
+
+
+def test_a_missing_library_of_the_ci_sample_fails(tmp_path, monkeypatch):
+    lumped_table(monkeypatch)
+    with pytest.raises(prima.PrimaError, match="library missing: .*buf_8.lib"):
+        prima.library_paths(None, tmp_path)
+
+
+def test_listed_cell_reads_rows_and_messages():
+    assert prima.listed_cell("prima:sky130_fd_sc_hd__inv_1/A/rise  tool: a reason") == "sky130_fd_sc_hd__inv_1"
+    assert prima.listed_cell("prima:sky130_fd_sc_hd__inv_1/A/rise misses but is not listed") == \
+        "sky130_fd_sc_hd__inv_1"
+    assert prima.listed_cell("receivers:sky130_fd_sc_hd__inv_1/A/rise  a reason") is None
+    assert prima.listed_cell("signoff/pending is missing") is None
+    assert prima.listed_cell("") is None
+
+
 # PENDING LIST
 
 def test_listing_matches(tmp_path):

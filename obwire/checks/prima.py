@@ -209,8 +209,16 @@ def worst(rows: list[Row], *sources: str) -> tuple[Row, Comparison]:
 # PLANNING
 
 def library_paths(paths, build: Path) -> list[Path]:
-    chosen = [Path(p) for p in paths] if paths else [build / "lib" / CORNER / f"{cell}.lib"
-                                                     for cell in cell_table.names("lumped")]
+    """The libraries given, or the lumped cells' written ones, of which every cell of the CI sample must exist."""
+    if paths:
+        chosen = [Path(p) for p in paths]
+    else:
+        written = {cell: build / "lib" / CORNER / f"{cell}.lib" for cell in cell_table.names("lumped")}
+        ci = set(cell_table.names("ci"))
+        chosen = [path for cell, path in written.items() if cell in ci or path.is_file()]
+        left = [cell for cell, path in written.items() if path not in chosen]
+        if left:
+            print(f"prima: {', '.join(left)} not built here, so not timed; their rows stand as they are")
     missing = [str(p) for p in chosen if not p.is_file()]
     if missing:
         raise PrimaError(f"library missing: {', '.join(missing)}")
@@ -898,6 +906,14 @@ def write_reports(rows: list[Row], verdict: Verdict, folder: Path) -> Path:
     return report
 
 
+def listed_cell(line: str, prefix: str = PENDING_KEY) -> str | None:
+    """The cell of a row, or of a message that starts with its key, under a prefix; None for any other line."""
+    key = line.split(maxsplit=1)[0] if line.split() else ""
+    if not key.startswith(prefix + ":"):
+        return None
+    return key.removeprefix(prefix + ":").split("/", 1)[0]
+
+
 def listing_errors(pending: list[str], listing: Path, prefix: str = PENDING_KEY) -> list[str]:
     """Every miss a check holds as pending must stand on the pending list under its prefix, and no other row."""
     if not listing.is_file():
@@ -955,7 +971,11 @@ def main(paths=None, kit_name: str = kit_module.KIT_NAME, build: Path = Path("bu
         print(f"gate miss: {gate_miss(row)}")
     for miss in verdict.vector_misses:
         print(f"vector miss: {miss}")
-    listing = listing_errors(verdict.pending, PENDING_LIST) + stale_reasons(verdict.pending, PENDING_LIST)
+    # Rows of cells outside this run
+    # A cell built outside the CI sample keeps its rows while CI times the sample alone.
+    timed = {row.point.cell for row in rows}
+    listing = [error for error in listing_errors(verdict.pending, PENDING_LIST)
+               + stale_reasons(verdict.pending, PENDING_LIST) if listed_cell(error) in timed | {None}]
     for error in listing:
         print(f"pending list: {error}")
     passes = verdict.passes and not listing
