@@ -84,3 +84,46 @@ CPU time grows with the number of workers and with other load on this machine (5
 | the MOSFET part only (the default) | 7.52 | 4.83 | 3.07 | 2.4 |
 
 Figures are points per CPU-second. The goal of a ratio of 20 is not met. Against the whole combined library, where a process spends 3.5 s loading models, the ratio is 17.8; an earlier run of the same benchmark at commit 29022a3 gave 22.5, and the session figures of runs an hour apart differed by up to half, because the machine was shared with other work. With the MOSFET part only, a process loads in 0.15 s and the simulation itself dominates, so the ratio falls to 2.4, while the sessions themselves run faster.
+
+## inv_1, nand2_1 and a21oi_2
+
+The three cells are built by `obwire lib` (marked `library` in the cell table) and stay outside the CI sample for now. We characterised all five built cells in one run, `obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2` at 1643c53 (142 sessions, 17,468 points, 12.8 CPU-minutes, 281 s on 3 workers), and ran `signoff run` at 5c5609e on those libraries with a copy of `signoff/obwire.toml` whose cells list all five. It ended with `SIGNOFF PASS`: liberty 19 of 19 items, logic 5 of 5, arcs 113 of 113, reference, and 7 of 7 planted faults. The kit median over all five cells is 7.91 percent (limit 25).
+
+| Cell | Kit median | Worst relative arc error | Worst absolute arc error |
+|---|---|---|---|
+| inv_1 | 10.29 percent | 0.94 percent (-0.78 ps), A to Y fall slew between points | -2.73 ps (0.52 percent), A to Y fall slew at a grid point |
+| nand2_1 | 5.60 percent | 0.68 percent (-1.85 ps), A to Y rise slew between points | -20.6 ps (0.36 percent), B to Y fall slew between points |
+| a21oi_2 | 5.81 percent | 2.27 percent (-0.43 ps of 18.9 ps), A1 to Y fall delay between points | -10.5 ps (0.22 percent), A1 to Y rise delay between points |
+
+The medians of single cells are ours, taken over each cell's rows of `signoff`'s reference CSV as the median of the error against the kit's value; over all five cells the same rule gives `signoff`'s 7.91 percent. buf_8 reads 14.96 and nor3_1 8.11 percent in the same run. The arc errors are the table against the slowest side state that `signoff` simulated.
+
+### Cost
+
+Each cell was characterised alone with `obwire --jobs 3 lib --corner tt --cells CELL` at the commit named, on 3 workers of a machine shared with other work. The five-cell run above simulated exactly these sessions and points.
+
+| Cell | Commit | Sessions | Points | CPU-minutes | Wall |
+|---|---|---|---|---|---|
+| inv_1 | 0ddc593 | 14 | 1980 | 0.9 | 30 s |
+| nand2_1 | c37b224 | 28 | 3614 | 1.8 | 54 s |
+| a21oi_2 | 95ce507 | 44 | 5264 | 4.2 | 97 s |
+| buf_8 and nor3_1 | f4311ca | 56 | 6610 | 6.3 | 142 s |
+
+a21oi_2's B1 has three sensitising side states (A1 and A2 at 00, 01 and 10). On the shipped 7 by 7 grid A1=1 A2=0 was the slowest at every point on both edges, so it alone was carried onto the extended axes and into refinement. The same cell with every state simulated at every point (the characteriser of da42a33, run at 1643c53 outside the repository) took 42 sessions, 8880 points and 6.9 CPU-minutes (189 s), and wrote equal delay, slew, current, receiver and power tables. Its B1 pin capacitance differed in the fifth digit, because the pin capacitance is now taken over the carried states alone.
+
+### Receivers and CCS vectors
+
+`obwire check ccs` passed on all five libraries of 1643c53. `obwire check receivers` drives the pin in the side state that is the slowest at each probe, timed with the arc deck. Its misses stand on `signoff/pending`.
+
+| Cell | Vectors | Worst charge error | Worst delay error | Receiver probes that miss | Worst receiver miss |
+|---|---|---|---|---|---|
+| inv_1 | 1288 | +0.55 percent | +0.16 ps (+0.41 percent) | 5 of 18 | C2 +13.33 percent, A rising at 7.406 ns, 23.44 fF |
+| nand2_1 | 2244 | +0.57 percent | -0.23 ps (-0.52 percent) | 8 of 36 | C2 -14.84 percent, B falling at 0.2424 ns, 0.5 fF |
+| a21oi_2 | 3140 | +0.90 percent | -0.68 ps (-2.68 percent) | 10 of 54 | C2 +15.26 percent, B1 rising at 7.406 ns, 22.1 fF |
+
+### Settle and compression
+
+Two faults stopped inv_1 before it could be written:
+- The stop time and step of each run follow the shipped transition table, which bilinear lookup extrapolated past both axis ends at once. At 7.97 ns and 1.29 pF the cross term of the last cell took inv_1's rising estimate below zero, so the run got the 2 ps floor for an edge of 13.6 ns and never settled. Past an axis end the table is now carried along each axis from the nearest edge. This moved the nor3_1 tables only at points past both shipped ends, by up to 2.9 ps (0.02 percent) on delay and 10 ps (0.29 percent) on transition, and buf_8 by under 0.02 ps (tables of d72f700 against e4d6f88).
+- inv_1 A falling at 7.97 ns and 0.7 fF then missed the voltage-domain crossing bound with all 160 points (2.527 ps against 2.519 ps). Where that crossing misses, the compression split the interval that stretched most, which spent 137 points on a 3 ns foot, while 1.16 ps of the miss came from 3 points across the flat top. Each kept interval is now charged with both its stretch and the delay its charge shortfall causes, and the one that moves the worst crossing most is split. The vector then needs 131 points. Vectors of buf_8 and nor3_1 hold 34.8 and 39.4 points on average against 38.1 and 44.5 before, with equal NLDM tables.
+
+The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire check prima` at 5c5609e gave two more misses, both proven OpenSTA's (buf_8 A rising at 2.58 ns and 72.8 fF, +11.4 ps against a bound of 11.27 ps where it read +11.2 ps before, and nor3_1 B falling at 7.41 ns and 82.7 fF, +237 ps against +230 ps), and the open nor3_1 C falling row grew from +316 to +321 ps. The rows on `signoff/pending` carry these figures.
