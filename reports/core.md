@@ -124,6 +124,6 @@ a21oi_2's B1 has three sensitising side states (A1 and A2 at 00, 01 and 10). On 
 
 Two faults stopped inv_1 before it could be written:
 - The stop time and step of each run follow the shipped transition table, which bilinear lookup extrapolated past both axis ends at once. At 7.97 ns and 1.29 pF the cross term of the last cell took inv_1's rising estimate below zero, so the run got the 2 ps floor for an edge of 13.6 ns and never settled. Past an axis end the table is now carried along each axis from the nearest edge. This moved the nor3_1 tables only at points past both shipped ends, by up to 2.9 ps (0.02 percent) on delay and 10 ps (0.29 percent) on transition, and buf_8 by under 0.02 ps (tables of d72f700 against e4d6f88).
-- inv_1 A falling at 7.97 ns and 0.7 fF then missed the voltage-domain crossing bound with all 160 points (2.527 ps against 2.519 ps). Where that crossing misses, the compression split the interval that stretched most, which spent 137 points on a 3 ns foot, while 1.16 ps of the miss came from 3 points across the flat top. Each kept interval is now charged with both its stretch and the delay its charge shortfall causes, and the one that moves the worst crossing most is split. The vector then needs 131 points. Vectors of buf_8 and nor3_1 hold 34.8 and 39.4 points on average against 38.1 and 44.5 before, with equal NLDM tables.
+- inv_1 A falling at 7.97 ns and 0.7 fF then missed the voltage-domain crossing bound with all 160 points (2.527 ps against 2.519 ps). Where that crossing misses, the compression split the interval that stretched most, which spent 137 points on a 3 ns foot, while 1.16 ps of the miss came from 3 points across the flat top. Each kept interval is now charged with both its stretch and the delay its charge shortfall causes, and the one that moves the worst crossing most is split. The vector then needs 131 points. Vectors of buf_8 and nor3_1 hold 34.8 and 39.4 points on average against 38.1 and 44.5 before, with equal NLDM tables (tables of da42a33 against e4d6f88).
 
 The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire check prima` at 5c5609e gave two more misses, both proven OpenSTA's (buf_8 A rising at 2.58 ns and 72.8 fF, +11.4 ps against a bound of 11.27 ps where it read +11.2 ps before, and nor3_1 B falling at 7.41 ns and 82.7 fF, +237 ps against +230 ps), and the open nor3_1 C falling row grew from +316 to +321 ps. The rows on `signoff/pending` carry these figures.
