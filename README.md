@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the CI sample of the cell table (buf_8 and nor3_1) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8, nor3_1 and inv_1, the wires' receiver) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of 85b24be on 2 cores (`taskset -c 0,1`) the whole of `make test` took 1520 s: pytest 237 s, characterisation 440 s (14.2 CPU-minutes), and the planted faults of `signoff run` 426 s. On 8 cores, shared with a sweep of `obwire check sta` on 3 workers, it took 1072 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -51,7 +51,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-extraction` | `obwire check extraction`: total R and C of each written SPEF against the nominal tech LEF, within 1 percent and 2 percent |
 | `make check-energy` | `obwire check energy`: the modal wire energy under an ideal ramp against the ngspice integral of i^2 R, within 3 percent or 1 fJ, with the paper's first-order models and claims reported |
 | `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
-| `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into nor3_1 A with no error or warning, finds the driver annotated and moves its delay |
+| `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into inv_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
 | `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in the side state that is the slowest at each probe, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
@@ -60,6 +60,15 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
+| `make release` | every cell that the cell table marks `library`, characterised at tt one cell at a time, then the wires, `obwire check all` and `signoff run signoff/release.toml`, with the report `reports/release.md` |
+
+### Side states
+
+A cell such as a21oi_2 has arcs that several side states sensitise, and its stored tables record at each grid point the state whose delay is the slowest (`worst_state`). `obwire check prima` and `obwire check receivers` hold the side inputs of their ngspice references in the state that the stored tables carry at the grid points around each compared point. Where those points carry more than one state, every one of them is simulated and the slowest by delay is the reference, as at a grid point. The receiver tables of an input edge come from the state of the output edge that the arc's sense gives, so a non-unate arc is refused. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+
+### Release
+
+`make release` runs each step even when an earlier one fails, keeps its exit code under `build/release/status/`, and ends with `reports/release.md`, which names the command, the commit, the CPU-minutes and wall time of each cell and the verdict that `signoff` recorded for each check. It fails unless every step passed and the verdict is SIGNOFF PASS or SIGNOFF OPEN. `signoff run` gets `--release` only when `signoff/pending` holds no row. `signoff/release.toml` has the include and faults of `signoff/obwire.toml` and lists every library cell, which `tests/test_release.py` holds to the cell table.
 
 ### Reports
 
@@ -75,7 +84,7 @@ The commands write these reports under `build/reports/`. Each names the command 
 | `receivers.md` | `obwire check receivers` |
 | `sta.md`, `sta_sweep.md` | `obwire check sta`, and with `--all` |
 
-`obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json`.
+`obwire check spef`, `obwire check ccs` and `obwire check unseen` print their results and write no report. `signoff run` writes its own report to `build/signoff/obwire/report.json` (`build/signoff/release/report.json` for `make release`).
 
 ## Tools
 
