@@ -87,7 +87,7 @@ Figures are points per CPU-second. The goal of a ratio of 20 is not met. Against
 
 ## inv_1, nand2_1 and a21oi_2
 
-The three cells are built by `obwire lib` (marked `library` in the cell table) and stay outside the CI sample for now. We characterised all five built cells in one run, `obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2` at 1643c53 (142 sessions, 17,468 points, 12.8 CPU-minutes, 281 s on 3 workers), and ran `signoff run` at 5c5609e on those libraries with a copy of `signoff/obwire.toml` whose cells list all five. It ended with `SIGNOFF PASS`: liberty 19 of 19 items, logic 5 of 5, arcs 113 of 113, reference, and 7 of 7 planted faults. The kit median over all five cells is 7.91 percent (limit 25).
+The three cells are built by `obwire lib` (marked `library` in the cell table), and inv_1 has since joined the CI sample as the wires' receiver. We characterised all five built cells in one run, `obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2` at 1643c53 (142 sessions, 17,468 points, 12.8 CPU-minutes, 281 s on 3 workers), and ran `signoff run` at 5c5609e on those libraries with a copy of `signoff/obwire.toml` whose cells list all five. It ended with `SIGNOFF PASS`: liberty 19 of 19 items, logic 5 of 5, arcs 113 of 113, reference, and 7 of 7 planted faults. The kit median over all five cells is 7.91 percent (limit 25).
 
 | Cell | Kit median | Worst relative arc error | Worst absolute arc error |
 |---|---|---|---|
@@ -112,7 +112,7 @@ a21oi_2's B1 has three sensitising side states (A1 and A2 at 00, 01 and 10). On 
 
 ### Receivers and CCS vectors
 
-`obwire check ccs` passed on all five libraries of 1643c53. `obwire check receivers` drives the pin in the side state that is the slowest at each probe, timed with the arc deck. Its misses stand on `signoff/pending`.
+`obwire check ccs` passed on all five libraries of 1643c53. `obwire check receivers` at 5c5609e, which drove the pin in the side state that was the slowest at each probe by a delay run of every state, gave the misses below. In that run a21oi_2 B1 was driven at A1=1 A2=0 at every probe, the state its stored tables carry. The check now takes the state from the stored tables, and the rows on `signoff/pending` carry the same figures.
 
 | Cell | Vectors | Worst charge error | Worst delay error | Receiver probes that miss | Worst receiver miss |
 |---|---|---|---|---|---|
