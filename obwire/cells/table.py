@@ -18,11 +18,11 @@ class Cell:
 
 
 CELLS = (
-    Cell(f"{LIBRARY}__buf_8", library=True, ci=True, lumped=True, playback=True, sample=True),     # strong driver
-    Cell(f"{LIBRARY}__nor3_1", library=True, ci=True, lumped=True, playback=True),                 # weakest driver
-    Cell(f"{LIBRARY}__inv_1", library=True, ci=True, lumped=True),                                                      # STA receiver
-    Cell(f"{LIBRARY}__nand2_1", library=True, lumped=True),                                                    # two-input gate for ABC
-    Cell(f"{LIBRARY}__a21oi_2", library=True, ci=True, lumped=True),                                                    # complex gate, three B1 states
+    Cell(f"{LIBRARY}__buf_8", library=True, ci=True, lumped=True, playback=True, sample=True),      # strong driver
+    Cell(f"{LIBRARY}__nor3_1", library=True, ci=True, lumped=True, playback=True),                  # weakest driver
+    Cell(f"{LIBRARY}__inv_1", library=True, ci=True, lumped=True),                                  # STA receiver
+    Cell(f"{LIBRARY}__nand2_1", library=True, lumped=True),                                         # two-input gate for ABC
+    Cell(f"{LIBRARY}__a21oi_2", library=True, ci=True, lumped=True),                                # complex gate, three B1 states
 )
 
 OPTIONS = tuple(item.name for item in fields(Cell) if item.type in (bool, "bool"))
