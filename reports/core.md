@@ -127,3 +127,16 @@ Two faults stopped inv_1 before it could be written:
 - inv_1 A falling at 7.97 ns and 0.7 fF then missed the voltage-domain crossing bound with all 160 points (2.527 ps against 2.519 ps). Where that crossing misses, the compression split the interval that stretched most, which spent 137 points on a 3 ns foot, while 1.16 ps of the miss came from 3 points across the flat top. Each kept interval is now charged with both its stretch and the delay its charge shortfall causes, and the one that moves the worst crossing most is split. The vector then needs 131 points. Vectors of buf_8 and nor3_1 hold 34.8 and 39.4 points on average against 38.1 and 44.5 before, with equal NLDM tables (tables of da42a33 against e4d6f88).
 
 The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire check prima` at 5c5609e gave two more misses, both proven OpenSTA's (buf_8 A rising at 2.58 ns and 72.8 fF, +11.4 ps against a bound of 11.27 ps where it read +11.2 ps before, and nor3_1 B falling at 7.41 ns and 82.7 fF, +237 ps against +230 ps), and the open nor3_1 C falling row grew from +316 to +321 ps. The rows on `signoff/pending` carry these figures.
+
+## CI sample and its cost
+
+CI characterises buf_8, nor3_1, inv_1 and a21oi_2, the cells marked `ci` in the cell table and named in `signoff/obwire.toml`. buf_8 and nor3_1 are the unate drivers of the wire checks (nor3_1 also carries the planted PMOS fault), inv_1 is the wires' receiver, and a21oi_2 is the one cell whose arcs have several side states. nand2_1 takes no code path that nor3_1 does not, so `make release` alone characterises it and signs it off with the others.
+
+| Run | Cells | Cores | make test | Characterisation | signoff faults |
+|---|---|---|---|---|---|
+| `.ci/run` at 08a2c64 | buf_8, nor3_1 | 8 | 599 s | 116 s, 6.6 CPU-minutes | 199 s |
+| `.ci/run` at b0c7d15 | and inv_1 | 2 | 824 s | 219 s, 7.1 CPU-minutes | 290 s |
+| `.ci/run` at 246926f | and a21oi_2 | 2, six other cores busy | 1439 s | 483 s, 15.5 CPU-minutes | 362 s |
+
+The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. mux2_1 (about 1.7 times nor3_1's cost a point) could join the sample within the bound, and fa_1 (estimated at 35 CPU-minutes with one state carried) could not.
+
