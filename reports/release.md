@@ -1,14 +1,17 @@
 # Release build
 
-Written by `make release JOBS=3 KIT=sky130A` at commit ccca19b on sky130A, corner tt, with 3 workers, from 2026-12-23T17:12:19Z to 2026-12-23T17:20:18Z. Each cell is characterised alone by `obwire lib`, and its cost is the CPU time of that command and every process under it.
+Written by `make release JOBS=5 KIT=sky130A` at commit 3d6dccb on sky130A, corner tt, with 5 workers, from 2026-12-23T18:50:34Z to 2026-12-23T19:05:44Z. Each cell is characterised alone by `obwire lib`, and its cost is the CPU time of that command and every process under it.
 
 ## Characterisation
 
 | Cell | CPU-minutes | Wall time (s) | obwire lib |
 |---|---:|---:|---|
-| sky130_fd_sc_hd__buf_8 | 3.6 | 116 | written |
-| sky130_fd_sc_hd__nor3_1 | 3.0 | 75 | written |
-| all 2 cells | 6.6 | 191 | |
+| sky130_fd_sc_hd__buf_8 | 4.1 | 132 | written |
+| sky130_fd_sc_hd__nor3_1 | 3.6 | 78 | written |
+| sky130_fd_sc_hd__inv_1 | 1.4 | 47 | written |
+| sky130_fd_sc_hd__nand2_1 | 2.1 | 40 | written |
+| sky130_fd_sc_hd__a21oi_2 | 5.4 | 108 | written |
+| all 5 cells | 16.5 | 406 | |
 
 ## Steps
 
@@ -26,9 +29,9 @@ The verdict of each check and of the whole run, from signoff's report.json:
 
 ```
 PASS  lock       1 of 1 items passed
-PASS  logic      2 of 2 items passed
-PASS  liberty    10 of 10 items passed
-PASS  arcs       45 of 45 items passed
+PASS  logic      5 of 5 items passed
+PASS  liberty    19 of 19 items passed
+PASS  arcs       113 of 113 items passed
 PASS  reference  1 of 1 items passed
 N/A   spec       the configuration has no [[spec]] row or [[bench]]
 N/A   rebuilt    no [[rebuilt]] view is listed
