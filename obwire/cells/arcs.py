@@ -134,6 +134,34 @@ def derive_arcs(inputs: list[str], tables: dict[str, tuple[bool, ...]]) -> list[
     return arcs
 
 
+def check_candidates(arc: Arc, inputs: list[str], table: tuple[bool, ...]) -> None:
+    """Every candidate's side state must let the related pin switch the output, on the output edge it names."""
+    width = len(inputs)
+    if len(table) != 2 ** width:
+        raise ArcError(f"{arc.key}: the truth table holds {len(table)} rows for {width} inputs")
+    others = sorted(name for name in inputs if name != arc.related)
+    for candidate in arc.candidates:
+        side = dict(candidate.side)
+        state = " ".join(f"{pin}={level}" for pin, level in candidate.side) or "no side input"
+        if sorted(side) != others or any(level not in (0, 1) for level in side.values()):
+            raise ArcError(f"{arc.key}: side state {state} must hold {', '.join(others) or 'no pins'} at 0 or 1")
+        levels = []
+        for related_level in (0, 1):
+            row = 0
+            for bit, name in enumerate(inputs):
+                level = related_level if name == arc.related else side[name]
+                row += level << (width - 1 - bit)
+            levels.append(table[row])
+        if levels[0] == levels[1]:
+            raise ArcError(f"{arc.key}: side state {state} does not sensitise the arc, {arc.output} stays "
+                           f"{int(levels[0])} as {arc.related} switches")
+        rising = candidate.input_edge == "rise"
+        edge = "rise" if levels[1] == rising else "fall"
+        if candidate.output_edge != edge:
+            raise ArcError(f"{arc.key}: side state {state} gives {arc.output} a {edge} edge as {arc.related} goes "
+                           f"{candidate.input_edge}, not the {candidate.output_edge} the candidate names")
+
+
 def check_function(cell: str, output: str, inputs: list[str], table: tuple[bool, ...], shipped: str) -> str:
     """Our function string, after proving it equal to the shipped one."""
     ours = logic.to_liberty(table, inputs)

@@ -268,13 +268,55 @@ def ramp_ratio(header: liberty_read.Header) -> float:
     return ratios.pop()
 
 
-def settle_estimate(shipped_arc: liberty_read.Arc) -> dict:
-    """The shipped transition tables, which set the step and stop time of each run."""
+def settle_estimate(shipped_arcs: list[liberty_read.Arc]) -> dict:
+    """The shipped transition tables, which set the step and stop time of each run.
+
+    Where the kit writes one arc in several timing groups, the longer transition of each point is taken, so
+    that every cause of an output edge settles within its run.
+    """
     estimate = {}
     for edge in ("rise", "fall"):
-        table = shipped_arc.tables[f"{edge}_transition"]
-        estimate[edge] = (list(table.index_1), list(table.index_2), [list(row) for row in table.values])
+        tables = [shipped_arc.tables[f"{edge}_transition"] for shipped_arc in shipped_arcs]
+        first = tables[0]
+        values = np.max([np.asarray(table.values, dtype=float) for table in tables], axis=0)
+        estimate[edge] = (list(first.index_1), list(first.index_2), values.tolist())
     return estimate
+
+
+def shipped_sense(matches: list[liberty_read.Arc]) -> str:
+    """The sense of one arc as the shipped Liberty gives it, over every timing group it writes for the arc.
+
+    The kit writes mux2_1 S to X as a positive_unate and a negative_unate group with no when, which together
+    are one non_unate arc.
+    """
+    senses = {match.timing_sense for match in matches}
+    if len(senses) == 1:
+        return senses.pop()
+    if senses == {"positive_unate", "negative_unate"}:
+        return "non_unate"
+    raise CharacterisationError(f"shipped timing groups of senses {sorted(senses)} for one arc")
+
+
+def plan_arc(cell: str, arc: arcs_module.Arc, inputs: list[str], tables: dict, shipped: liberty_read.Cell) -> ArcPlan:
+    """The starting grid and settle estimate of one arc, whose every candidate must sensitise it as it says."""
+    try:
+        arcs_module.check_candidates(arc, inputs, tables[arc.output])
+    except arcs_module.ArcError as error:
+        raise CharacterisationError(f"{cell} {error}") from error
+    matches = [a for a in shipped.arcs if a.related_pin == arc.related and a.pin == arc.output]
+    if not matches:
+        raise CharacterisationError(f"{cell} {arc.key} has no shipped arc to take its grid from")
+    sense = shipped_sense(matches)
+    if sense != arc.sense:
+        raise CharacterisationError(f"{cell} {arc.key}: sense {arc.sense}, shipped {sense}")
+    table = matches[0].tables["cell_rise"]
+    for match in matches:
+        other = match.tables["cell_rise"]
+        if list(other.index_1) != list(table.index_1) or list(other.index_2) != list(table.index_2):
+            raise CharacterisationError(f"{cell} {arc.key}: the shipped timing groups of the arc have different axes")
+    slews, loads = grid.starting_grid(table.index_1, table.index_2)
+    return ArcPlan(arc, slews, loads, settle_estimate(matches), set(slews[:-1]), set(loads[:-1]),
+                   shipped_slews=slews[:len(table.index_1)], shipped_loads=loads[:len(table.index_2)])
 
 
 def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netlist_text: str) -> CellPlan:
@@ -303,15 +345,7 @@ def plan_cell(kit, corner, header, shipped: liberty_read.Cell, build: Path, netl
                                                        shipped_function)
     plans = []
     for arc in arcs_module.derive_arcs(cell_ports.inputs, tables):
-        matches = [a for a in shipped.arcs if a.related_pin == arc.related and a.pin == arc.output]
-        if not matches:
-            raise CharacterisationError(f"{cell} {arc.key} has no shipped arc to take its grid from")
-        if matches[0].timing_sense != arc.sense:
-            raise CharacterisationError(f"{cell} {arc.key}: sense {arc.sense}, shipped {matches[0].timing_sense}")
-        table = matches[0].tables["cell_rise"]
-        slews, loads = grid.starting_grid(table.index_1, table.index_2)
-        plans.append(ArcPlan(arc, slews, loads, settle_estimate(matches[0]), set(slews[:-1]), set(loads[:-1]),
-                             shipped_slews=slews[:len(table.index_1)], shipped_loads=loads[:len(table.index_2)]))
+        plans.append(plan_arc(cell, arc, cell_ports.inputs, tables, shipped))
     shipped_keys = {(a.related_pin, a.pin) for a in shipped.arcs}
     ours = {(p.arc.related, p.arc.output) for p in plans}
     if shipped_keys - ours:
@@ -562,7 +596,7 @@ def tables(cell: CellPlan) -> dict:
     for plan in cell.arcs:
         entry = {"related": plan.arc.related, "output": plan.arc.output, "sense": plan.arc.sense,
                  "slews": plan.slews, "loads": plan.loads, "tables": {}, "currents": {}, "worst_state": {},
-                 "power": {}}
+                 "worst_input_edge": {}, "power": {}}
         for edge in ("rise", "fall"):
             rows = [[worst_at(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
             entry["tables"][f"cell_{edge}"] = [[r.delay for r in row] for row in rows]
@@ -570,20 +604,26 @@ def tables(cell: CellPlan) -> dict:
             entry["currents"][edge] = [[{"reference_time": r.reference_time, "times": r.times,
                                          "values": r.currents} for r in row] for row in rows]
             entry["worst_state"][edge] = [[dict(plan.arc.candidates[r.candidate].side) for r in row] for row in rows]
+            entry["worst_input_edge"][edge] = [[plan.arc.candidates[r.candidate].input_edge for r in row]
+                                               for row in rows]
             if any(r.energy is None for row in rows for r in row):
                 raise CharacterisationError(f"{cell.setting.cell} {plan.arc.key}: a {edge} point has no energy")
             entry["power"][edge] = [[r.energy for r in row] for row in rows]
 
         # Receivers by input edge
-        # A unate arc has one output edge for each input edge, so this is the state the delay table picks.
-        entry["receivers"] = {}
+        # Each point takes the slowest cause of either output edge, and its state and output edge are stored
+        # beside it, because on a non-unate arc the input edge does not give the output edge.
+        entry["receivers"], entry["receiver_state"] = {}, {}
         for edge in ("rise", "fall"):
-            rows = [[worst_input(plan, edge, s, l).receiver for l in plan.loads] for s in plan.slews]
-            if any(r is None for row in rows for r in row):
+            picked = [[worst_input(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
+            if any(r.receiver is None for row in picked for r in row):
                 raise CharacterisationError(f"{cell.setting.cell} {plan.arc.key}: "
                                             f"a {edge} input point has no receiver")
-            entry["receivers"][edge] = {"c1": [[r.c1 for r in row] for row in rows],
-                                        "c2": [[r.c2 for r in row] for row in rows]}
+            entry["receivers"][edge] = {"c1": [[r.receiver.c1 for r in row] for row in picked],
+                                        "c2": [[r.receiver.c2 for r in row] for row in picked]}
+            entry["receiver_state"][edge] = [[{"side": dict(plan.arc.candidates[r.candidate].side),
+                                               "output_edge": plan.arc.candidates[r.candidate].output_edge}
+                                              for r in row] for row in picked]
         arcs.append(entry)
         capacitance = pin_capacitance(plan, cell.setting.vdd)
         pin = pins.setdefault(plan.arc.related, {"rise": 0.0, "fall": 0.0})

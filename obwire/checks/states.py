@@ -22,6 +22,8 @@ class ArcStates:
     slews: tuple
     loads: tuple
     rows: dict               # output edge -> rows by slew of states, each ((pin, level), ...) sorted by pin
+    inputs: dict = None      # output edge -> rows by slew of the input edge of each state
+    receivers: dict = None   # input edge -> rows by slew of (state, output edge) that each receiver came from
 
     @property
     def place(self) -> str:
@@ -47,6 +49,30 @@ class ArcStates:
                     found.append(state)
         return tuple(found)
 
+    def causes(self, edge: str, slew: float, load: float) -> tuple:
+        """The distinct (state, input edge) causes at the grid points a lookup of an output edge weights."""
+        if edge not in self.rows or not self.inputs or edge not in self.inputs:
+            raise StateError(f"{self.place}: no stored causes for the {edge} edge")
+        found = []
+        for i in span(self.slews, slew, "slew"):
+            for j in span(self.loads, load, "load"):
+                cause = (self.rows[edge][i][j], self.inputs[edge][i][j])
+                if cause not in found:
+                    found.append(cause)
+        return tuple(found)
+
+    def receiver_causes(self, input_edge: str, slew: float, load: float) -> tuple:
+        """The distinct (state, output edge) that the receiver tables of an input edge took around a lookup."""
+        if not self.receivers or input_edge not in self.receivers:
+            raise StateError(f"{self.place}: the stored tables name no state for its {input_edge} receiver tables")
+        found = []
+        for i in span(self.slews, slew, "slew"):
+            for j in span(self.loads, load, "load"):
+                cause = self.receivers[input_edge][i][j]
+                if cause not in found:
+                    found.append(cause)
+        return tuple(found)
+
 
 def span(axis, value: float, name: str) -> list[int]:
     """The grid point at value, or both ends of the interval that holds it."""
@@ -57,6 +83,16 @@ def span(axis, value: float, name: str) -> list[int]:
         raise StateError(f"{name} {value:g} lies outside the stored axis {axis[0]:g} to {axis[-1]:g}")
     upper = next(k for k, point in enumerate(axis) if point > value)
     return [upper - 1, upper]
+
+
+def other(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+def edge_through(tree, related: str, state: tuple, edge: str) -> str:
+    """The edge on the far side of the arc, in or out, when the related pin switches in this side state."""
+    held = {pin: bool(level) for pin, level in state}
+    return edge if logic.evaluate(tree, {**held, related: True}) else other(edge)
 
 
 def receiver_edge(sense: str, input_edge: str) -> str:
@@ -159,12 +195,70 @@ def arc_states(arc, where: str, inputs: list[str], functions: dict) -> ArcStates
     rows = {}
     for edge in EDGES:
         table = worst[edge]
-        if (not isinstance(table, list) or len(table) != len(slews)
-                or any(not isinstance(row, list) or len(row) != len(loads) for row in table)):
-            raise StateError(f"{where}: worst_state {edge} is not {len(slews)} by {len(loads)}")
+        check_shape(table, slews, loads, f"{where}: worst_state {edge}")
         rows[edge] = tuple(tuple(state(entry, f"{where} worst_state {edge}", related, sides, tree) for entry in row)
                            for row in table)
-    return ArcStates(related, output, slews, loads, rows)
+
+    # Input edges of the delay tables
+    # Within one side state an arc is unate, so each state's input edge follows from the function, and a
+    # stored one must agree with it.
+    stored_inputs = arc.get("worst_input_edge")
+    if stored_inputs is not None and (not isinstance(stored_inputs, dict) or set(stored_inputs) != set(EDGES)):
+        raise StateError(f"{where}: worst_input_edge must hold the rise and fall edges")
+    inputs = {}
+    for edge in EDGES:
+        derived = tuple(tuple(edge_through(tree, related, entry, edge) for entry in row) for row in rows[edge])
+        if stored_inputs is not None:
+            check_shape(stored_inputs[edge], slews, loads, f"{where}: worst_input_edge {edge}")
+            if tuple(tuple(row) for row in stored_inputs[edge]) != derived:
+                raise StateError(f"{where}: worst_input_edge {edge} names an input edge that its state's function "
+                                 f"does not give")
+        inputs[edge] = derived
+    return ArcStates(related, output, slews, loads, rows, inputs, receiver_states(arc, where, related, sides, tree,
+                                                                                  rows, slews, loads))
+
+
+def receiver_states(arc: dict, where: str, related: str, sides: list[str], tree, rows: dict, slews, loads) -> dict:
+    """The state and output edge of every receiver point, by input edge.
+
+    Tables written before the state was stored carry none. On a unate arc the receiver then came from the state
+    of the one output edge its input edge gives. Any other arc without them gets none, and a check that asks
+    for its receiver states fails.
+    """
+    stored = arc.get("receiver_state")
+    found = {}
+    if stored is None:
+        if arc.get("sense") not in ("positive_unate", "negative_unate"):
+            return None
+        edges = {edge: receiver_edge(arc["sense"], edge) for edge in EDGES}
+        for edge, output_edge in edges.items():
+            found[edge] = tuple(tuple((entry, output_edge) for entry in row) for row in rows[output_edge])
+        return found
+    if not isinstance(stored, dict) or set(stored) != set(EDGES):
+        raise StateError(f"{where}: receiver_state must hold the rise and fall input edges")
+    for edge in EDGES:
+        label = f"{where} receiver_state {edge}"
+        check_shape(stored[edge], slews, loads, label)
+        table = []
+        for row in stored[edge]:
+            line = []
+            for entry in row:
+                if not isinstance(entry, dict) or set(entry) != {"side", "output_edge"}:
+                    raise StateError(f"{label}: entry {entry!r} must hold side and output_edge")
+                held = state(entry["side"], label, related, sides, tree)
+                if entry["output_edge"] != edge_through(tree, related, held, edge):
+                    raise StateError(f"{label}: state {text(held)} gives a {edge_through(tree, related, held, edge)} "
+                                     f"output, not the stored {entry['output_edge']!r}")
+                line.append((held, entry["output_edge"]))
+            table.append(tuple(line))
+        found[edge] = tuple(table)
+    return found
+
+
+def check_shape(table, slews, loads, where: str) -> None:
+    if (not isinstance(table, list) or len(table) != len(slews)
+            or any(not isinstance(row, list) or len(row) != len(loads) for row in table)):
+        raise StateError(f"{where} is not {len(slews)} by {len(loads)}")
 
 
 def axis(values, where: str) -> tuple:

@@ -295,7 +295,9 @@ def cut_tables(data: dict, slew_indexes: list[int], load_indexes: list[int]) -> 
             currents={edge: rows(table) for edge, table in arc["currents"].items()},
             power={edge: rows(table) for edge, table in arc.get("power", {}).items()},
             receivers={edge: {key: rows(table) for key, table in pair.items()} for edge, pair in arc["receivers"].items()},
-            worst_state={edge: rows(table) for edge, table in arc["worst_state"].items()}))
+            worst_state={edge: rows(table) for edge, table in arc["worst_state"].items()},
+            **{key: {edge: rows(table) for edge, table in arc[key].items()}
+               for key in ("worst_input_edge", "receiver_state") if key in arc}))
     return cut
 
 

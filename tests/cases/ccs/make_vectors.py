@@ -48,7 +48,7 @@ def make_job(kit, corner, header, shipped, folder: Path, case) -> characterise.J
     side = tuple((pin, 0) for pin in ports.inputs if pin != related)
     arc = arcs.Arc(related, output, shipped_arc.timing_sense, [arcs.Candidate(side, input_edge, output_edge)])
     return characterise.Job(setting, str(folder), ports, arc, [0], [(0, slew, load)],
-                            characterise.settle_estimate(shipped_arc))
+                            characterise.settle_estimate([shipped_arc]))
 
 
 # ONE CASE

@@ -1,0 +1,211 @@
+import pytest
+
+from obwire.cells import arcs, characterise, power, receivers
+from obwire.checks import states
+from obwire.liberty import read as liberty_read
+
+GRID = [1.0, 2.0]
+POSITIVE = (("A0", 0), ("A1", 1))    # mux2_1 S to X follows S
+NEGATIVE = (("A0", 1), ("A1", 0))    # and here it is the inverse of S
+INPUTS = ["A0", "A1", "S"]
+MUX = tuple(bool(s and a1 or not s and a0) for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1))
+
+
+def causes(order):
+    found = []
+    for side in order:
+        for edge in ("rise", "fall"):
+            output = edge if side == POSITIVE else ("fall" if edge == "rise" else "rise")
+            found.append(arcs.Candidate(side, edge, output))
+    return found
+
+
+def result(candidate, slew, load, delay):
+    # Every figure carries its cause's own mark, so a pick that takes one figure from another cause shows.
+    mark = delay * 1000.0
+    return characterise.Result(candidate, slew, load, delay, mark, mark / 10, [0.0, mark], [0.0, -mark], mark,
+                               receivers.Receiver(mark, 2 * mark), energy=mark / 100)
+
+
+def plan(order, delay):
+    arc = arcs.Arc("S", "X", "non_unate", causes(order))
+    made = characterise.ArcPlan(arc, list(GRID), list(GRID), {}, shipped_slews=list(GRID), shipped_loads=list(GRID))
+    for k, candidate in enumerate(arc.candidates):
+        for slew in GRID:
+            for load in GRID:
+                made.results[(k, slew, load)] = result(k, slew, load, delay(candidate, slew, load))
+    return made
+
+
+def written(made):
+    leakage = power.Leakage(1.8, [power.State((("A0", 0), ("A1", 0), ("S", 0)), 1e-12)])
+    setting = characterise.Setting("mux", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A0", "A1", "S", "X"], INPUTS, ["X"])
+    cell = characterise.CellPlan(setting, ports, None, {"X": "(A0&!S) | (A1&S)"}, [made], leakage)
+    return characterise.tables(cell)["arcs"][0]
+
+
+def slower(side):
+    """The delay of each cause, with the given side state the slower one on every edge."""
+    def delay(candidate, slew, load):
+        base = 0.1 * slew + 0.02 * load + (0.01 if candidate.input_edge == "fall" else 0.0)
+        return base + (0.05 if candidate.side == side else 0.0)
+    return delay
+
+
+ORDERS = pytest.mark.parametrize("order", [(POSITIVE, NEGATIVE), (NEGATIVE, POSITIVE)],
+                                 ids=["positive first", "negative first"])
+
+
+# SLOWEST CAUSE OF EACH OUTPUT EDGE
+
+@ORDERS
+@pytest.mark.parametrize("side", [POSITIVE, NEGATIVE], ids=["positive slower", "negative slower"])
+def test_each_output_edge_takes_its_slowest_cause_with_its_own_figures(order, side):
+    delay = slower(side)
+    made = plan(order, delay)
+    made.kept = characterise.slowest_states(made)
+    entry = written(made)
+    assert entry["sense"] == "non_unate"
+    for edge in ("rise", "fall"):
+        cause = next(c for c in made.arc.candidates if c.side == side and c.output_edge == edge)
+        for row, slew in enumerate(GRID):
+            for column, load in enumerate(GRID):
+                mark = delay(cause, slew, load) * 1000.0
+                assert entry["worst_state"][edge][row][column] == dict(side)
+                assert entry["worst_input_edge"][edge][row][column] == cause.input_edge
+                assert entry["tables"][f"cell_{edge}"][row][column] == pytest.approx(mark / 1000.0)
+                assert entry["tables"][f"{edge}_transition"][row][column] == pytest.approx(mark)
+                assert entry["currents"][edge][row][column] == {"reference_time": pytest.approx(mark / 10),
+                                                                "times": [0.0, mark], "values": [0.0, -mark]}
+                assert entry["power"][edge][row][column] == pytest.approx(mark / 100)
+
+
+@ORDERS
+def test_causes_that_cross_each_take_their_own_points(order):
+    # The negative cause is the slower at slew 1 and the positive one at slew 2.
+    def delay(candidate, slew, load):
+        return 0.2 + (0.03 if (candidate.side == NEGATIVE) == (slew == 1.0) else 0.0) + 0.01 * load
+    made = plan(order, delay)
+    made.kept = characterise.slowest_states(made)
+    assert len(made.kept) == 4
+    entry = written(made)
+    for row, side in ((0, NEGATIVE), (1, POSITIVE)):
+        for edge in ("rise", "fall"):
+            cause = next(c for c in made.arc.candidates if c.side == side and c.output_edge == edge)
+            assert entry["worst_state"][edge][row] == [dict(side)] * 2
+            assert entry["worst_input_edge"][edge][row] == [cause.input_edge] * 2
+
+
+# RECEIVERS
+
+@ORDERS
+@pytest.mark.parametrize("side", [POSITIVE, NEGATIVE], ids=["positive slower", "negative slower"])
+def test_each_receiver_names_the_state_and_output_edge_it_came_from(order, side):
+    delay = slower(side)
+    made = plan(order, delay)
+    entry = written(made)
+    for edge in ("rise", "fall"):
+        cause = next(c for c in made.arc.candidates if c.side == side and c.input_edge == edge)
+        mark = delay(cause, 2.0, 1.0) * 1000.0
+        assert entry["receiver_state"][edge][1][0] == {"side": dict(side), "output_edge": cause.output_edge}
+        assert entry["receivers"][edge]["c1"][1][0] == pytest.approx(mark)
+        assert entry["receivers"][edge]["c2"][1][0] == pytest.approx(2 * mark)
+
+
+# CANDIDATES GIVEN TO THE PLANNER
+
+def test_the_mux_select_is_non_unate_with_both_causes_of_each_edge():
+    found = {arc.related: arc for arc in arcs.derive_arcs(INPUTS, {"X": MUX})}
+    assert found["S"].sense == "non_unate"
+    assert set(found["S"].candidates) == set(causes((POSITIVE, NEGATIVE)))
+    assert found["A0"].sense == found["A1"].sense == "positive_unate"
+    for arc in found.values():
+        arcs.check_candidates(arc, INPUTS, MUX)
+
+
+def test_a_side_state_that_does_not_sensitise_the_arc_fails_by_name():
+    arc = arcs.derive_arcs(INPUTS, {"X": MUX})[2]
+    arc.candidates.append(arcs.Candidate((("A0", 1), ("A1", 1)), "rise", "rise"))
+    with pytest.raises(arcs.ArcError, match="S->X: side state A0=1 A1=1 does not sensitise the arc"):
+        arcs.check_candidates(arc, INPUTS, MUX)
+
+
+def test_a_candidate_with_the_wrong_output_edge_fails_by_name():
+    arc = arcs.Arc("S", "X", "non_unate", [arcs.Candidate(NEGATIVE, "rise", "rise")])
+    with pytest.raises(arcs.ArcError, match="side state A0=1 A1=0 gives X a fall edge as S goes rise"):
+        arcs.check_candidates(arc, INPUTS, MUX)
+
+
+def test_a_candidate_missing_a_side_pin_fails():
+    arc = arcs.Arc("S", "X", "non_unate", [arcs.Candidate((("A0", 1),), "rise", "fall")])
+    with pytest.raises(arcs.ArcError, match="side state A0=1 must hold A0, A1"):
+        arcs.check_candidates(arc, INPUTS, MUX)
+
+
+def shipped_cell(senses):
+    table = liberty_read.Table("delay", [0.01, 1.5], [0.0005, 0.17], [[1.0, 2.0], [3.0, 4.0]])
+    timing = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    found = [liberty_read.Arc("S", "X", sense, "combinational", None, timing) for sense in senses]
+    return liberty_read.Cell("sky130_fd_sc_hd__mux2_1", 11.26, None, {}, {}, found)
+
+
+def test_the_planner_refuses_a_side_state_that_does_not_sensitise_the_arc():
+    arc = arcs.derive_arcs(INPUTS, {"X": MUX})[2]
+    arc.candidates.insert(0, arcs.Candidate((("A0", 0), ("A1", 0)), "fall", "rise"))
+    shipped = shipped_cell(["positive_unate", "negative_unate"])
+    with pytest.raises(characterise.CharacterisationError,
+                       match="mux2_1 S->X: side state A0=0 A1=0 does not sensitise the arc"):
+        characterise.plan_arc(shipped.name, arc, INPUTS, {"X": MUX}, shipped)
+
+
+@pytest.mark.parametrize("senses", [["positive_unate", "negative_unate"], ["negative_unate", "positive_unate"],
+                                    ["non_unate"]])
+def test_the_kit_writes_the_select_as_two_unate_groups_or_one_non_unate(senses):
+    arc = arcs.derive_arcs(INPUTS, {"X": MUX})[2]
+    made = characterise.plan_arc("mux2_1", arc, INPUTS, {"X": MUX}, shipped_cell(senses))
+    assert made.arc.sense == "non_unate"
+
+
+def test_one_unate_shipped_group_for_a_non_unate_arc_fails():
+    arc = arcs.derive_arcs(INPUTS, {"X": MUX})[2]
+    with pytest.raises(characterise.CharacterisationError, match="sense non_unate, shipped positive_unate"):
+        characterise.plan_arc("mux2_1", arc, INPUTS, {"X": MUX}, shipped_cell(["positive_unate"]))
+
+
+# STORED CAUSES READ BY THE CHECKS
+
+def stored_select(made):
+    entry = written(made)
+    return dict(entry, slews=list(GRID), loads=list(GRID))
+
+
+def test_the_checks_read_each_cause_and_receiver_state_back():
+    made = plan((POSITIVE, NEGATIVE), slower(NEGATIVE))
+    found = states.arc_states(stored_select(made), "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
+    assert found.causes("rise", 1.5, 1.5) == ((NEGATIVE, "fall"),)
+    assert found.causes("fall", 1.0, 1.0) == ((NEGATIVE, "rise"),)
+    assert found.receiver_causes("rise", 1.5, 1.0) == ((NEGATIVE, "fall"),)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda arc: arc["receiver_state"]["rise"][0][0].update(output_edge="rise"), "gives a fall output, not the stored"),
+    (lambda arc: arc["receiver_state"]["rise"][0][0].pop("output_edge"), "must hold side and output_edge"),
+    (lambda arc: arc["receiver_state"]["rise"][0][0]["side"].update(A1=1), "does not let S switch"),
+    (lambda arc: arc["receiver_state"].pop("fall"), "receiver_state must hold the rise and fall"),
+    (lambda arc: arc["receiver_state"]["fall"].pop(), "is not 2 by 2"),
+    (lambda arc: arc["worst_input_edge"]["rise"][1].__setitem__(0, "rise"), "names an input edge that its state"),
+])
+def test_garbled_causes_fail(garble, message):
+    arc = stored_select(plan((POSITIVE, NEGATIVE), slower(NEGATIVE)))
+    garble(arc)
+    with pytest.raises(states.StateError, match=message):
+        states.arc_states(arc, "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
+
+
+def test_a_non_unate_arc_without_receiver_states_cannot_drive_its_pin():
+    arc = stored_select(plan((POSITIVE, NEGATIVE), slower(NEGATIVE)))
+    del arc["receiver_state"]
+    found = states.arc_states(arc, "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
+    with pytest.raises(states.StateError, match="name no state for its rise receiver tables"):
+        found.receiver_causes("rise", 1.0, 1.0)
