@@ -61,8 +61,8 @@ def a21oi_arcs(b1_fall=None) -> list[dict]:
         worst = {"rise": uniform(state), "fall": uniform(state)}
         if related == "B1" and b1_fall is not None:
             worst["fall"] = b1_fall
-        arcs.append({"related": related, "output": "Y", "slews": list(SLEWS), "loads": list(LOADS),
-                     "worst_state": worst})
+        arcs.append({"related": related, "output": "Y", "sense": "negative_unate", "slews": list(SLEWS),
+                     "loads": list(LOADS), "worst_state": worst})
     return arcs
 
 
@@ -72,3 +72,50 @@ def write_tables(path: Path, cell: str, arcs: list[dict], commit: str = REVISION
         "commit": commit, "kit": "sky130A", "corner": "tt_025C_1v80", "simulator": "ngspice-45",
         "written": written}}))
     return path
+
+
+MUX = "sky130_fd_sc_hd__mux2_1"
+MUX_FUNCTION = "(A0&!S) | (A1&S)"
+MUX_SUBCIRCUIT = f".subckt {MUX} A0 A1 S VGND VNB VPB VPWR X\n.ends\n"
+POSITIVE = (("A0", 0), ("A1", 1))    # X follows S
+NEGATIVE = (("A0", 1), ("A1", 0))    # X is the inverse of S
+
+
+def mux_library() -> str:
+    """mux2_1 on SLEWS by LOADS, A0 and A1 positive_unate and S non_unate, stamped with REVISION and DATE."""
+    text = a21oi_library().replace(A21OI, MUX).replace(A21OI_FUNCTION, MUX_FUNCTION).replace('pin ("Y")', 'pin ("X")')
+    for old, new in (("A1", "A0"), ("A2", "A1"), ("B1", "S")):
+        text = text.replace(f'pin ("{old}")', f'pin ("{new}")').replace(f'related_pin : "{old}"',
+                                                                        f'related_pin : "{new}"')
+    text = text.replace('timing_sense : "negative_unate"', 'timing_sense : "positive_unate"', 2)
+    return text.replace('timing_sense : "negative_unate"', 'timing_sense : "non_unate"')
+
+
+def edge_of(side, output_edge: str) -> str:
+    """The select's input edge that gives this output edge in a side state."""
+    return output_edge if tuple(side) == POSITIVE else ("fall" if output_edge == "rise" else "rise")
+
+
+def mux_arcs(select_rise=None, receiver_rise=None) -> list[dict]:
+    """Stored arcs of mux2_1, with the select's rising output and rising input receivers from the rows given.
+
+    The rows hold side states, and each cause's edges follow from them.
+    """
+    found = []
+    for related, side in (("A0", {"A1": 0, "S": 0}), ("A1", {"A0": 0, "S": 1})):
+        found.append({"related": related, "output": "X", "sense": "positive_unate", "slews": list(SLEWS),
+                      "loads": list(LOADS), "worst_state": {"rise": uniform(side), "fall": uniform(side)}})
+    select_rise = select_rise or uniform(dict(NEGATIVE))
+    receiver_rise = receiver_rise or uniform(dict(POSITIVE))
+    worst = {"rise": select_rise, "fall": uniform(dict(POSITIVE))}
+
+    def receiver_rows(rows, input_edge):
+        return [[{"side": dict(side), "output_edge": edge_of(tuple(sorted(side.items())), input_edge)}
+                 for side in row] for row in rows]
+    found.append({"related": "S", "output": "X", "sense": "non_unate", "slews": list(SLEWS), "loads": list(LOADS),
+                  "worst_state": worst,
+                  "worst_input_edge": {edge: [[edge_of(tuple(sorted(side.items())), edge) for side in row]
+                                              for row in rows] for edge, rows in worst.items()},
+                  "receiver_state": {"rise": receiver_rows(receiver_rise, "rise"),
+                                     "fall": receiver_rows(uniform(dict(POSITIVE)), "fall")}})
+    return found

@@ -9,7 +9,7 @@ SENSES = {"B": "negative_unate"}
 LOAD = 0.075  # pF
 REFERENCE = (0.2, 0.1)  # ns
 
-LOG = """POINT prima B rise 0.0165253
+LOG = """POINT prima B rise fall 0.0165253
 Startpoint: B (input port)
 Endpoint: Y (output port)
 Path Group: unconstrained
@@ -27,7 +27,7 @@ Path Type: max
 
 """
 
-CCS_CEFF_LOG = """POINT ccs_ceff B rise 7.40589
+CCS_CEFF_LOG = """POINT ccs_ceff B rise fall 7.40589
 Startpoint: B (input port)
 Endpoint: Y (output port)
 Path Group: unconstrained
@@ -247,12 +247,12 @@ def test_swing_time_solves_inside_a_segment():
 
 def test_log_parses():
     figures = parse(LOG)
-    assert figures == {("prima", "B", "rise", 0.0165253): prima.Figures(0.257937, 0.322432)}
+    assert figures == {("prima", "B", "rise", "fall", 0.0165253): prima.Figures(0.257937, 0.322432)}
 
 
 def test_ccs_ceff_log_parses():
     figures = parse(CCS_CEFF_LOG + LOG)
-    assert figures[("ccs_ceff", "B", "rise", 7.40589)] == prima.Figures(1.240879, 1.500867)
+    assert figures[("ccs_ceff", "B", "rise", "fall", 7.40589)] == prima.Figures(1.240879, 1.500867)
     assert len(figures) == 2
 
 
@@ -283,6 +283,24 @@ def test_unparsed_line_fails(old, new):
 def test_wrong_load_fails():
     with pytest.raises(prima.PrimaError, match="not the 0.075 pF load"):
         parse(LOG.replace("   0.075000    0.322432", "   0.076000    0.322432"))
+
+
+def test_an_output_edge_against_the_unate_sense_fails():
+    with pytest.raises(prima.PrimaError, match="output edge rise does not follow the arc sense"):
+        parse(LOG.replace("POINT prima B rise fall", "POINT prima B rise rise"))
+
+
+def test_a_driver_edge_other_than_the_one_asked_for_fails():
+    with pytest.raises(prima.PrimaError, match=r"output edge \^ is not the fall edge asked for"):
+        parse(LOG.replace("0.257937 v u_drv/Y", "0.257937 ^ u_drv/Y"))
+
+
+@pytest.mark.parametrize("edge, mark", [("rise", "^"), ("fall", "v")])
+def test_a_non_unate_arc_reports_either_output_edge_from_one_input_edge(edge, mark):
+    text = (LOG.replace("POINT prima B rise fall", f"POINT prima B rise {edge}")
+            .replace("0.257937 v u_drv/Y", f"0.257937 {mark} u_drv/Y").replace("0.257937 v Y (out)", f"0.257937 {mark} Y (out)"))
+    figures = prima.parse_log(text, CELL, "Y", LOAD, {"B": "non_unate"})
+    assert figures == {("prima", "B", "rise", edge, 0.0165253): prima.Figures(0.257937, 0.322432)}
 
 
 def test_missing_driver_line_fails():

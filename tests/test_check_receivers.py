@@ -9,7 +9,8 @@ from obwire.cells import arcs, receivers
 from obwire.checks import prima
 from obwire.checks import receivers as check
 from obwire.checks import states
-from stored_states import A21OI, LOADS, a21oi_arcs, a21oi_library, stamped, uniform, write_tables
+from stored_states import (A21OI, LOADS, MUX, NEGATIVE, POSITIVE, a21oi_arcs, a21oi_library, mux_arcs, mux_library,
+                           stamped, uniform, write_tables)
 
 CASES = Path(__file__).resolve().parent / "cases" / "receivers"
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -27,7 +28,8 @@ def prepare(tmp_path, text=None, listing="# nothing pending\n", cell=CELL, store
     path = build / "lib" / "tt" / f"{cell}.lib"
     path.write_text(stamped(LIBRARY.read_text()) if text is None else text)
     if stored is None:
-        stored = [{"related": "A", "output": "Y", "slews": [0.01, 1.5], "loads": [0.0005, 0.181284],
+        stored = [{"related": "A", "output": "Y", "sense": "negative_unate", "slews": [0.01, 1.5],
+                   "loads": [0.0005, 0.181284],
                    "worst_state": {"rise": uniform({}, [0.01, 1.5], [0.0005, 0.181284]),
                                    "fall": uniform({}, [0.01, 1.5], [0.0005, 0.181284])}}]
     write_tables(states.tables_path(build, "tt", cell), cell, stored)
@@ -366,3 +368,40 @@ def test_listed_cell_reads_keys_and_messages():
         "sky130_fd_sc_hd__inv_1"
     assert check.listed_cell("signoff/pending is missing") is None
     assert check.listed_cell("") is None
+
+
+# NON-UNATE SELECT
+
+@pytest.mark.parametrize("delays, slowest", [({POSITIVE: 0.31, NEGATIVE: 0.3}, POSITIVE),
+                                             ({POSITIVE: 0.3, NEGATIVE: 0.31}, NEGATIVE)])
+def test_a_select_probe_times_each_state_on_the_output_edge_its_receiver_came_from(tmp_path, monkeypatch, capsys,
+                                                                                    delays, slowest):
+    receiver_rise = uniform(dict(POSITIVE))
+    receiver_rise[2] = [dict(NEGATIVE) for _ in LOADS]
+    asked = []
+
+    def state_delays(points, build, workers, kit_name):
+        asked.extend(points)
+        return {(point, state): prima.Figures(delays[state], 0.1) for point in points for state in point.states}
+
+    monkeypatch.setattr(check, "state_delays", state_delays)
+    status, calls = run(tmp_path, monkeypatch, text=mux_library(), cell=MUX, stored=mux_arcs(None, receiver_rise))
+    assert status == 0, capsys.readouterr().out
+    assert sorted((point.related, point.input_edge, point.output_edge, point.states) for point in asked) == (
+        [("S", "rise", "fall", (NEGATIVE,))] * 3 + [("S", "rise", "rise", (POSITIVE,))] * 3)
+    found = {(case.arc.related, case.arc.edge, probe.slew): probe.state for case in calls[0] for probe in case.probes}
+    assert found[("S", "rise", 1.0)] == slowest
+    assert found[("S", "rise", 0.255)] == POSITIVE and found[("S", "fall", 1.0)] == POSITIVE
+    report = (tmp_path / "build" / "reports" / "receivers.md").read_text()
+    output = "rise" if slowest == POSITIVE else "fall"
+    assert f"| mux2_1 S->X rise | {states.text(slowest)} (X {output}) | 1 |" in report
+
+
+def test_a_select_without_its_receiver_states_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(check, "simulate", no_simulation)
+    monkeypatch.setattr(check, "state_delays", no_simulation)
+    stored = mux_arcs()
+    del stored[2]["receiver_state"]
+    status, _ = run(tmp_path, monkeypatch, text=mux_library(), cell=MUX, stored=stored)
+    out = capsys.readouterr().out
+    assert status == 1 and "receivers: FAIL:" in out and "name no state for its rise receiver tables" in out

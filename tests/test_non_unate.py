@@ -1,12 +1,13 @@
 import pytest
 
+import stored_states
 from obwire.cells import arcs, characterise, power, receivers
-from obwire.checks import states
+from obwire.checks import prima, states
 from obwire.liberty import read as liberty_read
 
 GRID = [1.0, 2.0]
-POSITIVE = (("A0", 0), ("A1", 1))    # mux2_1 S to X follows S
-NEGATIVE = (("A0", 1), ("A1", 0))    # and here it is the inverse of S
+POSITIVE = stored_states.POSITIVE
+NEGATIVE = stored_states.NEGATIVE
 INPUTS = ["A0", "A1", "S"]
 MUX = tuple(bool(s and a1 or not s and a0) for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1))
 
@@ -209,3 +210,64 @@ def test_a_non_unate_arc_without_receiver_states_cannot_drive_its_pin():
     found = states.arc_states(arc, "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
     with pytest.raises(states.StateError, match="name no state for its rise receiver tables"):
         found.receiver_causes("rise", 1.0, 1.0)
+
+
+# PRIMA POINTS OF THE SELECT
+
+class MuxKit:
+    def subcircuit(self, cell):
+        assert cell == stored_states.MUX
+        return stored_states.MUX_SUBCIRCUIT
+
+
+def rising_edge(side):
+    return "rise" if side == POSITIVE else "fall"
+
+
+@pytest.mark.parametrize("first, second", [(POSITIVE, NEGATIVE), (NEGATIVE, POSITIVE)],
+                         ids=["positive on the small slews", "negative on the small slews"])
+def test_prima_times_each_select_output_edge_from_both_input_edges_against_every_cause(tmp_path, first, second):
+    rows = stored_states.uniform(dict(first))
+    rows[2] = [dict(second) for _ in stored_states.LOADS]
+    library = tmp_path / f"{stored_states.MUX}.lib"
+    library.write_text(stored_states.mux_library())
+    tables = stored_states.write_tables(tmp_path / "tables" / f"{stored_states.MUX}.json", stored_states.MUX,
+                                        stored_states.mux_arcs(rows))
+    plan = prima.plan_cell(library, MuxKit(), 1.8, tables)
+    select = [point for point in plan.points if point.related == "S"]
+    assert {(point.input_edge, point.output_edge) for point in select} == {
+        (edge, out) for edge in ("rise", "fall") for out in ("rise", "fall")}
+    for point in select:
+        if point.output_edge == "rise" and point.slew == 1.0:
+            assert point.states == (first, second)
+            assert [point.edge_of(state) for state in point.states] == [rising_edge(first), rising_edge(second)]
+        elif point.output_edge == "fall":
+            assert point.states == (POSITIVE,) and point.edge_of(POSITIVE) == "fall"
+    assert all(not point.edges for point in plan.points if point.related != "S")
+
+    # Each cause's run switches the select on its own edge
+    point = next(point for point in select if point.output_edge == "rise" and point.slew == 1.0)
+    setting = characterise.Setting(stored_states.MUX, "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    job, _ = prima.delay_job(setting, plan.ports, "non_unate", {}, [(point, state) for state in point.states],
+                             tmp_path)
+    assert [(c.side, c.input_edge, c.output_edge) for c in job.arc.candidates] == [
+        (first, rising_edge(first), "rise"), (second, rising_edge(second), "rise")]
+
+
+@pytest.mark.parametrize("delays, slowest", [((0.301, 0.3), POSITIVE), ((0.3, 0.301), NEGATIVE)])
+def test_the_select_reference_is_the_slowest_cause_whichever_edge_it_switches(delays, slowest):
+    point = prima.Point(stored_states.MUX, "S", "X", "rise", "rise", 1.0, 0.075, states=(POSITIVE, NEGATIVE),
+                        edges=("rise", "fall"))
+    figures = {(point, POSITIVE): prima.Figures(delays[0], 0.2), (point, NEGATIVE): prima.Figures(delays[1], 0.1)}
+    state, reference = prima.slowest_reference(point, figures)
+    assert state == slowest and reference == figures[(point, slowest)]
+    row = prima.Row(point, reference, {}, state)
+    assert prima.state_text(row) == states.text(slowest) + ("" if slowest == POSITIVE else " (S fall)")
+
+
+def test_opensta_times_each_pair_of_select_edges_under_a_tie_off_that_lets_it_through():
+    ties = prima.select_ties(stored_states.MUX_FUNCTION, INPUTS, "S")
+    assert ties == [({"A0": 0, "A1": 1}, {("rise", "rise"), ("fall", "fall")}),
+                    ({"A0": 1, "A1": 0}, {("rise", "fall"), ("fall", "rise")})]
+    with pytest.raises(prima.PrimaError, match="A0 does not switch"):
+        prima.select_ties(stored_states.MUX_FUNCTION, INPUTS, "A0")

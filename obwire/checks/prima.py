@@ -53,6 +53,11 @@ class Point:
     load: float              # pF
     grid: bool = False       # a stored grid slew and load, nothing interpolated
     states: tuple = ()       # side states the written table carries at the grid points its lookup here weights
+    edges: tuple = ()        # the input edge of each state, where a non-unate arc's causes switch the pin either way
+
+    def edge_of(self, state: tuple) -> str:
+        """The input edge that the reference of a state switches its pin on."""
+        return self.edges[self.states.index(state)] if self.edges else self.input_edge
 
 
 @dataclass(frozen=True)
@@ -140,6 +145,7 @@ class CellPlan:
     points: list[Point]
     transitions: dict        # (related, output edge) -> written transition table
     loads: dict = field(default_factory=dict)  # related pin -> loads in STA run order
+    ties: dict = field(default_factory=dict)   # related pin -> [(tie-off, (input edge, output edge) pairs)]
 
 
 # CHOICES
@@ -180,6 +186,32 @@ def output_edge(sense: str | None, input_edge: str) -> str:
     if sense == "negative_unate":
         return "fall" if input_edge == "rise" else "rise"
     raise PrimaError(f"timing sense {sense!r} is not supported")
+
+
+def output_edges(sense: str | None, input_edge: str) -> tuple:
+    """The output edges that an input edge gives through the arc, both of them on a non-unate arc."""
+    if sense == "non_unate":
+        return ("rise", "fall")
+    return (output_edge(sense, input_edge),)
+
+
+def select_ties(function: str, inputs: list[str], related: str) -> list[tuple[dict, set]]:
+    """Tie-offs of a non-unate arc's OpenSTA runs, a following state and an inverting one.
+
+    OpenSTA propagates the tied levels and times only the edges they let through, so each pair of edges is
+    timed under a state that gives it. The written arc has no when, so the tables read are the same.
+    """
+    tree = logic.parse_function(function)
+    others = [pin for pin in inputs if pin != related]
+    found = {}
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        held = {pin: bool(level) for pin, level in zip(others, levels)}
+        low, high = (logic.evaluate(tree, {**held, related: level}) for level in (False, True))
+        if low != high:
+            found.setdefault(high, dict(zip(others, levels)))
+    if set(found) != {False, True}:
+        raise PrimaError(f"{related} does not switch {function} both ways, so its arc is not non-unate")
+    return [(found[True], {("rise", "rise"), ("fall", "fall")}), (found[False], {("rise", "fall"), ("fall", "rise")})]
 
 
 def sensitising_sides(function: str, inputs: list[str], related: str) -> dict[str, int]:
@@ -243,7 +275,7 @@ def plan_cell(path: Path, kit, vdd: float, tables: Path) -> CellPlan:
             raise PrimaError(f"{path}: {cell} {output} has no function")
         functions[output] = shipped.pins[output].function
     stored = states_module.read_states(path, tables, cell, ports.inputs, functions)
-    points, sides, senses, transitions = [], {}, {}, {}
+    points, sides, senses, transitions, ties = [], {}, {}, {}, {}
     for arc in shipped.arcs:
         if arc.related_pin in sides:
             raise PrimaError(f"{path}: {cell} has more than one arc from {arc.related_pin}")
@@ -255,6 +287,11 @@ def plan_cell(path: Path, kit, vdd: float, tables: Path) -> CellPlan:
         # The written arc has no when, so OpenSTA times it alike under every sensitising tie-off.
         sides[arc.related_pin] = dict(arc_states.rows["rise"][0][0])
         senses[arc.related_pin] = arc.timing_sense
+        if arc.timing_sense == "non_unate":
+            ties[arc.related_pin] = select_ties(functions[arc.pin], ports.inputs, arc.related_pin)
+        else:
+            ties[arc.related_pin] = [(sides[arc.related_pin], {(edge, output_edge(arc.timing_sense, edge))
+                                                               for edge in ("rise", "fall")})]
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if name not in arc.tables:
                 raise PrimaError(f"{path}: {where} has no {name} table")
@@ -262,23 +299,27 @@ def plan_cell(path: Path, kit, vdd: float, tables: Path) -> CellPlan:
         for edge in ("rise", "fall"):
             table = arc.tables[f"{edge}_transition"]
             transitions[(arc.related_pin, edge)] = (table.index_1, table.index_2, table.values)
+        # Each output edge of a non-unate arc is timed from both input edges, and each is held to the
+        # slowest of the causes the stored tables carry around it, whichever input edge they switch.
         for input_edge in ("rise", "fall"):
-            edge = output_edge(arc.timing_sense, input_edge)
-            table = arc.tables[f"cell_{edge}"]
-            for load in LOADS:
-                for slew in chosen_slews(arc.tables["cell_rise"].index_1):
+            for edge in output_edges(arc.timing_sense, input_edge):
+                table = arc.tables[f"cell_{edge}"]
+                places = [(slew, load, False) for load in LOADS for slew in chosen_slews(arc.tables["cell_rise"].index_1)]
+                load = nearest_load(table.index_2, GRID_LOAD)
+                places += [(slew, load, True) for slew in grid_slews(table.index_1)]
+                for slew, load, gridded in places:
                     check_axes(table, slew, load, where)
-                    points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load,
-                                        states=arc_states.around(edge, slew, load)))
-            load = nearest_load(table.index_2, GRID_LOAD)
-            for slew in grid_slews(table.index_1):
-                check_axes(table, slew, load, where)
-                points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load, grid=True,
-                                    states=arc_states.around(edge, slew, load)))
+                    causes = arc_states.causes(edge, slew, load)
+                    if arc.timing_sense != "non_unate" and any(cause != input_edge for _, cause in causes):
+                        raise PrimaError(f"{path}: {where} is {arc.timing_sense}, but its stored {edge} tables "
+                                         f"carry a cause on the other input edge")
+                    edges = tuple(cause for _, cause in causes) if arc.timing_sense == "non_unate" else ()
+                    points.append(Point(cell, arc.related_pin, arc.pin, input_edge, edge, slew, load, grid=gridded,
+                                        states=tuple(state for state, _ in causes), edges=edges))
     if not points:
         raise PrimaError(f"{path}: {cell} has no timing arcs")
     loads = {related: list(dict.fromkeys(p.load for p in points if p.related == related)) for related in sides}
-    return CellPlan(cell, path, header, ports, subcircuit, sides, senses, points, transitions, loads)
+    return CellPlan(cell, path, header, ports, subcircuit, sides, senses, points, transitions, loads, ties)
 
 
 # NGSPICE REFERENCE
@@ -295,10 +336,10 @@ def delay_job(setting: characterise.Setting, ports: arcs_module.Ports, sense: st
     if not runs:
         raise PrimaError("no runs for an arc deck session")
     first = runs[0][0]
-    candidates = list(dict.fromkeys(arcs_module.Candidate(state, point.input_edge, point.output_edge)
+    candidates = list(dict.fromkeys(arcs_module.Candidate(state, point.edge_of(state), point.output_edge)
                                     for point, state in runs))
     arc = arcs_module.Arc(first.related, first.output, sense, candidates)
-    points = [(candidates.index(arcs_module.Candidate(state, point.input_edge, point.output_edge)), point.slew,
+    points = [(candidates.index(arcs_module.Candidate(state, point.edge_of(state), point.output_edge)), point.slew,
                point.load) for point, state in runs]
     return characterise.Job(setting, str(folder), ports, arc, list(range(len(candidates))), points, settle,
                             STEPS), runs
@@ -324,9 +365,10 @@ def reference_jobs(plan: CellPlan, corner, models: Path, folder: Path) -> list[t
     return jobs
 
 
-def reduce_point(plot, point: Point, thresholds: Thresholds) -> Figures:
+def reduce_point(plot, point: Point, thresholds: Thresholds, edge: str | None = None) -> Figures:
     time = plot["time"] * 1e9
-    t_in = input_time(time, plot[f"v({arcs_module.node(point.related)})"], point.input_edge, point.slew, thresholds)
+    t_in = input_time(time, plot[f"v({arcs_module.node(point.related)})"], edge or point.input_edge, point.slew,
+                      thresholds)
     return output_figures(time, plot[f"v({arcs_module.node(point.output)})"], point.output_edge, t_in, thresholds)
 
 
@@ -340,7 +382,7 @@ def simulate(job: characterise.Job, runs: list) -> dict[tuple, Figures]:
     for (point, state), run in zip(runs, points):
         plot = raw.read_single(raws[run.name])
         try:
-            figures[(point, state)] = reduce_point(plot, point, thresholds)
+            figures[(point, state)] = reduce_point(plot, point, thresholds, point.edge_of(state))
         except measure.MeasureError as error:
             raise PrimaError(f"{describe(point)} {states_module.text(state)}: {error}; raw kept in "
                              f"{raws[run.name]}") from error
@@ -481,12 +523,14 @@ def spef_text(design: str, output: str, load: float) -> str:
         f"1 {INSTANCE}:{output} {load:.9g}", "*END", ""])
 
 
-def sta_script(plan: CellPlan, related: str, load: float, files: dict, calculators=tuple(CALCULATORS)) -> str:
+def sta_script(plan: CellPlan, related: str, load: float, files: dict, calculators=tuple(CALCULATORS),
+               pairs=None) -> str:
     if not STA_TEMPLATE.is_file():
         raise PrimaError(f"OpenSTA template missing: {STA_TEMPLATE}")
-    lines = [f"report_point {CALCULATORS[calculator]} {point.input_edge} {point.slew:.9g}"
+    lines = [f"report_point {CALCULATORS[calculator]} {point.input_edge} {point.output_edge} {point.slew:.9g}"
              for calculator in calculators for point in plan.points
-             if point.related == related and point.load == load]
+             if point.related == related and point.load == load
+             and (pairs is None or (point.input_edge, point.output_edge) in pairs)]
     try:
         return TclTemplate(STA_TEMPLATE.read_text()).substitute(
             cell=plan.cell, related=related, load=f"{load:g}", liberty=plan.library.resolve(),
@@ -497,7 +541,7 @@ def sta_script(plan: CellPlan, related: str, load: float, files: dict, calculato
 
 # OPENSTA LOG
 
-MARKER = re.compile(r"POINT (\S+) (\S+) (rise|fall) (\S+)")
+MARKER = re.compile(r"POINT (\S+) (\S+) (rise|fall) (rise|fall) (\S+)")
 INPUT_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) (\S+) \(in\)\s*")
 DRIVER_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v]) "
                          rf"{INSTANCE}/(\S+) \((\S+)\)\s*")
@@ -516,7 +560,7 @@ def same(reported: float, wanted: float) -> bool:
 
 
 def parse_log(text: str, cell: str, output: str, load: float, senses: dict[str, str]) -> dict[tuple, Figures]:
-    """Delay and slew per (calculator, pin, input edge, slew) from an OpenSTA log."""
+    """Delay and slew per (calculator, pin, input edge, output edge, slew) from an OpenSTA log."""
     complaints = [line.strip() for line in text.splitlines() if COMPLAINT.search(line)]
     if complaints:
         raise PrimaError(f"OpenSTA complained: {'; '.join(complaints[:5])}")
@@ -527,12 +571,14 @@ def parse_log(text: str, cell: str, output: str, load: float, senses: dict[str, 
         marker = MARKER.fullmatch(line)
         if marker:
             close_point(found, key, inputs)
-            calculator, pin, edge, slew = marker.groups()
+            calculator, pin, edge, out_edge, slew = marker.groups()
             if calculator not in CALCULATORS.values():
                 raise PrimaError(f"{where}: calculator {calculator} was not asked for")
             if pin not in senses:
                 raise PrimaError(f"{where}: no arc from {pin}")
-            key, inputs = (calculator, pin, edge, float(slew)), 0
+            if out_edge not in output_edges(senses[pin], edge):
+                raise PrimaError(f"{where}: output edge {out_edge} does not follow the arc sense")
+            key, inputs = (calculator, pin, edge, out_edge, float(slew)), 0
             if key in found:
                 raise PrimaError(f"{where}: point reported twice: {line}")
             continue
@@ -543,14 +589,14 @@ def parse_log(text: str, cell: str, output: str, load: float, senses: dict[str, 
                 raise PrimaError(f"{where}: unexpected driver line: {line.strip()}")
             if not same(float(cap), load):
                 raise PrimaError(f"{where}: OpenSTA sees {cap} pF, not the {load:g} pF load")
-            if mark != EDGE_MARK[output_edge(senses[key[1]], key[2])]:
-                raise PrimaError(f"{where}: output edge {mark} does not follow the arc sense")
+            if mark != EDGE_MARK[key[3]]:
+                raise PrimaError(f"{where}: output edge {mark} is not the {key[3]} edge asked for")
             found[key] = Figures(float(delay), float(slew))
             continue
         source = INPUT_LINE.fullmatch(line)
         if source and key is not None:
             _, slew, _, time, mark, pin = source.groups()
-            if pin != key[1] or mark != EDGE_MARK[key[2]] or not same(float(slew), key[3]) or float(time) != 0:
+            if pin != key[1] or mark != EDGE_MARK[key[2]] or not same(float(slew), key[4]) or float(time) != 0:
                 raise PrimaError(f"{where}: input is not the requested edge: {line.strip()}")
             inputs += 1
             continue
@@ -572,16 +618,27 @@ def close_point(found: dict, key: tuple | None, inputs: int) -> None:
 
 def run_sta(plan: CellPlan, folder: Path, related: str, load_number: int, load: float,
             scale: float = 1.0, calculators=tuple(CALCULATORS)) -> dict[tuple, Figures]:
+    """Every tie-off of one related pin at one load, merged."""
+    ties = plan.ties.get(related) or [(plan.sides[related], None)]
+    found = {}
+    for number, (tie, pairs) in enumerate(ties):
+        tag = f"_{number}" if len(ties) > 1 else ""
+        found.update(run_tie(plan, folder, related, load_number, load, scale, calculators, tie, pairs, tag))
+    return found
+
+
+def run_tie(plan: CellPlan, folder: Path, related: str, load_number: int, load: float, scale: float,
+            calculators, tie: dict, pairs, tag: str) -> dict[tuple, Figures]:
     """The SPEF capacitor is the load times scale, for a library whose capacitance unit is scale times larger."""
     executable = shutil.which("sta")
     if executable is None:
         raise PrimaError("OpenSTA (sta) is not on PATH")
-    design = f"prima_{plan.cell.removeprefix(kit_module.LIBRARY + '__')}_{related.lower()}"
+    design = f"prima_{plan.cell.removeprefix(kit_module.LIBRARY + '__')}_{related.lower()}{tag}"
     files = {"design": design, "verilog": f"{design}.v", "spef": f"{design}_{load_number}.spef"}
-    (folder / files["verilog"]).write_text(verilog_text(design, plan.cell, plan.ports, related, plan.sides[related]))
+    (folder / files["verilog"]).write_text(verilog_text(design, plan.cell, plan.ports, related, tie))
     (folder / files["spef"]).write_text(spef_text(design, plan.ports.outputs[0], load * scale))
     script = folder / f"{design}_{load_number}.tcl"
-    script.write_text(sta_script(plan, related, load, files, calculators))
+    script.write_text(sta_script(plan, related, load, files, calculators, pairs))
     log = script.with_suffix(".log")
     with open(log, "w") as stream:
         code = tasks.run([executable, "-no_init", "-no_splash", "-exit", script.name], folder, stream)
@@ -620,8 +677,7 @@ def variant_figures(plan: CellPlan, folder: Path, related: str, load_number: int
             copy.write_text(prima_proof.neutral_library(text, largest, edge, VARIANTS[name]))
             timed = run_sta(replace(plan, library=copy), copy.parent, related, load_number, load,
                             prima_proof.LEAK_SCALE, ("prima",))
-            found.update({key: value for key, value in timed.items()
-                          if key[0] == "prima" and output_edge(plan.senses[related], key[2]) == edge})
+            found.update({key: value for key, value in timed.items() if key[0] == "prima" and key[3] == edge})
     except prima_proof.ProofError as error:
         raise PrimaError(f"{plan.library}: {error}") from error
     return found
@@ -632,13 +688,14 @@ def sta_figures(plan: CellPlan, folder: Path) -> dict[tuple, Figures]:
     figures = {}
     for related in plan.sides:
         for load_number, load in enumerate(plan.loads[related]):
-            for (calculator, pin, edge, slew), value in run_sta(plan, folder, related, load_number, load).items():
-                figures[(calculator, pin, edge, slew, load)] = value
+            for key, value in run_sta(plan, folder, related, load_number, load).items():
+                figures[key + (load,)] = value
     return figures
 
 
 def lookup(figures: dict, calculator: str, point: Point) -> Figures:
-    key = (CALCULATORS[calculator], point.related, point.input_edge, float(f"{point.slew:.9g}"), point.load)
+    key = (CALCULATORS[calculator], point.related, point.input_edge, point.output_edge, float(f"{point.slew:.9g}"),
+           point.load)
     if key not in figures:
         raise PrimaError(f"OpenSTA reported nothing for {calculator} at {describe(point)}")
     return figures[key]
@@ -733,7 +790,7 @@ def judge(rows: list[Row]) -> Verdict:
 # REPORT
 
 def describe(point: Point) -> str:
-    return (f"{point.cell} {point.related}->{point.output} {point.input_edge} "
+    return (f"{point.cell} {point.related}->{point.output} {point.input_edge} to {point.output_edge} "
             f"slew {point.slew:g} ns load {point.load:g} pF")
 
 
@@ -750,7 +807,7 @@ def figure_text(comparison: Comparison) -> str:
 
 
 SOURCES = (OWN, "ccs_ceff", "dmp", "prima")
-COLUMNS = ["cell", "arc", "input", "point", "side state", "slew (ns)", "load (pF)", "ngspice delay",
+COLUMNS = ["cell", "arc", "edges", "point", "side state", "slew (ns)", "load (pF)", "ngspice delay",
            "ngspice slew"] + [
     f"{source} {name}" for source in SOURCES for name in ("delay", "slew")]
 
@@ -758,7 +815,8 @@ COLUMNS = ["cell", "arc", "input", "point", "side state", "slew (ns)", "load (pF
 def row_cells(row: Row) -> list[str]:
     point = row.point
     cells = [point.cell.removeprefix(kit_module.LIBRARY + "__"), f"{point.related}->{point.output}",
-             point.input_edge, "grid" if point.grid else "mid", states_module.text(row.state), f"{point.slew:.6g}",
+             f"{point.input_edge} to {point.output_edge}", "grid" if point.grid else "mid", state_text(row),
+             f"{point.slew:.6g}",
              f"{point.load:.6g}",
              f"{1000 * row.reference.delay:.1f}", f"{1000 * row.reference.slew:.1f}"]
     for source in SOURCES:
@@ -767,6 +825,14 @@ def row_cells(row: Row) -> list[str]:
         else:
             cells += ["-", "-"]
     return cells
+
+
+def state_text(row: Row) -> str:
+    """The reference's side state, with its own input edge where that is not the row's."""
+    text = states_module.text(row.state)
+    if row.state in row.point.states and row.point.edge_of(row.state) != row.point.input_edge:
+        text += f" ({row.point.related} {row.point.edge_of(row.state)})"
+    return text
 
 
 def text_table(rows: list[Row]) -> str:
@@ -885,7 +951,8 @@ def compare(paths, kit_name: str, build: Path) -> list[Row]:
                 for row in rows:
                     point = row.point
                     if (point.cell, point.related, point.load) == (plan.cell, related, load):
-                        key = ("prima", point.related, point.input_edge, float(f"{point.slew:.9g}"))
+                        key = ("prima", point.related, point.input_edge, point.output_edge,
+                               float(f"{point.slew:.9g}"))
                         if key not in found:
                             raise PrimaError(f"OpenSTA reported nothing for {name} at {describe(point)}")
                         row.figures[name] = found[key]

@@ -71,6 +71,7 @@ class Probe:
     table: receivers.Receiver   # written, at the probe's slew and load
     states: tuple = ()      # side states the stored tables carry at the grid points the lookup weights
     state: tuple | None = None  # the one the pin is driven in
+    outputs: tuple = ()     # the output edge each of the states gave when its receiver was taken
 
 
 @dataclass(frozen=True)
@@ -400,21 +401,27 @@ def stored_states(path: Path, cell: str, build: Path) -> dict:
 
 
 def with_states(arc: Arc, probes_list: list[Probe], stored: dict) -> list[Probe]:
-    """Each probe with the states the stored tables carry at the grid points its lookup weights.
-
-    The receiver tables of an input edge come from the state that its output edge's delay table carries.
-    """
+    """Each probe with the states, and their output edges, that the stored receiver tables name around it."""
     if (arc.related, arc.output) not in stored:
         raise ReceiverCheckError(f"{arc.place}: the stored tables hold no side states for the arc")
     arc_states = stored[(arc.related, arc.output)]
     arc_states.match_axes(arc.slews, arc.loads, arc.place)
-    edge = states_module.receiver_edge(arc.sense, arc.edge)
-    return [replace(probe, states=arc_states.around(edge, probe.slew, probe.load)) for probe in probes_list]
+    found = []
+    for probe in probes_list:
+        causes = arc_states.receiver_causes(arc.edge, probe.slew, probe.load)
+        found.append(replace(probe, states=tuple(state for state, _ in causes),
+                             outputs=tuple(edge for _, edge in causes)))
+    return found
 
 
-def delay_point(arc: Arc, probe: Probe) -> prima.Point:
-    return prima.Point(arc.cell, arc.related, arc.output, arc.edge, states_module.receiver_edge(arc.sense, arc.edge),
-                       probe.slew, probe.load, states=probe.states)
+def delay_points(arc: Arc, probe: Probe) -> list[prima.Point]:
+    """One delay point for each output edge that the probe's states give, holding those states."""
+    points = []
+    for edge in dict.fromkeys(probe.outputs):
+        states = tuple(state for state, output in zip(probe.states, probe.outputs) if output == edge)
+        points.append(prima.Point(arc.cell, arc.related, arc.output, arc.edge, edge, probe.slew, probe.load,
+                                  states=states))
+    return points
 
 
 def state_delays(points: list[prima.Point], build: Path, workers: int, kit_name: str) -> dict:
@@ -442,8 +449,10 @@ def choose_states(cases: list, build: Path, workers: int, kit_name: str) -> list
 
     Where the stored tables carry several states around a probe, the characteriser took each grid point's
     receiver from the slowest, so the pin is driven in the slowest of them by delay at the probe's slew and load.
+    Each state is timed on the output edge it gave, so on a non-unate arc one probe can time both.
     """
-    points = [delay_point(case.arc, probe) for case in cases for probe in case.probes if len(probe.states) > 1]
+    points = [point for case in cases for probe in case.probes if len(probe.states) > 1
+              for point in delay_points(case.arc, probe)]
     try:
         figures = state_delays(points, build, workers, kit_name) if points else {}
     except prima.PrimaError as error:
@@ -454,12 +463,20 @@ def choose_states(cases: list, build: Path, workers: int, kit_name: str) -> list
         for probe in case.probes:
             if not probe.states:
                 raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: no side state")
+            if len(probe.outputs) != len(probe.states):
+                raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: "
+                                         f"{len(probe.states)} states and {len(probe.outputs)} output edges")
             state = probe.states[0]
             if len(probe.states) > 1:
+                found = {}
                 try:
-                    state, _ = prima.slowest_reference(delay_point(case.arc, probe), figures)
-                except prima.PrimaError as error:
-                    raise ReceiverCheckError(str(error)) from error
+                    for point in delay_points(case.arc, probe):
+                        state, value = prima.slowest_reference(point, figures)
+                        found[state] = value
+                    state = states_module.slowest(found)
+                except (prima.PrimaError, states_module.StateError) as error:
+                    raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: "
+                                             f"{error}") from error
             probes_list.append(replace(probe, state=state))
         chosen.append(replace(case, probes=tuple(probes_list)))
     return chosen
@@ -540,13 +557,21 @@ def model_line(row: Row, name: str) -> str:
             f"against its written {getattr(row.table, name) * 1e3:.4f} fF")
 
 
+def state_text(probe: Probe, arc: Arc) -> str:
+    """The probe's side state, with the output edge it gives where the arc's sense does not say."""
+    text = states_module.text(probe.state)
+    if arc.sense == "non_unate" and probe.state in probe.states:
+        text += f" ({arc.output} {probe.outputs[probe.states.index(probe.state)]})"
+    return text
+
+
 def table_lines(rows: list[Row]) -> list[str]:
     lines = ["| Arc | Side state | Probe slew (ns) | Source slew (ns) | R (kohm) | Load (pF) | Pin slew (ns) | "
              "C1 written (fF) | C1 pin (fF) | C1 error (%) | C2 written (fF) | C2 pin (fF) | C2 error (%) | |",
              "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for row in rows:
         mark = "MISS " + " ".join(name.upper() for name in row.misses) if row.misses else ""
-        lines.append(f"| {row.arc.place} | {states_module.text(row.probe.state)} | {row.probe.slew:.4g} | "
+        lines.append(f"| {row.arc.place} | {state_text(row.probe, row.arc)} | {row.probe.slew:.4g} | "
                      f"{row.probe.source_slew:.4g} | {row.probe.resistance:.4g} | {row.probe.load:.4g} | "
                      f"{row.pin_slew:.4g} | {row.table.c1 * 1e3:.4f} | {row.pin.c1 * 1e3:.4f} | "
                      f"{percent(row.table.c1, row.pin.c1):+.2f} | {row.table.c2 * 1e3:.4f} | {row.pin.c2 * 1e3:.4f} | "
