@@ -64,7 +64,9 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 
 ### Side states
 
-A cell such as a21oi_2 has arcs that several side states sensitise, and its stored tables record at each grid point the state whose delay is the slowest (`worst_state`). `obwire check prima` and `obwire check receivers` hold the side inputs of their ngspice references in the state that the stored tables carry at the grid points around each compared point. Where those points carry more than one state, every one of them is simulated and the slowest by delay is the reference, as at a grid point. The receiver tables of an input edge come from the state of the output edge that the arc's sense gives, so a non-unate arc is refused. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+A cell such as a21oi_2 has arcs that several side states sensitise, and its stored tables record at each grid point the state whose delay is the slowest (`worst_state`). `obwire check prima` and `obwire check receivers` hold the side inputs of their ngspice references in the state that the stored tables carry at the grid points around each compared point. Where those points carry more than one state, every one of them is simulated and the slowest by delay is the reference, as at a grid point. The receiver tables of an input edge are taken at each point from the slowest state of either output edge, and the stored tables record that state and its output edge (`receiver_state`), which `obwire check receivers` drives and times. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+
+mux2_1's S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge has two causes, one on each input edge of S. At every point each output edge takes the slowest cause, with that cause's delay, slew, current vector and energy, and `worst_input_edge` records its input edge. The kit's Liberty writes the same arc as a positive_unate and a negative_unate group with no `when`, and the characteriser takes these two together as one non-unate arc. `obwire check prima` times each output edge of S from both input edges, and because OpenSTA passes only the edges that its tied levels let through, each pair of edges is timed under a tie-off that gives it. The ngspice reference of a point is the slowest of the causes around it, each run on its own input edge.
 
 ### Release
 
