@@ -127,3 +127,50 @@ Two faults stopped inv_1 before it could be written:
 - inv_1 A falling at 7.97 ns and 0.7 fF then missed the voltage-domain crossing bound with all 160 points (2.527 ps against 2.519 ps). Where that crossing misses, the compression split the interval that stretched most, which spent 137 points on a 3 ns foot, while 1.16 ps of the miss came from 3 points across the flat top. Each kept interval is now charged with both its stretch and the delay its charge shortfall causes, and the one that moves the worst crossing most is split. The vector then needs 131 points. Vectors of buf_8 and nor3_1 hold 34.8 and 39.4 points on average against 38.1 and 44.5 before, with equal NLDM tables (tables of da42a33 against e4d6f88).
 
 The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire check prima` at 5c5609e gave two more misses, both proven OpenSTA's (buf_8 A rising at 2.58 ns and 72.8 fF, +11.4 ps against a bound of 11.27 ps where it read +11.2 ps before, and nor3_1 B falling at 7.41 ns and 82.7 fF, +237 ps against +230 ps), and the open nor3_1 C falling row grew from +316 to +321 ps. The rows on `signoff/pending` carry these figures.
+
+## mux2_1
+
+mux2_1 is built by `obwire lib` and `make release` and timed by `obwire check prima`, but it is not in the CI sample. S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge of X has two causes, one on each edge of S. At every point each output edge takes its slowest cause, with that cause's delay, slew, current vector and energy. The kit's Liberty writes the same arc as two groups, one positive_unate and one negative_unate, with no `when`. A0 and A1 to X are positive_unate with two side states each.
+
+We characterised it alone with `obwire --jobs 3 lib --corner tt --cells mux2_1` at 38c0ebb, on 3 workers of a machine shared with another helper's `make release`. The other five cells were built again at the same commit so that every library carries the stored receiver states (`obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2`, 142 sessions, 17,468 points, 16.1 CPU-minutes, 350 s).
+
+| Figure | Value |
+|---|---|
+| sessions, points | 42, 4794 |
+| CPU-minutes, wall | 7.3, 160 s on 3 workers |
+| side states carried past the shipped grid | A0 and A1 3 of 4 (the fall of A1=0 S=0 and of A0=0 S=1 dropped), S all 4 |
+| final grids | A0 and A1 20 slews by 23 loads, S 10 by 9 |
+
+The same code run once more before it was committed took 8.8 CPU-minutes and 201 s for the same sessions and points, so the CPU time moves by about 20 percent with the load on the machine. The review estimated 8 to 11 CPU-minutes.
+
+On the final S grid, X rising comes from S falling at A0=1 A1=0 at every point. X falling comes from S falling at A0=0 A1=1 at 63 of 90 points and from S rising at A0=1 A1=0 at the other 27.
+
+### Sign-off
+
+`signoff run` ran from the worktree root at 46bd744, with the pending rows of 5545e02 already in the tree, on a copy of `signoff/release.toml` outside the repository whose cells are the six library cells, on the libraries of 38c0ebb. It ended with `SIGNOFF PASS` in 242 s: liberty 22 of 22 items, logic 6 of 6, arcs 145 of 145, reference, and 7 of 7 planted faults.
+
+| Check | mux2_1 |
+|---|---|
+| liberty | pins agree, no table holds a slew of zero or less, no arc goes against the function |
+| logic | X, 28 steps agree |
+| arcs | 32 of 32 items pass; worst delay -21.8 ps (-1.45 percent) against the slowest state, S to X fall between points at 5.714 ns and 16.97 fF; worst relative delay +0.51 ps (+2.48 percent), A0 to X rise at 4.586 ns and 0.5 fF |
+| reference | 17.32 percent kit median of the cell's 1876 entries, the furthest of the six; 9.34 percent over all six (limit 25) |
+
+The cell median is ours, taken the same way as the medians of the section above.
+
+### Own checks
+
+All three ran with the checks of 46bd744 on the libraries of 38c0ebb, and the rows on `signoff/pending` carry their figures.
+
+| Check | Result |
+|---|---|
+| `obwire check ccs` | PASS, 2020 vectors; worst charge error +0.631 percent (S rising at 7.97 ns, 173 fF), worst delay -20.4 ps (-0.48 percent, A0 falling at 0.282 ns, 1.215 pF), worst slew -0.471 ps (-1.94 percent, S rising at 7.97 ns, 0.5 fF) |
+| `obwire check receivers` | 21 of 54 probes miss on A0 and A1 rising and on both edges of S; worst C2 -25.38 percent (A1 rising at 0.2024 ns, 0.8367 pF), worst C1 -9.86 percent (A1 rising at 7.406 ns, 0.5 fF) |
+| `obwire check prima` | 64 of 64 rows within 5 percent or 2 ps on ccs_ceff and dmp, prima agrees on 58; its misses are A0 and A1 rising at 6.84 ns and over, listed as open CCS misses |
+
+The stored tables now record, for every receiver point, the side state and output edge it was taken from, and the receivers check drives and times each probe in it. S rising at 0.2024 ns and 0.5 fF, for example, was driven at A0=1 A1=0 with X falling, and at 44.98 fF at A0=0 A1=1 with X rising. `obwire check prima` times each output edge of S from both input edges, each under a tie-off that lets the pair through in OpenSTA, and every S row agrees on prima as well. The other five cells gave exactly the receiver and prima figures already listed, except nand2_1, whose four prima rows are not on the list (see below).
+
+Open points:
+- nand2_1 is marked `lumped`, and `obwire check prima` times it whenever its library is written, but its rows were never listed. The run above gave open CCS misses on all four of its pins and edges (worst delay -1032 ps on A rising at 7.41 ns, 10 fF).
+- `obwire check sta` still holds one side state per deck and was not run on mux2_1.
+- The off-grid points of `obwire check unseen` cover buf_8 and nor3_1 only.
