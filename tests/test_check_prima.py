@@ -298,7 +298,8 @@ def test_a_driver_edge_other_than_the_one_asked_for_fails():
 @pytest.mark.parametrize("edge, mark", [("rise", "^"), ("fall", "v")])
 def test_a_non_unate_arc_reports_either_output_edge_from_one_input_edge(edge, mark):
     text = (LOG.replace("POINT prima B rise fall", f"POINT prima B rise {edge}")
-            .replace("0.257937 v u_drv/Y", f"0.257937 {mark} u_drv/Y").replace("0.257937 v Y (out)", f"0.257937 {mark} Y (out)"))
+            .replace("0.257937 v u_drv/Y", f"0.257937 {mark} u_drv/Y")
+            .replace("0.257937 v Y (out)", f"0.257937 {mark} Y (out)"))
     figures = prima.parse_log(text, CELL, "Y", LOAD, {"B": "non_unate"})
     assert figures == {("prima", "B", "rise", edge, 0.0165253): prima.Figures(0.257937, 0.322432)}
 

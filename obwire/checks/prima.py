@@ -304,7 +304,8 @@ def plan_cell(path: Path, kit, vdd: float, tables: Path) -> CellPlan:
         for input_edge in ("rise", "fall"):
             for edge in output_edges(arc.timing_sense, input_edge):
                 table = arc.tables[f"cell_{edge}"]
-                places = [(slew, load, False) for load in LOADS for slew in chosen_slews(arc.tables["cell_rise"].index_1)]
+                middles = chosen_slews(arc.tables["cell_rise"].index_1)
+                places = [(slew, load, False) for load in LOADS for slew in middles]
                 load = nearest_load(table.index_2, GRID_LOAD)
                 places += [(slew, load, True) for slew in grid_slews(table.index_1)]
                 for slew, load, gridded in places:
