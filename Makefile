@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # Run from the tree, never from an installed copy, so a planted patch in a copy of the project is the code that runs.
 OBWIRE := $(PY) -m obwire
-CELLS ?= buf_8 nor3_1 inv_1 a21oi_2
+CELLS ?= buf_8 nor3_1 inv_1 a21oi_2 mux2_1
 JOBS ?= $(shell nproc)
 KIT ?= sky130A
 CORNER ?= tt

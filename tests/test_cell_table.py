@@ -16,7 +16,7 @@ MUX2 = "sky130_fd_sc_hd__mux2_1"
 
 def test_each_option_lists_its_cells_in_table_order():
     assert table.names("playback") == [BUF, NOR3]
-    assert table.names("ci") == [BUF, NOR3, INV, A21OI]
+    assert table.names("ci") == [BUF, NOR3, INV, A21OI, MUX2]
     assert table.names("lumped") == [BUF, NOR3, INV, NAND2, A21OI, MUX2]
     assert table.names("library") == [BUF, NOR3, INV, NAND2, A21OI, MUX2]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))

@@ -130,7 +130,7 @@ The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire
 
 ## mux2_1
 
-mux2_1 is built by `obwire lib` and `make release` and timed by `obwire check prima`, but it is not in the CI sample. S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge of X has two causes, one on each edge of S. At every point each output edge takes its slowest cause, with that cause's delay, slew, current vector and energy. The kit's Liberty writes the same arc as two groups, one positive_unate and one negative_unate, with no `when`. A0 and A1 to X are positive_unate with two side states each.
+mux2_1 is built by `obwire lib` and `make release`, timed by `obwire check prima`, and is in the CI sample (see below). S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge of X has two causes, one on each edge of S. At every point each output edge takes its slowest cause, with that cause's delay, slew, current vector and energy. The kit's Liberty writes the same arc as two groups, one positive_unate and one negative_unate, with no `when`. A0 and A1 to X are positive_unate with two side states each.
 
 We characterised it alone with `obwire --jobs 3 lib --corner tt --cells mux2_1` at 38c0ebb, on 3 workers of a machine shared with another helper's `make release`. The other five cells were built again at the same commit so that every library carries the stored receiver states (`obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2`, 142 sessions, 17,468 points, 16.1 CPU-minutes, 350 s).
 
@@ -177,7 +177,7 @@ Open points:
 
 ## CI sample and its cost
 
-CI characterises buf_8, nor3_1, inv_1 and a21oi_2, the cells marked `ci` in the cell table and named in `signoff/obwire.toml`. buf_8 and nor3_1 are the unate drivers of the wire checks (nor3_1 also carries the planted PMOS fault), inv_1 is the wires' receiver, and a21oi_2 is the one cell whose arcs have several side states. nand2_1 takes no code path that nor3_1 does not, so `make release` alone characterises it and signs it off with the others.
+CI characterises buf_8, nor3_1, inv_1, a21oi_2 and mux2_1, the cells marked `ci` in the cell table and named in `signoff/obwire.toml`. buf_8 and nor3_1 are the unate drivers of the wire checks (nor3_1 also carries the planted PMOS fault), inv_1 is the wires' receiver, a21oi_2 is the cell whose arcs have several side states, and mux2_1 the one with a non-unate arc. nand2_1 takes no code path that nor3_1 does not, so `make release` alone characterises it and signs it off with the others.
 
 | Run | Cells | Cores | make test | Characterisation | signoff faults |
 |---|---|---|---|---|---|
@@ -185,5 +185,5 @@ CI characterises buf_8, nor3_1, inv_1 and a21oi_2, the cells marked `ci` in the 
 | `.ci/run` at b0c7d15 | and inv_1 | 2 | 824 s | 219 s, 7.1 CPU-minutes | 290 s |
 | `.ci/run` at 246926f | and a21oi_2 | 2, six other cores busy | 1439 s | 483 s, 15.5 CPU-minutes | 362 s |
 
-The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. mux2_1 (about 1.7 times nor3_1's cost a point) could join the sample within the bound, and fa_1 (estimated at 35 CPU-minutes with one state carried) could not.
+The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. mux2_1 joined the sample after these runs, at 7.3 CPU-minutes on 3 workers (above), about 4 more minutes on 2 cores. fa_1 is estimated at 35 CPU-minutes with one state carried and is not built.
 
