@@ -188,5 +188,5 @@ CI characterises buf_8, nor3_1, inv_1, a21oi_2 and mux2_1, the cells marked `ci`
 | `.ci/run` at edcd39e | and mux2_1 | 8, shared with a characterisation on 3 workers | 994 s | 234 s, 22.1 CPU-minutes | 216 s |
 | `.ci/run` at edcd39e | the same five | 2, other cores busy | 1483 s | 607 s, 20.0 CPU-minutes | 342 s |
 
-The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. With mux2_1 (7.3 CPU-minutes alone on 3 workers, above) the 2-core run took 1483 s, under half of the bound. fa_1 is estimated at 35 CPU-minutes with one state carried and is not built.
+The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, and their times include that contention. The run of edcd39e, with mux2_1 (7.3 CPU-minutes alone on 3 workers, above), took 1483 s on 2 cores, under half of the 60-minute CI bound. fa_1 is estimated at 35 CPU-minutes with one state carried and is not built.
 
