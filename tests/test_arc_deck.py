@@ -168,3 +168,38 @@ def test_prima_point_without_a_state_fails(tmp_path):
     plan.points[0] = replace(plan.points[0], states=())
     with pytest.raises(prima.PrimaError, match="no side state"):
         prima.reference_jobs(plan, find_corner("tt"), tmp_path / "models.spice", tmp_path)
+
+
+# A CELL WITH TWO OUTPUTS
+
+FA = "sky130_fd_sc_hd__fa_1"
+FA_SUBCIRCUIT = f".subckt {FA} A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
+
+
+def two_output_job(output, other_load):
+    arc = arcs.Arc("A", output, "non_unate", [arcs.Candidate((("B", 0), ("CIN", 0)), "rise", "rise")])
+    ports = arcs.ports(FA_SUBCIRCUIT, ["COUT", "SUM"])
+    return characterise.Job(replace(setting(), cell=FA), "run", ports, arc, [0], [(0, 0.6, 0.05)],
+                            {"rise": FLAT, "fall": FLAT}, other_load=other_load)
+
+
+@pytest.mark.parametrize("output, other", [("SUM", "COUT"), ("COUT", "SUM")])
+def test_the_output_not_timed_carries_the_smallest_load(output, other):
+    job = two_output_job(output, 0.0005)
+    deck = characterise.arc_deck(job, characterise.session_points(job, 1.0))
+    assert re.search(rf"^vload pin_{output.lower()} load_node 0$", deck, re.M)
+    assert re.findall(r"^cother_(\w+) (\S+) 0 (\S+)$", deck, re.M) == [(other.lower(), f"pin_{other.lower()}",
+                                                                        "5e-16")]
+    assert f"* {other} is not timed here and carries the table's smallest load, 0.5 fF" in deck
+
+
+@pytest.mark.parametrize("other_load", [None, 0.0, -0.0005], ids=["none", "zero", "negative"])
+def test_an_unloaded_second_output_is_refused(other_load):
+    job = two_output_job("SUM", other_load)
+    with pytest.raises(characterise.CharacterisationError, match="COUT need a load"):
+        characterise.arc_deck(job, characterise.session_points(job, 1.0))
+
+
+def test_a_single_output_gets_no_second_load():
+    deck = characterise.arc_deck(job([(0, 0.6, 0.05)]), characterise.session_points(job([(0, 0.6, 0.05)]), 1.0))
+    assert "cother" not in deck

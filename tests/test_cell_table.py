@@ -12,13 +12,14 @@ INV = "sky130_fd_sc_hd__inv_1"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 A21OI = "sky130_fd_sc_hd__a21oi_2"
 MUX2 = "sky130_fd_sc_hd__mux2_1"
+FA = "sky130_fd_sc_hd__fa_1"
 
 
 def test_each_option_lists_its_cells_in_table_order():
     assert table.names("playback") == [BUF, NOR3]
     assert table.names("ci") == [BUF, NOR3, INV, A21OI, MUX2]
     assert table.names("lumped") == [BUF, NOR3, INV, NAND2, A21OI, MUX2]
-    assert table.names("library") == [BUF, NOR3, INV, NAND2, A21OI, MUX2]
+    assert table.names("library") == [BUF, NOR3, INV, NAND2, A21OI, MUX2, FA]
     cells = (table.Cell(NOR3, lumped=True), table.Cell(BUF, library=True, lumped=True))
     assert table.names("lumped", cells) == [NOR3, BUF]
     assert table.names("library", cells) == [BUF]

@@ -1,7 +1,9 @@
 import dataclasses
 import json
+import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from obwire.liberty import read, write
@@ -147,3 +149,82 @@ def test_other_leakage_unit_is_refused(shipped):
     other = dataclasses.replace(header, leakage_power_unit="1pW")
     with pytest.raises(write.WriteError, match="leakage_power_unit"):
         write.liberty_text(cut(), other, cell, area)
+
+
+# TWO OUTPUTS
+
+FA = "sky130_fd_sc_hd__fa_1"
+FA_INPUTS = ["A", "B", "CIN"]
+FA_FUNCTIONS = {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}
+SENSES = {"COUT": "positive_unate", "SUM": "non_unate"}
+
+
+def two_output_tables() -> dict:
+    """buf_8's cut tables under every arc of fa_1, each delay offset by its own number of ns."""
+    data = cut()
+    model = data["arcs"][0]
+    arcs = []
+    for number, (output, related) in enumerate((o, r) for o in ("COUT", "SUM") for r in FA_INPUTS):
+        tables = {name: [[value + number + 1 for value in row] for row in table] if name.startswith("cell_")
+                  else table for name, table in model["tables"].items()}
+        arcs.append(dict(model, related=related, output=output, sense=SENSES[output], tables=tables))
+    levels = [dict(zip(FA_INPUTS, (a, b, c))) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    leakage = {"states": [{"levels": level, "power": 0.01,
+                           "when": "&".join(pin if level[pin] else f"!{pin}" for pin in FA_INPUTS)}
+                          for level in levels], "cell_leakage_power": 0.01}
+    capacitance = data["input_capacitance"]["A"]
+    return dict(data, cell=FA, inputs=FA_INPUTS, outputs=["COUT", "SUM"], functions=FA_FUNCTIONS, arcs=arcs,
+                leakage=leakage, input_capacitance={pin: capacitance for pin in FA_INPUTS})
+
+
+def two_output_shipped(header):
+    supplies = dict(related_power_pin="VPWR", related_ground_pin="VGND")
+    pins = {pin: read.Pin(pin, "input", **supplies) for pin in FA_INPUTS}
+    pins.update({pin: read.Pin(pin, "output", FA_FUNCTIONS[pin], **supplies) for pin in ("COUT", "SUM")})
+    return read.Cell(FA, 20.0192, None, {}, pins, [])
+
+
+def written_arcs_under_the_wrong_pin(data: dict, path: Path) -> list[str]:
+    """Every written timing group whose pin, sense or delay differs from the stored arc it was written from."""
+    _, cells = read.read_library(path, [data["cell"]])
+    written = {(arc.related_pin, arc.pin): arc for arc in cells[data["cell"]].arcs}
+    wrong = []
+    for arc in data["arcs"]:
+        key = (arc["related"], arc["output"])
+        found = written.pop(key, None)
+        if found is None:
+            wrong.append(f"{arc['related']}->{arc['output']} is not written under {arc['output']}")
+        elif (found.timing_sense != arc["sense"]
+              or not np.allclose(found.tables["cell_rise"].values, arc["tables"]["cell_rise"])):
+            wrong.append(f"{arc['related']}->{arc['output']} is written with another arc's sense or delay")
+    wrong += [f"{related}->{pin} is written but was not stored" for related, pin in written]
+    return wrong
+
+
+def test_each_output_pin_holds_its_own_arcs(tmp_path, shipped):
+    header = shipped[0]
+    data = two_output_tables()
+    path = write.write_library(data, header, two_output_shipped(header), 20.0192, tmp_path)
+    assert written_arcs_under_the_wrong_pin(data, path) == []
+    text = path.read_text()
+    for output in ("COUT", "SUM"):
+        pin = group(text, f'pin ("{output}")')
+        assert f'function : "{FA_FUNCTIONS[output]}";' in pin
+        assert pin.count("\n            timing () {") == 3 and pin.count("internal_power () {") == 3
+
+
+def test_an_arc_of_sum_written_under_cout_is_found(tmp_path, shipped):
+    # The writer's pin selection is patched in a copy of its module to write each output's arcs under the
+    # other output, so the SUM arcs land under COUT.
+    source = Path(write.__file__).read_text()
+    selection = 'arcs = [arc for arc in data["arcs"] if arc["output"] == pin]'
+    assert source.count(selection) == 1
+    planted = types.ModuleType("planted_write")
+    exec(compile(source.replace(selection, selection.replace("== pin", "!= pin")), "planted_write", "exec"),
+         planted.__dict__)
+    header = shipped[0]
+    data = two_output_tables()
+    path = planted.write_library(data, header, two_output_shipped(header), 20.0192, tmp_path)
+    wrong = written_arcs_under_the_wrong_pin(data, path)
+    assert wrong == [f"{related}->{output} is written with another arc's sense or delay"
+                     for output in ("COUT", "SUM") for related in FA_INPUTS]

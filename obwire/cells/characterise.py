@@ -65,6 +65,7 @@ class Job:
     settle: dict                               # output edge -> (slews, loads, transitions) that set the steps
     steps: Steps = STEPS
     leakage: power.Leakage | None = None       # static states, for the energy of each point
+    other_load: float | None = None            # pF on every output the arc does not time
 
 
 @dataclass
@@ -97,8 +98,26 @@ def arc_deck(job: Job, points: list[session.Point]) -> str:
         process=setting.process, netlist=setting.netlist, temperature=setting.temperature, seed=session.SEED,
         vdd=setting.vdd, t_start=f"{T_START}n", side_params=f".param {side_params}" if sides else "",
         side_sources=side_sources, related_node=arcs_module.node(related), instance_nodes=" ".join(nodes),
-        output_node=arcs_module.node(output), other_loads="",
+        output_node=arcs_module.node(output), other_loads=other_loads(job),
         points=session.control_lines(points, vectors[1:]))
+
+
+def other_loads(job: Job) -> str:
+    """A capacitor on each output that the arc does not time, at the smallest load of the arc's table.
+
+    The kit does not say what its own characterisation hung on the other output, so the lightest load of the
+    table is taken, which disturbs the timed output least while keeping the node from floating.
+    """
+    others = [pin for pin in job.ports.outputs if pin != job.arc.output]
+    if not others:
+        return ""
+    if job.other_load is None or not job.other_load > 0:
+        raise CharacterisationError(f"{job.setting.cell} {job.arc.key}: the outputs {', '.join(others)} need "
+                                    f"a load, and none was given")
+    lines = [f"* {pin} is not timed here and carries the table's smallest load, {job.other_load * 1e3:g} fF"
+             for pin in others]
+    lines += [f"cother_{pin.lower()} {arcs_module.node(pin)} 0 {job.other_load * 1e-12:.9g}" for pin in others]
+    return "\n".join(lines)
 
 
 def expected_transition(table, slew: float, load: float) -> float:
@@ -372,7 +391,7 @@ def jobs_for(cell: CellPlan, plan: ArcPlan, points: set, folder: Path, tag: str)
         if chosen:
             name = f"{plan.arc.related}_{plan.arc.output}_{edge}_{tag}"
             jobs.append(Job(cell.setting, str(folder / name), cell.ports, plan.arc, indexes, chosen, plan.settle,
-                            leakage=cell.leakage))
+                            leakage=cell.leakage, other_load=min(plan.shipped_loads)))
     return jobs
 
 

@@ -24,6 +24,7 @@ CELLS = (
     Cell(f"{LIBRARY}__nand2_1", library=True, lumped=True),                                         # two-input gate for ABC
     Cell(f"{LIBRARY}__a21oi_2", library=True, ci=True, lumped=True),                                # complex gate, three B1 states
     Cell(f"{LIBRARY}__mux2_1", library=True, ci=True, lumped=True),                                 # non-unate S to X
+    Cell(f"{LIBRARY}__fa_1", library=True),                                                         # two outputs, non-unate SUM
 )
 
 OPTIONS = tuple(item.name for item in fields(Cell) if item.type in (bool, "bool"))
