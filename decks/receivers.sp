@@ -17,6 +17,7 @@ ${side_sources}
 * CELL AND LOAD
 xdut ${instance_nodes} ${cell}
 cload ${output_node} 0 1f
+${other_loads}
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from obwire.cells import arcs, receivers
+from obwire.cells import arcs, characterise, receivers
 from obwire.checks import prima
 from obwire.checks import receivers as check
 from obwire.checks import states
@@ -405,3 +405,35 @@ def test_a_select_without_its_receiver_states_fails(tmp_path, monkeypatch, capsy
     status, _ = run(tmp_path, monkeypatch, text=mux_library(), cell=MUX, stored=stored)
     out = capsys.readouterr().out
     assert status == 1 and "receivers: FAIL:" in out and "name no state for its rise receiver tables" in out
+
+
+# A CELL WITH TWO OUTPUTS
+
+FA = "sky130_fd_sc_hd__fa_1"
+FA_STATE = (("B", 0), ("CIN", 0))
+
+
+def two_output_plan(shipped_loads):
+    ports = arcs.ports(f".subckt {FA} A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n", ["COUT", "SUM"])
+    arc = arcs.Arc("A", "SUM", "non_unate", [arcs.Candidate(FA_STATE, "rise", "rise")])
+    setting = SimpleNamespace(models="models.spice", netlist="cell.spice", temperature=25.0)
+    return SimpleNamespace(setting=setting, ports=ports, arcs=[SimpleNamespace(arc=arc, shipped_loads=shipped_loads)])
+
+
+def two_output_pin_job(tmp_path, shipped_loads):
+    arc = check.Arc(FA, "A", "SUM", "rise", (0.01, 1.5), (0.0005, 0.15), ((1, 1), (1, 1)), ((1, 1), (1, 1)),
+                    0.003, "non_unate")
+    probe = check.Probe(0.06, 0.06, 0.001, 30.0, ((0.0, 0.0), (0.05, 0.0), (0.15, 1.8)),
+                        receivers.Receiver(0.002, 0.002), (FA_STATE,), FA_STATE)
+    return check.pin_job(arc, two_output_plan(shipped_loads), tmp_path, VDD, (0.2, 0.5, 0.8), [probe])
+
+
+def test_the_pin_run_loads_the_output_it_does_not_time(tmp_path):
+    deck = two_output_pin_job(tmp_path, [0.0013, 0.0005, 0.15]).deck
+    assert "cload pin_sum 0 1f" in deck
+    assert "\ncother_cout pin_cout 0 5e-16\n" in deck and "cother_sum" not in deck
+
+
+def test_the_pin_run_without_a_load_for_the_other_output_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="COUT need a load"):
+        two_output_pin_job(tmp_path, [0.0, 0.15])

@@ -98,25 +98,25 @@ def arc_deck(job: Job, points: list[session.Point]) -> str:
         process=setting.process, netlist=setting.netlist, temperature=setting.temperature, seed=session.SEED,
         vdd=setting.vdd, t_start=f"{T_START}n", side_params=f".param {side_params}" if sides else "",
         side_sources=side_sources, related_node=arcs_module.node(related), instance_nodes=" ".join(nodes),
-        output_node=arcs_module.node(output), other_loads=other_loads(job),
+        output_node=arcs_module.node(output),
+        other_loads=other_loads(setting.cell, job.ports, output, job.other_load),
         points=session.control_lines(points, vectors[1:]))
 
 
-def other_loads(job: Job) -> str:
-    """A capacitor on each output that the arc does not time, at the smallest load of the arc's table.
+def other_loads(cell: str, ports: arcs_module.Ports, output: str, load: float | None) -> str:
+    """A capacitor on each output that the run does not time, at the smallest load of the arc's table.
 
     The kit does not say what its own characterisation hung on the other output, so the lightest load of the
     table is taken, which disturbs the timed output least while keeping the node from floating.
     """
-    others = [pin for pin in job.ports.outputs if pin != job.arc.output]
+    others = [pin for pin in ports.outputs if pin != output]
     if not others:
         return ""
-    if job.other_load is None or not job.other_load > 0:
-        raise CharacterisationError(f"{job.setting.cell} {job.arc.key}: the outputs {', '.join(others)} need "
-                                    f"a load, and none was given")
-    lines = [f"* {pin} is not timed here and carries the table's smallest load, {job.other_load * 1e3:g} fF"
-             for pin in others]
-    lines += [f"cother_{pin.lower()} {arcs_module.node(pin)} 0 {job.other_load * 1e-12:.9g}" for pin in others]
+    if load is None or not load > 0:
+        raise CharacterisationError(f"{cell} {output}: the outputs {', '.join(others)} need a load, and none "
+                                    f"was given")
+    lines = [f"* {pin} is not timed here and carries the table's smallest load, {load * 1e3:g} fF" for pin in others]
+    lines += [f"cother_{pin.lower()} {arcs_module.node(pin)} 0 {load * 1e-12:.9g}" for pin in others]
     return "\n".join(lines)
 
 

@@ -332,7 +332,7 @@ STEPS = characterise.Steps(per_transition=STEPS_PER_EDGE, per_ramp=STEPS_PER_EDG
 
 
 def delay_job(setting: characterise.Setting, ports: arcs_module.Ports, sense: str, settle: dict, runs: list,
-              folder: Path) -> tuple[characterise.Job, list]:
+              folder: Path, other_load: float | None = None) -> tuple[characterise.Job, list]:
     """One arc deck session over (point, side state) runs of one related pin and output."""
     if not runs:
         raise PrimaError("no runs for an arc deck session")
@@ -343,7 +343,7 @@ def delay_job(setting: characterise.Setting, ports: arcs_module.Ports, sense: st
     points = [(candidates.index(arcs_module.Candidate(state, point.edge_of(state), point.output_edge)), point.slew,
                point.load) for point, state in runs]
     return characterise.Job(setting, str(folder), ports, arc, list(range(len(candidates))), points, settle,
-                            STEPS), runs
+                            STEPS, other_load=other_load), runs
 
 
 def reference_jobs(plan: CellPlan, corner, models: Path, folder: Path) -> list[tuple[characterise.Job, list]]:

@@ -366,7 +366,10 @@ def pin_job(arc: Arc, plan: characterise.CellPlan, folder: Path, vdd: float, lev
         temperature=setting.temperature, seed=session.SEED, vdd=vdd, start=probes_list[0].corners[0][1],
         related_node=arcs_module.node(arc.related), side_sources=side_sources,
         instance_nodes=" ".join(arcs_module.node(pin) for pin in plan.ports.order),
-        output_node=arcs_module.node(arc.output), points=session.control_lines(points, [node]))
+        output_node=arcs_module.node(arc.output),
+        other_loads=characterise.other_loads(arc.cell, plan.ports, arc.output,
+                                             min(arc_plan(arc, plan).shipped_loads)),
+        points=session.control_lines(points, [node]))
     return Job(f"{arc.place} pin", run_folder(folder, arc, "pin"), deck, points, node,
                vdd, arc.edge, levels)
 
@@ -437,7 +440,7 @@ def state_delays(points: list[prima.Point], build: Path, workers: int, kit_name:
         runs = [(point, state) for point in points
                 if (point.cell, point.related, point.output) == (cell, related, output) for state in point.states]
         jobs.append(prima.delay_job(plan.setting, plan.ports, matches[0].arc.sense, matches[0].settle, runs,
-                                    folder / f"{cell}_{related}_{output}"))
+                                    folder / f"{cell}_{related}_{output}", min(matches[0].shipped_loads)))
     figures = {}
     for found in tasks.map_threads(lambda pair: prima.simulate(*pair), jobs, workers, "receivers states", "sessions"):
         figures.update(found)
