@@ -175,6 +175,43 @@ Open points:
 - `obwire check sta` still holds one side state per deck and was not run on mux2_1.
 - The off-grid points of `obwire check unseen` cover buf_8 and nor3_1 only.
 
+## fa_1
+
+fa_1 has two outputs. COUT is positive_unate from every input with two side states, and SUM is non_unate from every input with four, so each input edge of SUM has four causes. Every cause is simulated on the shipped 7 by 7 grid, and only the causes that are the slowest somewhere there are carried into extension and refinement. Each arc deck times one output and puts a capacitor on the other, because a floating second output is not a condition the library is ever used in. The kit does not say what its own characterisation hung there, so we take the smallest load of the table (0.5 fF) and the deck says so in a comment. The receiver check's pin runs load the other output the same way.
+
+We characterised it alone with `obwire --jobs 3 lib --cells fa_1` at 0f7fb93, on 3 workers of a machine shared with another helper.
+
+| Figure | Value |
+|---|---|
+| sessions, points | 78, 7169 |
+| CPU-minutes, wall | 18.5, 421 s on 3 workers |
+| side states carried past the shipped grid | A to COUT 2 of 4, B and CIN to COUT 3 of 4, A and CIN to SUM 4 of 8, B to SUM 5 of 8 |
+| final grids | COUT from A 15 slews by 16 loads, from B 15 by 17, from CIN 16 by 23; SUM from A and B 10 by 9, from CIN 12 by 9 |
+
+The review estimated 35 CPU-minutes with one state carried and 63 to 79 with every state on every refined point.
+
+### Sign-off
+
+`signoff run` ran from the worktree root with `--only liberty,logic,arcs,reference -j 3` on a copy of `signoff/release.toml` outside the repository whose cells list only fa_1, on the library of 0f7fb93. The planted faults were left out because several of them patch and time buf_8 and nor3_1, which this build did not hold. The run ended `SIGNOFF PARTIAL`, as every `--only` run does.
+
+| Check | fa_1 |
+|---|---|
+| liberty | 7 of 7 items: OpenSTA and Yosys read it, pins agree, none of the 36 tables holds a slew of zero or less, no arc goes against the function |
+| logic | COUT and SUM, 29 steps agree each |
+| arcs | 57 of 57 items pass. Between grid points the SUM rise tables read slow against the slowest state, by +9.6 ps (+1.2 percent) from A at 1.075 ns and 15.89 fF, +13.5 ps (+3.0 percent) from B and +13.5 ps (+3.2 percent) from CIN, both at 16.53 ps and 15.89 fF |
+| reference | 19.43 percent kit median over 2500 entries (limit 25) |
+
+The energy items pass, but they do not show that SUM's power is right. From A at 10 ps and 0.5 fF, SUM's rise plus fall power is 35.95 fJ against 13.06 fJ that signoff's own ngspice run gives beyond leakage and the load. We take this to be the finding of DR-28, that each output's table is measured alone and holds the whole event, but the ratio of 2.75 is larger than the review's 1.95 and was not traced. The split between the outputs (DR-28) and OpenSTA's `report_power` against the ngspice cycle energy are not built, and the cell's row on `signoff/pending` says so.
+
+### Own checks
+
+| Check | Run | Result |
+|---|---|---|
+| `obwire check ccs` | at 0f7fb93 | PASS, 2302 vectors; worst charge +0.664 percent, worst delay -6.34 ps (-0.51 percent), worst slew -0.397 ps (-1.06 percent) |
+| `obwire --jobs 3 check receivers` | checks of 7950aa4 on the library of 0f7fb93 | 101 of 108 probes within 5 percent or 0.1 fF; B and CIN rising miss and are listed, the worst C2 +16.74 percent on CIN rising at 5.714 ns and 41.38 fF |
+
+`obwire check prima` does not time fa_1, which is not marked `lumped`.
+
 ## CI sample and its cost
 
 CI characterises buf_8, nor3_1, inv_1, a21oi_2 and mux2_1, the cells marked `ci` in the cell table and named in `signoff/obwire.toml`. buf_8 and nor3_1 are the unate drivers of the wire checks (nor3_1 also carries the planted PMOS fault), inv_1 is the wires' receiver, a21oi_2 is the cell whose arcs have several side states, and mux2_1 the one with a non-unate arc. nand2_1 takes no code path that nor3_1 does not, so `make release` alone characterises it and signs it off with the others.
@@ -185,5 +222,5 @@ CI characterises buf_8, nor3_1, inv_1, a21oi_2 and mux2_1, the cells marked `ci`
 | `.ci/run` at b0c7d15 | and inv_1 | 2 | 824 s | 219 s, 7.1 CPU-minutes | 290 s |
 | `.ci/run` at 246926f | and a21oi_2 | 2, six other cores busy | 1439 s | 483 s, 15.5 CPU-minutes | 362 s |
 
-The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. mux2_1 joined the sample after these runs, at 7.3 CPU-minutes on 3 workers (above), about 4 more minutes on 2 cores. fa_1 is estimated at 35 CPU-minutes with one state carried and is not built.
+The 2-core runs used `taskset -c 0,1` on this 8-core machine while other characterisation ran on the remaining cores, so they are an upper estimate of a 2-core machine's time. The last one fits the 60-minute CI bound with more than half of it to spare. mux2_1 joined the sample after these runs, at 7.3 CPU-minutes on 3 workers (above), about 4 more minutes on 2 cores. fa_1 is marked `library` but not `ci`. `obwire --jobs 3 lib --cells fa_1` at 0f7fb93 took 18.5 CPU-minutes and 421 s on 3 workers (78 sessions, 7169 points), against the review's estimate of 35 with one state carried, so on 2 cores it would add at least 9 minutes to CI. `make release` characterises it instead.
 
