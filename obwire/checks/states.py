@@ -41,36 +41,28 @@ class ArcStates:
         """The distinct states at the grid points a lookup at (slew, load) weights, in table order."""
         if edge not in self.rows:
             raise StateError(f"{self.place}: no stored states for the {edge} edge")
-        found = []
-        for i in span(self.slews, slew, "slew"):
-            for j in span(self.loads, load, "load"):
-                state = self.rows[edge][i][j]
-                if state not in found:
-                    found.append(state)
-        return tuple(found)
+        return self.distinct(slew, load, lambda i, j: self.rows[edge][i][j])
 
     def causes(self, edge: str, slew: float, load: float) -> tuple:
         """The distinct (state, input edge) causes at the grid points a lookup of an output edge weights."""
         if edge not in self.rows or not self.inputs or edge not in self.inputs:
             raise StateError(f"{self.place}: no stored causes for the {edge} edge")
-        found = []
-        for i in span(self.slews, slew, "slew"):
-            for j in span(self.loads, load, "load"):
-                cause = (self.rows[edge][i][j], self.inputs[edge][i][j])
-                if cause not in found:
-                    found.append(cause)
-        return tuple(found)
+        return self.distinct(slew, load, lambda i, j: (self.rows[edge][i][j], self.inputs[edge][i][j]))
 
     def receiver_causes(self, input_edge: str, slew: float, load: float) -> tuple:
         """The distinct (state, output edge) that the receiver tables of an input edge took around a lookup."""
         if not self.receivers or input_edge not in self.receivers:
             raise StateError(f"{self.place}: the stored tables name no state for its {input_edge} receiver tables")
+        return self.distinct(slew, load, lambda i, j: self.receivers[input_edge][i][j])
+
+    def distinct(self, slew: float, load: float, value) -> tuple:
+        """value(i, j) at every grid point a lookup at (slew, load) weights, once each, in table order."""
         found = []
         for i in span(self.slews, slew, "slew"):
             for j in span(self.loads, load, "load"):
-                cause = self.receivers[input_edge][i][j]
-                if cause not in found:
-                    found.append(cause)
+                item = value(i, j)
+                if item not in found:
+                    found.append(item)
         return tuple(found)
 
 
