@@ -75,3 +75,48 @@ def test_error_between_probes_is_interpolated():
     for candidate in (0, 1):
         plan.results[(candidate, 3.0, MIDDLE)] = result(candidate, 3.0, MIDDLE, GENTLE[3.0] + 0.00163)
     assert characterise.load_split(plan, LOW, MIDDLE, characterise.sampled(SLEWS))
+
+
+# LAST ROUND
+
+JUMP_LOAD = 5.2        # pF, off every midpoint that three rounds of bisection from 1, 4, 7 and 10 reach
+
+
+def stepped(jump):
+    """Figures that are straight in both axes except for a step in the transition at JUMP_LOAD."""
+    def figures(candidate, slew, load):
+        delay = 0.01 + 0.001 * slew + 0.001 * load
+        transition = 0.01 + 0.001 * slew + 0.001 * load + (jump if load > JUMP_LOAD else 0.0)
+        return characterise.Result(candidate, slew, load, delay, transition, 0.0, [0.0, 1.0], [0.0, 1.0], 0.0,
+                                   receivers.Receiver(0.002, 0.002), energy=0.0)
+    return figures
+
+
+def refine_on(monkeypatch, tmp_path, figures):
+    def simulate_points(cells, wanted, build, tag, workers, effort):
+        for cell in cells:
+            for plan in cell.arcs:
+                for point in wanted.get(id(plan), set()):
+                    plan.results.setdefault(point, figures(*point))
+
+    monkeypatch.setattr(characterise, "simulate_points", simulate_points)
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 4.0, 7.0, 10.0]
+    plan = characterise.ArcPlan(arc(), list(slews), list(loads), {}, set(slews[:-1]), set(loads[:-1]))
+    for point in characterise.all_points(plan, slews, loads):
+        plan.results[point] = figures(*point)
+    setting = characterise.Setting("cell", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A", "X"], ["A"], ["X"])
+    cell = characterise.CellPlan(setting, ports, None, {}, [plan], None)
+    return characterise.refine([cell], tmp_path, 1, characterise.Effort()), plan
+
+
+def test_refinement_that_ends_on_a_step_past_the_bound_fails_by_name(monkeypatch, tmp_path):
+    # The step stays inside one interval after every round, so its middle misses by half the step, 2.01 ps.
+    with pytest.raises(characterise.CharacterisationError,
+                       match=r"cell A->X rise_transition misses .*\+?-?2\.01 ps.* after 3 rounds"):
+        refine_on(monkeypatch, tmp_path, stepped(0.00402))
+
+
+def test_refinement_that_ends_on_a_step_within_the_bound_passes(monkeypatch, tmp_path):
+    notes, plan = refine_on(monkeypatch, tmp_path, stepped(0.00398))
+    assert len(plan.loads) > 4 and notes
