@@ -215,23 +215,24 @@ part and the row of ``signoff/pending`` that stands for it.
      - Every side state simulated on every refined point raises the simulated tables from 48 to 74 and
        puts fa_1 alone at 63 to 79 CPU-minutes, past a 60-minute CI on 2 cores.
      - high
-     - Every side state is simulated on the shipped grid. Only the states that are the slowest of their
-       output or input edge at one of its points or more are carried onto the extended axes and into
-       refinement, which reads the written (slowest) table, so a change of state between neighbours is
-       split like any other bend. An arc with one state for each edge takes its whole starting grid at
-       once. CI characterises the cells marked ``ci`` in the cell table.
+     - Every side state is simulated on the shipped grid. Only the states that have the largest delay
+       or slew of their output edge, or the largest delay of their input edge, at one of its points or
+       more are carried onto the extended axes and into refinement. Each table then takes each figure
+       at its largest over the carried states, so it stays continuous where two states cross, and
+       refinement splits the kink like any other bend. An arc with one state for each edge takes its
+       whole starting grid at once. CI characterises the cells marked ``ci`` in the cell table.
      - ``tests/test_side_states.py``: the slowest state kept with the two states given in both orders,
-       two states that cross on the grid both kept with each point taking its own delay, slew, current,
-       C1, C2 and energy, a state slower only past the shipped grid left behind, only carried states
-       simulated past it, a kink between two straight states split by refinement, and an input that
-       sensitises no output failing by name. A made-up cell name fails before any simulation in
-       ``tests/test_cli_guards.py``. ``obwire --jobs 3 lib --cells a21oi_2`` at 95ce507 carried 2 of
-       B1's 6 states (A1=1 A2=0) in 5264 points and 4.2 CPU-minutes, against 8880 points and 6.9
-       CPU-minutes with every state everywhere, with equal tables. The buf_8 and nor3_1 tables of
-       f4311ca equal those of da42a33. ``obwire check receivers`` times every state at each probe and
-       drives the pin in the slowest. A state that is the slowest only between shipped points is not
-       carried, and the pin capacitance is taken over the carried states alone (a21oi_2 B1 falling
-       4.1124 fF against 4.1128 fF with every state).
+       each table taking its own largest figure with the current of the widest state moved to the
+       largest delay (both orders), a state carried for its slew alone, a state slower only past the
+       shipped grid left behind, only carried states simulated past it, a kink between two straight
+       states split by refinement, and an input that sensitises no output failing by name. A made-up
+       cell name fails before any simulation in ``tests/test_cli_guards.py``. ``obwire --jobs 3 lib
+       --cells a21oi_2`` at 95ce507 carried 2 of B1's 6 states (A1=1 A2=0) in 5264 points and 4.2
+       CPU-minutes, against 8880 points and 6.9 CPU-minutes with every state everywhere, with equal
+       tables. ``bench/centres.py`` on the tables of ``obwire --jobs 7 run`` at 06ea5c1 with this
+       rule ran every sensitising state at the centre of every grid cell of mux2_1's three arcs, and
+       no table missed (``reports/core.md``). A state that is the largest only between shipped points
+       is not carried (R3-1), and the pin capacitance is taken over the carried states alone.
    * - DR-27
      - The arc deck's input ramp had corners at its ends only, so a 10 ps input left one time point
        in each C1 and C2 window and buf_8's C2 came out 8 percent high.
@@ -471,3 +472,83 @@ a clear message. The holes below were found, and each now has a fix and a test.
      - low
      - Both figures must be finite.
      - ``tests/test_check_pi.py``.
+
+Review of the side-state rule
+-----------------------------
+
+Each point of an arc with several side states first took the state slowest by delay with its own slew,
+and on mux2_1 A1 to X the written slew jumped between the grid loads 5.68 and 6.41 fF (``obwire check
+unseen``, 12 to 14 ps). The tables now take each figure at its largest over the carried states. One
+reader who had no part in the work read the specification, the plan and a description of the change,
+and worked cases by hand without simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 25 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The carried states are chosen on the shipped 7 by 7 grid, which ends at 1.5 ns. A state whose
+       switching threshold differs by 50 mV gains about 0.046 of the slew in delay, so an a21oi_2 B1
+       state 30 ps faster at 1.5 ns can overtake near 2.2 ns and is never simulated there.
+     - high
+     - Choose the carried states on the extended axes too, or carry every sensitising state.
+     - Not built; ``release1:proof:carried_states`` in ``signoff/pending``. ``obwire check unseen``
+       runs every sensitising state at its points.
+   * - R3-2
+     - The wire STA reference is not defined for a table whose delay and slew come from two causes.
+       On mux2_1 S to X the far arrival d_A + w(s_B) exceeds every real cause by w(s_B) - w(s_A), up
+       to 36 ps on met1 0.14 um by 2000 um.
+     - high
+     - Define the wire and path references as each figure's largest over all states, and measure the
+       excess.
+     - Not built; ``obwire check sta`` runs outside CI and holds one side state per deck
+       (``release1:proof:sta``).
+   * - R3-3
+     - At a kink of the largest of two states the midpoint shows as little as half the largest error
+       inside the interval, so a probe that reads 1.9 ps can hide 3.8 ps, and halving an interval only
+       halves the error there.
+     - medium
+     - Find each crossing from the interpolated difference between states and probe there.
+     - Not built; ``release1:proof:kink_probes``. Refinement splits at 2 percent or 0.8 ps, 40 percent of
+       the bound, and ``bench/centres.py`` found no centre of mux2_1 past the bound.
+   * - R3-4
+     - mux2_1 now carries every state on every arc, which is the plan's every-state cost for it, and
+       fa_1 SUM would carry three or four.
+     - medium
+     - Measure each cell under the rule.
+     - ``obwire --jobs 7 run`` at 06ea5c1 with the rule: 28.5 CPU-minutes for the five CI cells, against
+       22.1 at edcd39e (``reports/core.md``).
+   * - R3-5
+     - C1 and C2 still come from the cause slowest by delay at each point, so on mux2_1 A1 they step
+       where the two states' delays cross, and lookup there belongs to neither.
+     - medium
+     - Take each of C1 and C2 at its largest over the carried causes, with the receiver check's
+       reference defined the same way.
+     - Not built; ``release1:proof:receiver_steps``.
+   * - R3-6
+     - On fa_1 the largest energy can take SUM's whole event from one state and COUT's share from
+       another, so a real event would count more than its cycle.
+     - medium
+     - Split the energy of each state between its outputs before taking any largest, or write power
+       groups with ``when``.
+     - Not built; the DR-28 split is open under ``release1:build:cell/sky130_fd_sc_hd__fa_1``.
+   * - R3-7
+     - The slew rule rests on ``signoff`` accepting a slew within the range of the side states'
+       slews, which had only been observed.
+     - medium
+     - Confirm it, and keep an off-grid case where the two choices differ.
+     - ``signoff run --only arcs`` on a copy of the mux2_1 Liberty of c35bd78 whose S to X
+       fall_transition was lowered to 101 ps at the centre of one cell passed against ngspice's 100.8
+       to 166.8 ps there. The two mux2_1 points of ``obwire check unseen`` lie where the choices differ.
+   * - R3-8
+     - One library serves min and max analysis, and the largest of each figure overstates the fast
+       cause of mux2_1 S to X by 44 to 2000 ps in delay and up to 80 ps in slew, so hold paths read
+       optimistic.
+     - low
+     - Write a minimum library, or say that the tables are for max analysis.
+     - The README says that the tables are for max (setup) analysis.

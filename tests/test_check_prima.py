@@ -433,11 +433,12 @@ def test_two_state_arc_runs_the_state_of_each_point(tmp_path):
 
 
 @pytest.mark.parametrize("delays, slowest", [((0.301, 0.3), LOW), ((0.3, 0.301), HIGH)])
-def test_reference_is_the_slowest_of_the_point_states(delays, slowest):
+def test_reference_is_the_slowest_delay_and_the_largest_slew_of_the_point_states(delays, slowest):
     point = prima.Point(A21OI, "B1", "Y", "rise", "fall", 1.0, 0.075, states=(LOW, HIGH))
     figures = {(point, LOW): prima.Figures(delays[0], 0.2), (point, HIGH): prima.Figures(delays[1], 0.1)}
     state, reference = prima.slowest_reference(point, figures)
-    assert state == slowest and reference == figures[(point, slowest)]
+    # The delay is the slowest state's and the slew the largest of them all, LOW's 0.2 ns
+    assert state == slowest and reference == prima.Figures(0.301, 0.2)
     swapped = prima.Point(A21OI, "B1", "Y", "rise", "fall", 1.0, 0.075, states=(HIGH, LOW))
     figures = {(swapped, state): value for (_, state), value in figures.items()}
     assert prima.slowest_reference(swapped, figures)[0] == slowest

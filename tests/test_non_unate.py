@@ -184,8 +184,12 @@ def stored_select(made):
 def test_the_checks_read_each_cause_and_receiver_state_back():
     made = plan((POSITIVE, NEGATIVE), slower(NEGATIVE))
     found = states.arc_states(stored_select(made), "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
-    assert found.causes("rise", 1.5, 1.5) == ((NEGATIVE, "fall"),)
-    assert found.causes("fall", 1.0, 1.0) == ((NEGATIVE, "rise"),)
+
+    # Every carried cause stands for each lookup, and the delay rows hold the slower one
+    for edge in ("rise", "fall"):
+        carried = tuple((c.side, c.input_edge) for c in made.arc.candidates if c.output_edge == edge)
+        assert len(carried) == 2 and found.causes(edge, 1.5, 1.5) == carried
+        assert {row[0] for row in found.rows[edge]} == {NEGATIVE}
     assert found.receiver_causes("rise", 1.5, 1.0) == ((NEGATIVE, "fall"),)
 
 
@@ -260,7 +264,7 @@ def test_the_select_reference_is_the_slowest_cause_whichever_edge_it_switches(de
                         edges=("rise", "fall"))
     figures = {(point, POSITIVE): prima.Figures(delays[0], 0.2), (point, NEGATIVE): prima.Figures(delays[1], 0.1)}
     state, reference = prima.slowest_reference(point, figures)
-    assert state == slowest and reference == figures[(point, slowest)]
+    assert state == slowest and reference == prima.Figures(0.301, 0.2)
     row = prima.Row(point, reference, {}, state)
     assert prima.state_text(row) == states.text(slowest) + ("" if slowest == POSITIVE else " (S fall)")
 

@@ -120,3 +120,16 @@ def test_refinement_that_ends_on_a_step_past_the_bound_fails_by_name(monkeypatch
 def test_refinement_that_ends_on_a_step_within_the_bound_passes(monkeypatch, tmp_path):
     notes, plan = refine_on(monkeypatch, tmp_path, stepped(0.00398))
     assert len(plan.loads) > 4 and notes
+
+
+@pytest.mark.parametrize("misses", [{1.0: 0.003, 5.0: 0.005}, {1.0: 0.005, 5.0: 0.003}], ids=["later", "earlier"])
+def test_the_last_check_names_the_largest_miss_in_either_order(misses):
+    plan = plan_across_loads({slew: 0.02 for slew in SLEWS}, 0.0)
+    for slew, miss in misses.items():
+        for candidate in (0, 1):
+            plan.results[(candidate, slew, MIDDLE)] = result(candidate, slew, MIDDLE, 0.02 - miss)
+    found = characterise.interval_miss(plan, "load", LOW, MIDDLE, characterise.sampled(SLEWS),
+                                       characterise.ARC_FRACTION, characterise.ARC_ABSOLUTE)
+    worst = max(misses, key=misses.get)
+    assert found.text.startswith("cell_rise misses +5.00 ps (2.50 times its bound)")
+    assert found.text.endswith(f"at {worst:g} ns, {MIDDLE:g} pF")

@@ -82,6 +82,73 @@ def test_states_that_cross_on_the_grid_are_both_kept_and_each_point_takes_its_ow
             assert written["receivers"]["rise"]["c1"][row][column] == pytest.approx(mark)
 
 
+# EACH FIGURE AT ITS LARGEST
+
+def parted(candidate, slew, load, side):
+    # SLOW has the larger delay and FAST the larger transition, energy, current and receiver.
+    slow = side == SLOW
+    delay, transition, energy = (0.30, 0.10, 5.0) if slow else (0.25, 0.16, 7.0)
+    mark = 1.0 if slow else 2.0
+    return characterise.Result(candidate, slew, load, delay, transition, 0.05, [0.1, 0.2, 0.3],
+                               [0.0, mark, 0.0], mark, receivers.Receiver(mark, mark), energy=energy)
+
+
+def parted_plan(order):
+    made = plan(order, always_slow)
+    for (k, slew, load) in list(made.results):
+        made.results[(k, slew, load)] = parted(k, slew, load, made.arc.candidates[k].side)
+    return made
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)], ids=["slow second", "slow first"])
+def test_each_table_takes_its_largest_over_the_states_in_either_order(order):
+    made = parted_plan(order)
+    made.kept = characterise.slowest_states(made)
+    assert sides(made, made.kept) == {(side, edge) for side in (FAST, SLOW) for edge in ("rise", "fall")}
+    written = characterise.tables(cell_with(made))["arcs"][0]
+    for edge in ("rise", "fall"):
+        assert written["tables"][f"cell_{edge}"][0][1] == pytest.approx(0.30)
+        assert written["tables"][f"{edge}_transition"][0][1] == pytest.approx(0.16)
+        assert written["power"][edge][0][1] == pytest.approx(7.0)
+        assert written["worst_state"][edge][0][1] == dict(SLOW)
+        assert written["transition_state"][edge][0][1] == dict(FAST)
+
+        # FAST's current, 50 ps later, so that it gives SLOW's delay
+        vector = written["currents"][edge][0][1]
+        assert vector["values"] == [0.0, 2.0, 0.0]
+        assert vector["times"] == pytest.approx([0.15, 0.25, 0.35])
+        assert vector["reference_time"] == pytest.approx(0.05)
+        assert {tuple(sorted(c["side"].items())) for c in written["carried"][edge]} == {FAST, SLOW}
+
+    # The receivers keep the state slowest by delay
+    assert written["receivers"]["rise"]["c1"][0][1] == pytest.approx(1.0)
+
+
+def test_a_state_that_has_only_the_largest_transition_is_carried():
+    made = parted_plan((FAST, SLOW))
+    for (k, slew, load), value in list(made.results.items()):
+        if made.arc.candidates[k].side == FAST:
+            made.results[(k, slew, load)] = characterise.Result(k, slew, load, 0.25, 0.16, 0.05, [0.1], [0.0],
+                                                                1.0, receivers.Receiver(0.5, 0.5), energy=1.0)
+    made.kept = characterise.slowest_states(made)
+    assert sides(made, made.kept) == {(side, edge) for side in (FAST, SLOW) for edge in ("rise", "fall")}
+
+
+def test_a_state_whose_delay_is_not_finite_fails():
+    made = parted_plan((FAST, SLOW))
+    made.results[(0, 1.0, 1.0)] = characterise.Result(0, 1.0, 1.0, float("nan"), 0.1, 0.0, [0.1], [0.0], 1.0,
+                                                      receivers.Receiver(0.5, 0.5), energy=1.0)
+    with pytest.raises(characterise.CharacterisationError, match="has delay nan"):
+        characterise.written_at(made, made.arc.candidates[0].output_edge, 1.0, 1.0)
+
+
+def cell_with(made):
+    leakage = power.Leakage(1.8, [power.State((("A1", 0), ("A2", 0), ("B1", 0)), 1e-12)])
+    setting = characterise.Setting("cell", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
+    ports = arcs.Ports(["A1", "A2", "B1", "Y"], ["A1", "A2", "B1"], ["Y"])
+    return characterise.CellPlan(setting, ports, None, {"Y": "!A1"}, [made], leakage)
+
+
 def test_slowest_state_ignores_points_past_the_shipped_grid():
     # FAST turns slower only at slew 4, which lies past the shipped grid, so it is not carried.
     def late(side, slew, load):

@@ -169,3 +169,38 @@ def test_written_axes_must_be_the_stored_ones(tmp_path):
         arc.match_axes([0.01, 0.5 * (1 + 1.1e-6), 1.5], LOADS, "B1")
     with pytest.raises(states.StateError, match="load axis"):
         arc.match_axes(SLEWS, LOADS[:2], "B1")
+
+
+# CARRIED CAUSES
+
+MIDDLE = (("A1", 0), ("A2", 1))
+
+
+def carried_arcs(fall=None, rise=None):
+    arcs = a21oi_arcs(two_state_rows())
+    b1 = next(arc for arc in arcs if arc["related"] == "B1")
+    b1["carried"] = {"fall": fall if fall is not None else [{"side": dict(side), "input_edge": "rise"}
+                                                             for side in (HIGH, MIDDLE, LOW)],
+                     "rise": rise if rise is not None else [{"side": dict(LOW), "input_edge": "fall"}]}
+    return arcs
+
+
+def test_carried_causes_stand_for_every_lookup(tmp_path):
+    arc = read(tmp_path, arcs=carried_arcs())[("B1", "Y")]
+    expected = ((HIGH, "rise"), (MIDDLE, "rise"), (LOW, "rise"))
+    assert arc.causes("fall", 0.5, 0.05) == expected
+    assert arc.causes("fall", 1.0, 0.075) == expected
+    assert arc.causes("rise", 1.0, 0.075) == ((LOW, "fall"),)
+
+
+@pytest.mark.parametrize("fall, message", [
+    ([{"side": dict(HIGH)}], "must hold side and input_edge"),
+    ([{"side": dict(HIGH), "input_edge": "fall"}, {"side": dict(LOW), "input_edge": "rise"}],
+     "does not give a fall output"),
+    ([{"side": dict(HIGH), "input_edge": "rise"}], "A1=0 A2=0, which is not carried"),
+    ([], "no causes"),
+    ("HIGH", "no causes"),
+])
+def test_garbled_or_short_carried_causes_fail(tmp_path, fall, message):
+    with pytest.raises(states.StateError, match=message):
+        read(tmp_path, arcs=carried_arcs(fall=fall))

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 from dataclasses import dataclass, field
@@ -17,6 +18,8 @@ T_START = 0.05              # ns before the input edge starts
 REFINE_ROUNDS = 3           # bisection rounds of the grid
 REFINE_FRACTION = 0.02      # an interval is split where interpolation misses by more than
 REFINE_ABSOLUTE = 0.0008    # 2 percent or 0.8 ps, 40 percent of the 5 percent or 2 ps arcs bound
+ARC_FRACTION = 0.05         # the arcs bound, which every interval must meet when refinement ends
+ARC_ABSOLUTE = 0.002
 SETTLE_RETRIES = 2
 SMALLEST_TRANSITION = 0.002  # ns, floor of the expected transition
 VECTORS = ["time", "v({related})", "v({output})", "i(vload)", "i(vin)", "i(vpwr)"]
@@ -437,12 +440,14 @@ def describe(candidate: arcs_module.Candidate) -> str:
 # SIDE STATES
 
 def slowest_states(plan: ArcPlan) -> list[int]:
-    """Every side state that is the slowest of its output edge or of its input edge somewhere on the shipped grid."""
+    """Every side state that somewhere on the shipped grid has the largest delay or slew of its output edge, or
+    the largest delay of its input edge."""
     chosen = set()
     for slew in plan.shipped_slews:
         for load in plan.shipped_loads:
             for edge in ("rise", "fall"):
-                chosen.add(worst_at(plan, edge, slew, load).candidate)
+                written = written_at(plan, edge, slew, load)
+                chosen.update((written.delay_state, written.transition_state))
                 chosen.add(worst_input(plan, edge, slew, load).candidate)
     return sorted(chosen)
 
@@ -503,29 +508,85 @@ def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Resul
     return slowest_of(plan, "output_edge", output_edge, slew, load)
 
 
+@dataclass(frozen=True)
+class Written:
+    """What one table point of an output edge holds, over the side states carried for that edge."""
+    delay: float             # the largest delay
+    transition: float        # the largest transition, maybe of another state
+    energy: float | None     # the largest internal energy
+    reference_time: float
+    times: list
+    currents: list
+    delay_state: int         # candidate of the largest delay
+    transition_state: int    # candidate of the largest transition, whose current the vector is
+
+
+def envelope(results: list[Result]) -> Written:
+    """Each figure at its largest over the states, and the current of the state with the largest transition.
+
+    Taking each figure's own largest keeps every table continuous where two states cross, and where the state
+    of the largest delay also has the largest transition the point is exactly that state's run. The current is
+    moved later by the delay it lacks, so the vector gives the written delay and transition with its own charge.
+    """
+    if not results:
+        raise CharacterisationError("no simulated candidate at a table point")
+    for result in results:
+        if not (math.isfinite(result.delay) and math.isfinite(result.transition)):
+            raise CharacterisationError(f"candidate {result.candidate} at {result.slew:g} ns, {result.load:g} pF "
+                                        f"has delay {result.delay} and transition {result.transition}")
+    slowest = max(results, key=lambda r: r.delay)
+    widest = max(results, key=lambda r: r.transition)
+    energies = [r.energy for r in results]
+    shift = slowest.delay - widest.delay
+    times = [float(f"{time + shift:.6g}") for time in widest.times] if shift else list(widest.times)
+    return Written(slowest.delay, widest.transition, None if None in energies else max(energies),
+                   widest.reference_time, times, list(widest.currents), slowest.candidate, widest.candidate)
+
+
+def carried_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> list[Result]:
+    found = []
+    for k in plan.states():
+        candidate = plan.arc.candidates[k]
+        if candidate.output_edge != output_edge:
+            continue
+        if (k, slew, load) not in plan.results:
+            raise CharacterisationError(f"{plan.arc.key}: side state {describe(candidate)} was not simulated at "
+                                        f"{slew:g} ns, {load:g} pF")
+        found.append(plan.results[(k, slew, load)])
+    return found
+
+
+def written_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Written:
+    """The written figures of one output edge at a point of the grid."""
+    return envelope(carried_at(plan, output_edge, slew, load))
+
+
 def worst_input(plan: ArcPlan, input_edge: str, slew: float, load: float) -> Result:
     """The side state with the largest delay among those carried that switch the related pin on this edge."""
     return slowest_of(plan, "input_edge", input_edge, slew, load)
 
 
+def probe_points(plan: ArcPlan) -> set:
+    """The middles of every open interval, each axis at every other point of the other one and at its last."""
+    slew_mids = {a: (a + b) / 2 for a, b in zip(plan.slews, plan.slews[1:]) if a in plan.open_slews}
+    load_mids = {a: (a + b) / 2 for a, b in zip(plan.loads, plan.loads[1:]) if a in plan.open_loads}
+    # The interpolation error moves slowly across the other axis, and probes were half the cost
+    probe_loads, probe_slews = sampled(plan.loads), sampled(plan.slews)
+    plan.pending = (slew_mids, load_mids, probe_slews, probe_loads)
+    return all_points(plan, slew_mids.values(), probe_loads) | all_points(plan, probe_slews, load_mids.values())
+
+
 def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
-    """Bisect grid intervals where linear interpolation misses the simulated midpoint."""
+    """Bisect grid intervals where linear interpolation misses the simulated midpoint.
+
+    After the last round the intervals it split are probed once more, and an arc that still misses the arcs
+    bound there fails by name.
+    """
     notes = []
     for round_number in range(REFINE_ROUNDS):
-        probes = {}
-        for cell in cells:
-            for plan in cell.arcs:
-                slew_mids = {a: (a + b) / 2 for a, b in zip(plan.slews, plan.slews[1:]) if a in plan.open_slews}
-                load_mids = {a: (a + b) / 2 for a, b in zip(plan.loads, plan.loads[1:]) if a in plan.open_loads}
-                # Each axis is probed at every other point of the other one, and at its last, because
-                # the interpolation error moves slowly across the other axis and probes were half the cost.
-                probe_loads, probe_slews = sampled(plan.loads), sampled(plan.slews)
-                points = (all_points(plan, slew_mids.values(), probe_loads)
-                          | all_points(plan, probe_slews, load_mids.values()))
-                probes[id(plan)] = points
-                plan.pending = (slew_mids, load_mids, probe_slews, probe_loads)
+        probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
         if not any(probes.values()):
-            break
+            return notes
         simulate_points(cells, probes, build, f"probe{round_number}", workers, effort)
         fill = {}
         for cell in cells:
@@ -542,38 +603,79 @@ def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> 
                     notes.append(f"{cell.setting.cell} {plan.arc.key} round {round_number + 1}: "
                                  f"+{len(new_slews)} slews, +{len(new_loads)} loads")
         simulate_points(cells, fill, build, f"fill{round_number}", workers, effort)
+
+    # Last check
+    probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
+    simulate_points(cells, probes, build, "last", workers, effort)
+    failures = []
+    for cell in cells:
+        for plan in cell.arcs:
+            slew_mids, load_mids, probe_slews, probe_loads = plan.pending
+            found = [interval_miss(plan, "slew", low, mid, probe_loads, ARC_FRACTION, ARC_ABSOLUTE)
+                     for low, mid in slew_mids.items()]
+            found += [interval_miss(plan, "load", low, mid, probe_slews, ARC_FRACTION, ARC_ABSOLUTE)
+                      for low, mid in load_mids.items()]
+            found = [miss for miss in found if miss is not None]
+            if found:
+                worst = max(found, key=lambda miss: miss.excess)
+                failures.append(f"{cell.setting.cell} {plan.arc.key} {worst.text}")
+    if failures:
+        raise CharacterisationError(f"refinement ended with intervals that miss {100 * ARC_FRACTION:g} percent or "
+                                    f"{1000 * ARC_ABSOLUTE:g} ps: {'; '.join(failures)}, after {REFINE_ROUNDS} "
+                                    f"rounds")
     return notes
 
 
-def misses(plan: ArcPlan, place, others: list[float], probes: list[float]) -> bool:
-    """True where linear interpolation across one interval misses its middle anywhere along the other axis.
+@dataclass(frozen=True)
+class Miss:
+    excess: float            # error over its bound, above 1
+    text: str
+
+
+def worst_miss(plan: ArcPlan, place, others: list[float], probes: list[float], fraction: float,
+               absolute: float) -> Miss | None:
+    """The largest miss of linear interpolation across one interval, anywhere along the other axis.
 
     place(other, end) gives the (slew, load) of the interval's low, high or middle point at one point of the
     other axis, and probes are the points of the other axis where the middle was simulated.
     """
     positions = [k for k, other in enumerate(others) if other in probes]
+    worst = None
     for edge in ("rise", "fall"):
-        for name in ("delay", "transition"):
+        for name, table in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
             guesses, measured = [], []
             for other in others:
-                low, high = (getattr(worst_at(plan, edge, *place(other, end)), name) for end in ("low", "high"))
+                low, high = (getattr(written_at(plan, edge, *place(other, end)), name) for end in ("low", "high"))
                 guesses.append((low + high) / 2)
                 if other in probes:
-                    measured.append(guesses[-1] - getattr(worst_at(plan, edge, *place(other, "middle")), name))
+                    measured.append(guesses[-1] - getattr(written_at(plan, edge, *place(other, "middle")), name))
             # The error moves slowly across the other axis, so between probes it is interpolated. The bound
             # does not: where the value passes through zero it falls to the absolute floor, so every point of
             # the other axis and every sign change between two of them is held to its own bound.
             errors = np.interp(np.arange(len(others)), positions, measured)
             values = np.asarray(guesses) - errors
-            if any(grid.exceeds(v + e, v, REFINE_FRACTION, REFINE_ABSOLUTE) for v, e in zip(values, errors)):
-                return True
+            checks = [(float(e), float(v), others[k]) for k, (v, e) in enumerate(zip(values, errors))]
             for k in range(len(others) - 1):
                 a, b = values[k], values[k + 1]
                 if a * b < 0:
-                    error = errors[k] + a / (a - b) * (errors[k + 1] - errors[k])
-                    if grid.exceeds(error, 0.0, REFINE_FRACTION, REFINE_ABSOLUTE):
-                        return True
-    return False
+                    checks.append((float(errors[k] + a / (a - b) * (errors[k + 1] - errors[k])), 0.0,
+                                   (others[k] + others[k + 1]) / 2))
+            for error, value, other in checks:
+                excess = abs(error) / max(fraction * abs(value), absolute)
+                if excess > 1 and (worst is None or excess > worst.excess):
+                    slew, load = place(other, "middle")
+                    worst = Miss(excess, f"{table} misses {1000 * error:+.2f} ps ({excess:.2f} times its bound) at "
+                                         f"{slew:.6g} ns, {load:.6g} pF")
+    return worst
+
+
+def interval_miss(plan: ArcPlan, axis: str, low: float, mid: float, probes: list[float], fraction: float,
+                  absolute: float) -> Miss | None:
+    values = plan.slews if axis == "slew" else plan.loads
+    ends = {"low": low, "high": values[values.index(low) + 1], "middle": mid}
+    if axis == "slew":
+        return worst_miss(plan, lambda load, end: (ends[end], load), plan.loads, probes, fraction, absolute)
+    return worst_miss(plan, lambda slew, end: (slew, ends[end]), plan.slews, probes, fraction, absolute)
 
 
 def sampled(axis: list[float]) -> list[float]:
@@ -582,15 +684,11 @@ def sampled(axis: list[float]) -> list[float]:
 
 
 def slew_split(plan: ArcPlan, low: float, mid: float, loads: list[float]) -> bool:
-    high = plan.slews[plan.slews.index(low) + 1]
-    ends = {"low": low, "high": high, "middle": mid}
-    return misses(plan, lambda load, end: (ends[end], load), plan.loads, loads)
+    return interval_miss(plan, "slew", low, mid, loads, REFINE_FRACTION, REFINE_ABSOLUTE) is not None
 
 
 def load_split(plan: ArcPlan, low: float, mid: float, slews: list[float]) -> bool:
-    high = plan.loads[plan.loads.index(low) + 1]
-    ends = {"low": low, "high": high, "middle": mid}
-    return misses(plan, lambda slew, end: (slew, ends[end]), plan.slews, slews)
+    return interval_miss(plan, "load", low, mid, slews, REFINE_FRACTION, REFINE_ABSOLUTE) is not None
 
 
 def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:
@@ -616,18 +714,24 @@ def tables(cell: CellPlan) -> dict:
         entry = {"related": plan.arc.related, "output": plan.arc.output, "sense": plan.arc.sense,
                  "slews": plan.slews, "loads": plan.loads, "tables": {}, "currents": {}, "worst_state": {},
                  "worst_input_edge": {}, "power": {}}
+        entry["transition_state"], entry["transition_input_edge"], entry["carried"] = {}, {}, {}
         for edge in ("rise", "fall"):
-            rows = [[worst_at(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
-            entry["tables"][f"cell_{edge}"] = [[r.delay for r in row] for row in rows]
-            entry["tables"][f"{edge}_transition"] = [[r.transition for r in row] for row in rows]
-            entry["currents"][edge] = [[{"reference_time": r.reference_time, "times": r.times,
-                                         "values": r.currents} for r in row] for row in rows]
-            entry["worst_state"][edge] = [[dict(plan.arc.candidates[r.candidate].side) for r in row] for row in rows]
-            entry["worst_input_edge"][edge] = [[plan.arc.candidates[r.candidate].input_edge for r in row]
-                                               for row in rows]
-            if any(r.energy is None for row in rows for r in row):
+            rows = [[written_at(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
+            entry["tables"][f"cell_{edge}"] = [[w.delay for w in row] for row in rows]
+            entry["tables"][f"{edge}_transition"] = [[w.transition for w in row] for row in rows]
+            entry["currents"][edge] = [[{"reference_time": w.reference_time, "times": w.times,
+                                         "values": w.currents} for w in row] for row in rows]
+            for key, edge_key, pick in (("worst_state", "worst_input_edge", "delay_state"),
+                                        ("transition_state", "transition_input_edge", "transition_state")):
+                picked = [[plan.arc.candidates[getattr(w, pick)] for w in row] for row in rows]
+                entry[key][edge] = [[dict(c.side) for c in row] for row in picked]
+                entry[edge_key][edge] = [[c.input_edge for c in row] for row in picked]
+            entry["carried"][edge] = [{"side": dict(plan.arc.candidates[k].side),
+                                       "input_edge": plan.arc.candidates[k].input_edge}
+                                      for k in plan.states() if plan.arc.candidates[k].output_edge == edge]
+            if any(w.energy is None for row in rows for w in row):
                 raise CharacterisationError(f"{cell.setting.cell} {plan.arc.key}: a {edge} point has no energy")
-            entry["power"][edge] = [[r.energy for r in row] for row in rows]
+            entry["power"][edge] = [[w.energy for w in row] for row in rows]
 
         # Receivers by input edge
         # Each point takes the slowest cause of either output edge, and its state and output edge are stored

@@ -392,7 +392,10 @@ def simulate(job: characterise.Job, runs: list) -> dict[tuple, Figures]:
 
 
 def slowest_reference(point: Point, reference: dict) -> tuple[tuple, Figures]:
-    """The reference of the slowest of a point's states, which is what its written table carries."""
+    """The state of the largest delay among a point's states, and the largest delay and slew of them all.
+
+    The written tables take each figure at its largest over the carried states, so the reference does too.
+    """
     found = {state: reference[(point, state)] for state in point.states if (point, state) in reference}
     if not point.states or len(found) != len(point.states):
         raise PrimaError(f"{describe(point)}: ngspice ran {len(found)} of its {len(point.states)} side states")
@@ -400,7 +403,10 @@ def slowest_reference(point: Point, reference: dict) -> tuple[tuple, Figures]:
         state = states_module.slowest(found)
     except states_module.StateError as error:
         raise PrimaError(f"{describe(point)}: {error}") from error
-    return state, found[state]
+    slews = [value.slew for value in found.values()]
+    if not all(math.isfinite(slew) for slew in slews):
+        raise PrimaError(f"{describe(point)}: a side state has a slew of {slews}")
+    return state, Figures(found[state].delay, max(slews))
 
 
 # OWN INTEGRAL

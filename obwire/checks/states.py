@@ -24,6 +24,7 @@ class ArcStates:
     rows: dict               # output edge -> rows by slew of states, each ((pin, level), ...) sorted by pin
     inputs: dict = None      # output edge -> rows by slew of the input edge of each state
     receivers: dict = None   # input edge -> rows by slew of (state, output edge) that each receiver came from
+    carried: dict = None     # output edge -> every (state, input edge) whose figures the tables took the largest of
 
     @property
     def place(self) -> str:
@@ -44,9 +45,15 @@ class ArcStates:
         return self.distinct(slew, load, lambda i, j: self.rows[edge][i][j])
 
     def causes(self, edge: str, slew: float, load: float) -> tuple:
-        """The distinct (state, input edge) causes at the grid points a lookup of an output edge weights."""
+        """The (state, input edge) causes that a lookup of an output edge stands for.
+
+        Tables that store their carried causes took every figure at its largest over all of them, so each is
+        a cause everywhere. Older tables give the causes at the grid points the lookup weights.
+        """
         if edge not in self.rows or not self.inputs or edge not in self.inputs:
             raise StateError(f"{self.place}: no stored causes for the {edge} edge")
+        if self.carried is not None:
+            return self.carried[edge]
         return self.distinct(slew, load, lambda i, j: (self.rows[edge][i][j], self.inputs[edge][i][j]))
 
     def receiver_causes(self, input_edge: str, slew: float, load: float) -> tuple:
@@ -207,7 +214,39 @@ def arc_states(arc, where: str, inputs: list[str], functions: dict) -> ArcStates
                                  f"does not give")
         inputs[edge] = derived
     return ArcStates(related, output, slews, loads, rows, inputs, receiver_states(arc, where, related, sides, tree,
-                                                                                  rows, slews, loads))
+                                                                                  rows, slews, loads),
+                     carried_causes(arc, where, related, sides, tree, rows, inputs))
+
+
+def carried_causes(arc: dict, where: str, related: str, sides: list[str], tree, rows: dict, inputs: dict) -> dict:
+    """The causes of each output edge that the tables took their figures from, which must hold every stored one."""
+    stored = arc.get("carried")
+    if stored is None:
+        return None
+    if not isinstance(stored, dict) or set(stored) != set(EDGES):
+        raise StateError(f"{where}: carried must hold the rise and fall edges")
+    found = {}
+    for edge in EDGES:
+        label = f"{where} carried {edge}"
+        if not isinstance(stored[edge], list) or not stored[edge]:
+            raise StateError(f"{label}: no causes")
+        causes = []
+        for entry in stored[edge]:
+            if not isinstance(entry, dict) or set(entry) != {"side", "input_edge"}:
+                raise StateError(f"{label}: entry {entry!r} must hold side and input_edge")
+            held = state(entry["side"], label, related, sides, tree)
+            if edge_through(tree, related, held, entry["input_edge"]) != edge:
+                raise StateError(f"{label}: state {text(held)} with {related} on its {entry['input_edge']} edge does "
+                                 f"not give a {edge} output")
+            if (held, entry["input_edge"]) not in causes:
+                causes.append((held, entry["input_edge"]))
+        missing = {cause for row_states, row_inputs in zip(rows[edge], inputs[edge])
+                   for cause in zip(row_states, row_inputs)} - set(causes)
+        if missing:
+            raise StateError(f"{label}: the delay table took {', '.join(text(s) for s, _ in sorted(missing))}, which "
+                             f"is not carried")
+        found[edge] = tuple(causes)
+    return found
 
 
 def receiver_states(arc: dict, where: str, related: str, sides: list[str], tree, rows: dict, slews, loads) -> dict:

@@ -172,7 +172,8 @@ def written_figures(points: list[Point], library: Path) -> dict[Point, tuple[str
 
 def simulate(points: list[Point], edges: dict[Point, str], build: Path, workers: int,
              kit_name: str = kit_module.KIT_NAME) -> dict[Point, Figures]:
-    """Fresh ngspice of the kit netlist at each point, with the characteriser's deck, reducer and worst state."""
+    """Fresh ngspice of the kit netlist at each point in every sensitising state, with the characteriser's deck
+    and reducer."""
     session.ngspice()
     kit = kit_module.open_kit(kit_name)
     corner = find_corner(CORNER)
@@ -201,10 +202,11 @@ def simulate(points: list[Point], edges: dict[Point, str], build: Path, workers:
     for arc_plan, results in zip(owners, characterise.run_jobs(jobs, workers, "unseen")):
         for result in results:
             arc_plan.results[(result.candidate, result.slew, result.load)] = result
+    # Every sensitising state ran, and each figure is its largest over them, as the written tables take it
     figures = {}
     for point in points:
-        worst = characterise.worst_at(arcs[point], edges[point], point.slew, point.load)
-        figures[point] = Figures(worst.delay, worst.transition)
+        written = characterise.written_at(arcs[point], edges[point], point.slew, point.load)
+        figures[point] = Figures(written.delay, written.transition)
     return figures
 
 

@@ -297,7 +297,8 @@ def cut_tables(data: dict, slew_indexes: list[int], load_indexes: list[int]) -> 
             receivers={edge: {key: rows(table) for key, table in pair.items()} for edge, pair in arc["receivers"].items()},
             worst_state={edge: rows(table) for edge, table in arc["worst_state"].items()},
             **{key: {edge: rows(table) for edge, table in arc[key].items()}
-               for key in ("worst_input_edge", "receiver_state") if key in arc}))
+               for key in ("worst_input_edge", "receiver_state", "transition_state", "transition_input_edge")
+               if key in arc}))
     return cut
 
 

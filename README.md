@@ -59,14 +59,19 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into a nor3_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
+| `.venv/bin/python bench/centres.py CELL ...` | every sensitising state at the centre of every grid cell of the arcs that carry several, against the stored tables (`reports/core.md`, not a test) |
 | `make signoff` | `signoff run signoff/obwire.toml` |
 | `make release` | every cell that the cell table marks `library`, characterised at tt one cell at a time, then the wires, `obwire check all` and `signoff run signoff/release.toml`, with the report `reports/release.md` |
 
 ### Side states
 
-A cell such as a21oi_2 has arcs that several side states sensitise, and its stored tables record at each grid point the state whose delay is the slowest (`worst_state`). `obwire check prima` and `obwire check receivers` hold the side inputs of their ngspice references in the state that the stored tables carry at the grid points around each compared point. Where those points carry more than one state, every one of them is simulated and the slowest by delay is the reference, as at a grid point. The receiver tables of an input edge are taken at each point from the slowest state of either output edge, and the stored tables record that state and its output edge (`receiver_state`), which `obwire check receivers` drives and times. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+A cell such as mux2_1 has arcs that several side states sensitise (A1 to X with A0 at either level), and each arc is written as one timing group with no `when`. For each output edge the characteriser carries every state that has the largest delay or the largest slew of that edge, or the largest delay of its input edge, at one point of the shipped grid or more, and simulates every carried state at every point of the refined grid. At each point the delay table holds the largest delay of the carried states, the transition table their largest slew and the power table their largest internal energy. Each table is then continuous where two states cross, and refinement splits the kink like any other bend. Because every figure is the largest of its states, the tables serve max (setup) analysis, and no table for min or hold analysis is written. Where one state has both the largest delay and the largest slew, the point is exactly that state's run. The current vector is that of the state with the largest slew, moved later by the delay it lacks, so it gives the written delay and transition with its own charge. The stored tables record at each point the state of the largest delay (`worst_state`) and of the largest slew (`transition_state`), and for each output edge the carried causes (`carried`).
 
-mux2_1's S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge has two causes, one on each input edge of S. At every point each output edge takes the slowest cause, with that cause's delay, slew, current vector and energy, and `worst_input_edge` records its input edge. The kit's Liberty writes the same arc as a positive_unate and a negative_unate group with no `when`, and the characteriser takes these two together as one non-unate arc. `obwire check prima` times each output edge of S from both input edges, and because OpenSTA passes only the edges that its tied levels let through, each pair of edges is timed under a tie-off that gives it. The ngspice reference of a point is the slowest of the causes around it, each run on its own input edge.
+The ngspice reference of `obwire check unseen` and `obwire check prima` is defined the same way. Every sensitising state (check unseen) or every carried cause (check prima) is run at the compared point, and the delay reference is their largest delay and the slew reference their largest slew, each a direct run of one state. The receiver tables of an input edge are taken at each point from the state slowest by delay among its carried causes of either output edge, and the stored tables record that state and its output edge (`receiver_state`), which `obwire check receivers` drives and times. Where that state changes between grid points the receiver tables can step. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+
+Refinement bisects for three rounds, then probes once more every interval that its last round split. An arc whose table misses 5 percent or 2 ps at such a probe fails `obwire lib`, which names the arc, the table, the point and the error.
+
+mux2_1's S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge has two causes, one on each input edge of S, and both are carried where either has the largest delay or slew. `worst_input_edge` records the input edge of the cause with the largest delay. The kit's Liberty writes the same arc as a positive_unate and a negative_unate group with no `when`, and the characteriser takes these two together as one non-unate arc. `obwire check prima` times each output edge of S from both input edges, and because OpenSTA passes only the edges that its tied levels let through, each pair of edges is timed under a tie-off that gives it. Each cause of its ngspice reference is run on its own input edge.
 
 ### Release
 

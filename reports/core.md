@@ -130,7 +130,7 @@ The new vectors move OpenSTA prima by up to 8 ps on nor3_1's slow falls. `obwire
 
 ## mux2_1
 
-mux2_1 is built by `obwire lib` and `make release`, timed by `obwire check prima`, and is in the CI sample (see below). S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge of X has two causes, one on each edge of S. At every point each output edge takes its slowest cause, with that cause's delay, slew, current vector and energy. The kit's Liberty writes the same arc as two groups, one positive_unate and one negative_unate, with no `when`. A0 and A1 to X are positive_unate with two side states each.
+mux2_1 is built by `obwire lib` and `make release`, timed by `obwire check prima`, and is in the CI sample (see below). S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge of X has two causes, one on each edge of S. At every point each output edge takes the largest delay and the largest slew of its carried causes (see "Side states: each figure at its largest" below). The kit's Liberty writes the same arc as two groups, one positive_unate and one negative_unate, with no `when`. A0 and A1 to X are positive_unate with two side states each.
 
 We characterised it alone with `obwire --jobs 3 lib --corner tt --cells mux2_1` at 38c0ebb, on 3 workers of a machine shared with another helper's `make release`. The other five cells were built again at the same commit so that every library carries the stored receiver states (`obwire --jobs 3 lib --corner tt --cells buf_8 nor3_1 inv_1 nand2_1 a21oi_2`, 142 sessions, 17,468 points, 16.1 CPU-minutes, 350 s).
 
@@ -173,7 +173,46 @@ The stored tables now record, for every receiver point, the side state and outpu
 Open points:
 - nand2_1 is marked `lumped`, and `obwire check prima` times it whenever its library is written, but its rows were never listed. The run above gave open CCS misses on all four of its pins and edges (worst delay -1032 ps on A rising at 7.41 ns, 10 fF).
 - `obwire check sta` still holds one side state per deck and was not run on mux2_1.
-- The off-grid points of `obwire check unseen` cover buf_8 and nor3_1 only.
+- The off-grid points of `obwire check unseen` covered buf_8 and nor3_1 only. Two points of mux2_1 A1 to X were added with the side-state fix below.
+
+## Side states: each figure at its largest
+
+On the tables of c35bd78, each point of an arc with several side states took the state slowest by delay, with its own slew. On mux2_1 A1 to X with X rising, the delays of A0=0 and A0=1 lie within about 1 ps of each other over loads of 5 to 6.4 fF at input slews of 1.3 to 7.4 ns, while their slews differ by 20 to 25 ps. The state slowest by delay changed between the grid loads 5.682 and 6.406 fF, so the written slew jumped there, and bilinear lookup between them belonged to neither state. Elsewhere each state is the slower by up to 17 to 28 ps, so no single state can serve the whole table. The two points that `obwire check unseen` now holds there read, on the libraries of c35bd78:
+
+| Point | Written rise_transition | Largest slew of the states | Error |
+|---|---|---|---|
+| 4.3977 ns, 5.9235 fF | 131.02 ps | 144.65 ps (A0=1) | -13.64 ps (-9.43 percent) |
+| 7.4059 ns, 6.0442 fF | 171.23 ps | 183.64 ps (A0=1) | -12.41 ps (-6.76 percent) |
+
+Each table now takes its own figure at its largest over the carried states, and the vector comes from the state with the largest slew, moved later by the delay it lacks (README, "Side states"). The figures below come from `obwire --jobs 7 run` at 06ea5c1 with the change in the tree, while pytest ran on one other core.
+
+| Figure | Value |
+|---|---|
+| sessions, points | 176, 22230 for the five CI cells, of which 2828 in the last check of refinement |
+| CPU-minutes, wall | 28.5, 315 s on 7 workers (22.1 at edcd39e on 8 cores, shared) |
+| side states carried | mux2_1 A0, A1 and S 4 of 4, a21oi_2 B1 2 of 6 (A1=1 A2=0) |
+| `obwire check unseen` | 4 of 4 points within the bound; the two mux2_1 points -0.19 and -0.27 ps on slew |
+| `obwire check ccs` | PASS, 10352 vectors in 5 libraries |
+| `obwire check receivers` | 147 of 198 probes within the bound, as at 5a5a4ea; the mux2_1 rows moved with the refined S grid |
+
+`bench/centres.py mux2_1 a21oi_2` then ran every sensitising state at the centre of every grid cell of each arc whose tables took several (6 sessions, 3056 points). a21oi_2 carries one state of each edge, so it has none. No centre missed 5 percent or 2 ps:
+
+| Arc | Table | Centres | Worst error | At |
+|---|---|---|---|---|
+| A0 to X | cell_rise | 342 | -1.35 ps (-3.27 percent) | 7.406 ns, 15.06 fF |
+| A0 to X | rise_transition | 342 | +4.00 ps (+0.97 percent) | 7.406 ns, 34.81 fF |
+| A0 to X | cell_fall | 342 | -3.88 ps (-0.77 percent) | 0.8631 ns, 1.871 fF |
+| A0 to X | fall_transition | 342 | +0.70 ps (+0.92 percent) | 0.3744 ns, 8.578 fF |
+| A1 to X | cell_rise | 342 | -1.35 ps (-3.27 percent) | 7.406 ns, 15.06 fF |
+| A1 to X | rise_transition | 342 | +4.00 ps (+0.97 percent) | 7.406 ns, 34.81 fF |
+| A1 to X | cell_fall | 342 | -3.88 ps (-0.77 percent) | 0.8631 ns, 1.871 fF |
+| A1 to X | fall_transition | 342 | +0.64 ps (+0.93 percent) | 0.3744 ns, 7.13 fF |
+| S to X | cell_rise | 80 | -3.87 ps (-1.43 percent) | 0.4665 ns, 0.9124 fF |
+| S to X | rise_transition | 80 | -1.95 ps (-2.17 percent) | 4.586 ns, 2.418 fF |
+| S to X | cell_fall | 80 | -9.13 ps (-1.62 percent) | 1.075 ns, 6.406 fF |
+| S to X | fall_transition | 80 | -1.97 ps (-1.74 percent) | 4.586 ns, 6.406 fF |
+
+The worst slew error is +4.00 ps (+0.97 percent) on A0 and A1 to X rising at 7.406 ns and 34.81 fF, and the worst delay error in ps is -9.13 ps (-1.62 percent) on S to X falling at 1.075 ns and 6.406 fF. Relative to its own bound the largest is A0 and A1 to X rising, -1.35 ps at 7.406 ns and 15.06 fF, 0.68 of 2 ps. A centre probes the middle of both axes at once, and at a kink the largest error of a cell can lie off its centre (design review R3-3).
 
 ## fa_1
 
