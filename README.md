@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of edcd39e on 2 cores (`taskset -c 0,1`, while other characterisation ran on the remaining cores) the whole of `make test` took 1483 s: pytest 131 s, characterisation of the five cells 607 s (20.0 CPU-minutes), and the planted faults of `signoff run` 342 s. On 8 cores, shared with a characterisation on 3 workers, it took 994 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. The cells are characterised from the kit's plain SPICE netlists, which hold no layout parasitics, so placed cells are slower than the written tables. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of edcd39e on 2 cores (`taskset -c 0,1`, while other characterisation ran on the remaining cores) the whole of `make test` took 1483 s: pytest 131 s, characterisation of the five cells 607 s (20.0 CPU-minutes), and the planted faults of `signoff run` 342 s. On 8 cores, shared with a characterisation on 3 workers, it took 994 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -56,7 +56,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in the side state that is the slowest at each probe, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
-| `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into a nor3_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
+| `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into an inv_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
 | `.venv/bin/python -m obwire sample` | rewrites the committed CCS sample in `samples/` and the cut of the stored tables it is written from in `tests/cases/sample/` (`--wire NAME` rewrites a wire's SPEF sample instead) |
 | `.venv/bin/python bench/sessions.py` | the session benchmark of `reports/core.md` (not a test) |
 | `.venv/bin/python bench/centres.py CELL ...` | every sensitising state at the centre of every grid cell of the arcs that carry several, against the stored tables (`reports/core.md`, not a test) |
