@@ -191,9 +191,11 @@ Each table now takes its own figure at its largest over the carried states, and 
 | sessions, points | 176, 22230 for the five CI cells, of which 2828 in the last check of refinement |
 | CPU-minutes, wall | 28.5, 315 s on 7 workers (22.1 at edcd39e on 8 cores, shared) |
 | side states carried | mux2_1 A0, A1 and S 4 of 4, a21oi_2 B1 2 of 6 (A1=1 A2=0) |
+| mux2_1 alone | `obwire --jobs 3 lib --corner tt --cells mux2_1` at 3a4657f, beside a CI run on 8 workers: 46 sessions, 6236 points, 10.3 CPU-minutes, 325 s (42 sessions, 4794 points and 7.3 CPU-minutes at 38c0ebb, when 3 of A0's and A1's 4 states were carried) |
 | `obwire check unseen` | 4 of 4 points within the bound; the two mux2_1 points -0.19 and -0.27 ps on slew |
 | `obwire check ccs` | PASS, 10352 vectors in 5 libraries |
 | `obwire check receivers` | 147 of 198 probes within the bound, as at 5a5a4ea; the mux2_1 rows moved with the refined S grid |
+| `signoff run signoff/obwire.toml` | SIGNOFF PASS, arcs 122 of 122; kit median 9.41 percent over 9132 entries with mux2_1 the furthest at 15.2 percent, against 10.14 and 17.3 percent on the libraries of c35bd78 in its CI run |
 
 `bench/centres.py mux2_1 a21oi_2` then ran every sensitising state at the centre of every grid cell of each arc whose tables took several (6 sessions, 3056 points). a21oi_2 carries one state of each edge, so it has none. No centre missed 5 percent or 2 ps:
 
