@@ -16,6 +16,8 @@ from obwire.text import replace_text
 # Kept for obwire.checks.sta, which imports it under this name.
 DEFAULT_CELLS = cell_table.names("library")
 BUILD = Path("build")
+PENDING_LIST = Path("signoff") / "pending"
+LEFT_OUT_KEY = "arcs"
 
 
 class UsageError(Exception):
@@ -90,7 +92,46 @@ def command_lib(args) -> int:
         print(f"grid: {note}")
     print(f"characterised {len(cells)} cells at {corner.name}: {effort.sessions} sessions, {effort.points} points, "
           f"{cpu_minutes():.1f} CPU-minutes, {time.monotonic() - started:.0f} s on {args.jobs} workers")
-    return command_write(args)
+    written = command_write(args)
+    if written:
+        return written
+    stored = {cell: read_tables(corner, cell, kit.name) for cell in cells}
+    return 1 if left_out_problems(left_out_lines(stored), PENDING_LIST, cells) else 0
+
+
+def left_out_lines(stored: dict) -> list[str]:
+    """One pending line for each arc left out of the written library, giving its worst miss."""
+    from obwire.cells.characterise import ARC_ABSOLUTE, ARC_FRACTION
+
+    lines = []
+    for cell, data in stored.items():
+        for entry in data.get("left_out") or []:
+            lines.append(f"{LEFT_OUT_KEY}:{cell}/{entry['related']}/{entry['output']}  the refined table still misses "
+                         f"{100 * ARC_FRACTION:g} percent or {1000 * ARC_ABSOLUTE:g} ps at the last check of "
+                         f"refinement: {entry['reason']}")
+    return lines
+
+
+def left_out_problems(pending: list[str], listing: Path, cells: list[str]) -> list[str]:
+    """Print the left-out arcs and every way the pending list differs from them.
+
+    Rows of cells outside this run are not judged, so that a run on a few cells does not call the rows of the
+    others stale.
+    """
+    from obwire.checks.prima import listing_errors, stale_reasons
+
+    print(f"arcs left out of the written library ({len(pending)}), each of which must stand on {listing}:")
+    for line in pending:
+        print(f"  {line}")
+    problems = listing_errors(pending, listing, LEFT_OUT_KEY) + stale_reasons(pending, listing, LEFT_OUT_KEY)
+    prefixes = tuple(f"{LEFT_OUT_KEY}:{cell}/" for cell in cells)
+    problems = [problem for problem in problems
+                if problem.startswith(prefixes) or not problem.startswith(f"{LEFT_OUT_KEY}:")]
+    for problem in problems:
+        print(f"pending list: {problem}")
+    if problems:
+        print(f"lib: FAIL, the arcs left out differ from {listing}; the libraries were written without them")
+    return problems
 
 
 def command_write(args) -> int:

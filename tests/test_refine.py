@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from obwire.cells import arcs, characterise, receivers
@@ -107,19 +109,25 @@ def refine_on(monkeypatch, tmp_path, figures):
     setting = characterise.Setting("cell", "tt", "tt", 1.8, 25.0, "", "", {}, 1.0, 1.0 / 0.6)
     ports = arcs.Ports(["A", "X"], ["A"], ["X"])
     cell = characterise.CellPlan(setting, ports, None, {}, [plan], None)
-    return characterise.refine([cell], tmp_path, 1, characterise.Effort()), plan
+    notes, left_out = characterise.refine([cell], tmp_path, 1, characterise.Effort())
+    return notes, left_out, plan, cell
 
 
-def test_refinement_that_ends_on_a_step_past_the_bound_fails_by_name(monkeypatch, tmp_path):
+def test_refinement_that_ends_on_a_step_past_the_bound_leaves_the_arc_out_by_name(monkeypatch, tmp_path):
     # The step stays inside one interval after every round, so its middle misses by half the step, 2.01 ps.
-    with pytest.raises(characterise.CharacterisationError,
-                       match=r"cell A->X rise_transition misses .*\+?-?2\.01 ps.* after 3 rounds"):
-        refine_on(monkeypatch, tmp_path, stepped(0.00402))
+    notes, left_out, plan, cell = refine_on(monkeypatch, tmp_path, stepped(0.00402))
+    assert [missed.text.split(" (")[0] for missed in left_out] == ["cell A->X rise_transition misses -2.01 ps"]
+    assert left_out[0].miss.text.endswith("pF")
+    cell.leakage = types.SimpleNamespace(states=[], cell_power=lambda: 0.0)
+    stored = characterise.tables(cell, left_out)
+    assert stored["left_out"] == [{"related": "A", "output": "X", "reason": left_out[0].miss.text}]
+    assert [(arc["related"], arc["output"]) for arc in stored["arcs"]] == [("A", "X")]
 
 
 def test_refinement_that_ends_on_a_step_within_the_bound_passes(monkeypatch, tmp_path):
-    notes, plan = refine_on(monkeypatch, tmp_path, stepped(0.00398))
+    notes, left_out, plan, cell = refine_on(monkeypatch, tmp_path, stepped(0.00398))
     assert len(plan.loads) > 4 and notes
+    assert left_out == []
 
 
 @pytest.mark.parametrize("misses", [{1.0: 0.003, 5.0: 0.005}, {1.0: 0.005, 5.0: 0.003}], ids=["later", "earlier"])

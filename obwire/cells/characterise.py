@@ -576,17 +576,18 @@ def probe_points(plan: ArcPlan) -> set:
     return all_points(plan, slew_mids.values(), probe_loads) | all_points(plan, probe_slews, load_mids.values())
 
 
-def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
+def refine(cells: list[CellPlan], build: Path, workers: int,
+           effort: Effort) -> tuple[list[str], list["LeftOut"]]:
     """Bisect grid intervals where linear interpolation misses the simulated midpoint.
 
-    After the last round the intervals it split are probed once more, and an arc that still misses the arcs
-    bound there fails by name.
+    After the last round the intervals it split are probed once more, and every arc that still misses the arcs
+    bound there is returned with its worst miss, to be left out of the written library.
     """
     notes = []
     for round_number in range(REFINE_ROUNDS):
         probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
         if not any(probes.values()):
-            return notes
+            return notes, []
         simulate_points(cells, probes, build, f"probe{round_number}", workers, effort)
         fill = {}
         for cell in cells:
@@ -607,7 +608,7 @@ def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> 
     # Last check
     probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
     simulate_points(cells, probes, build, "last", workers, effort)
-    failures = []
+    left_out = []
     for cell in cells:
         for plan in cell.arcs:
             slew_mids, load_mids, probe_slews, probe_loads = plan.pending
@@ -618,18 +619,29 @@ def refine(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> 
             found = [miss for miss in found if miss is not None]
             if found:
                 worst = max(found, key=lambda miss: miss.excess)
-                failures.append(f"{cell.setting.cell} {plan.arc.key} {worst.text}")
-    if failures:
-        raise CharacterisationError(f"refinement ended with intervals that miss {100 * ARC_FRACTION:g} percent or "
-                                    f"{1000 * ARC_ABSOLUTE:g} ps: {'; '.join(failures)}, after {REFINE_ROUNDS} "
-                                    f"rounds")
-    return notes
+                left_out.append(LeftOut(cell.setting.cell, plan.arc.related, plan.arc.output, worst))
+    return notes, left_out
 
 
 @dataclass(frozen=True)
 class Miss:
     excess: float            # error over its bound, above 1
     text: str
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    cell: str
+    related: str
+    output: str
+    miss: Miss
+
+    @property
+    def text(self) -> str:
+        return f"{self.cell} {self.related}->{self.output} {self.miss.text}"
+
+    def entry(self) -> dict:
+        return {"related": self.related, "output": self.output, "reason": self.miss.text}
 
 
 def worst_miss(plan: ArcPlan, place, others: list[float], probes: list[float], fraction: float,
@@ -706,8 +718,12 @@ def pin_capacitance(plan: ArcPlan, vdd: float) -> dict:
     return capacitance
 
 
-def tables(cell: CellPlan) -> dict:
-    """The reduced tables of one cell, as the writer reads them."""
+def tables(cell: CellPlan, left_out: list[LeftOut] = ()) -> dict:
+    """The reduced tables of one cell, as the writer reads them.
+
+    Every arc is stored, and those that missed at the last check of refinement are named under left_out, which
+    the writer leaves out of the Liberty.
+    """
     pins = {}
     arcs = []
     for plan in cell.arcs:
@@ -757,7 +773,8 @@ def tables(cell: CellPlan) -> dict:
                "cell_leakage_power": cell.leakage.cell_power()}
     return {"cell": cell.setting.cell, "corner": cell.setting.corner, "vdd": cell.setting.vdd,
             "functions": cell.functions, "inputs": cell.ports.inputs, "outputs": cell.ports.outputs,
-            "input_capacitance": pins, "arcs": arcs, "leakage": leakage}
+            "input_capacitance": pins, "arcs": arcs, "leakage": leakage,
+            "left_out": [missed.entry() for missed in left_out if missed.cell == cell.setting.cell]}
 
 
 def store(data: dict, path: Path) -> None:
@@ -776,9 +793,11 @@ def characterise(kit, corner, cells: list[str], build: Path, workers: int | None
         plans.append(plan_cell(kit, corner, header, shipped[cell], build, text))
     effort = Effort()
     notes = simulate_grid(plans, build, workers, effort)
-    notes += refine(plans, build, workers, effort)
+    refined, left_out = refine(plans, build, workers, effort)
+    notes += refined
     for cell in plans:
         print(cell.leakage.summary(cell.setting.cell), flush=True)
         origin = provenance.stamp(kit.name, corner.name, simulator)
-        store(dict(tables(cell), provenance=origin), build / "tables" / corner.short / f"{cell.setting.cell}.json")
+        store(dict(tables(cell, left_out), provenance=origin),
+              build / "tables" / corner.short / f"{cell.setting.cell}.json")
     return notes, effort

@@ -190,6 +190,18 @@ def current_vectors(writer: Writer, edge: str, slews, loads, vectors) -> None:
     writer.close()
 
 
+def written_arcs(data: dict) -> list[dict]:
+    """The stored arcs less those left out at the last check of refinement."""
+    stored = {(arc["related"], arc["output"]) for arc in data["arcs"]}
+    left_out = set()
+    for entry in data.get("left_out") or []:
+        key = (entry.get("related"), entry.get("output"))
+        if key not in stored:
+            raise WriteError(f"{data['cell']} leaves out {key[0]}->{key[1]}, which is not a stored arc")
+        left_out.add(key)
+    return [arc for arc in data["arcs"] if (arc["related"], arc["output"]) not in left_out]
+
+
 def cell_lines(writer: Writer, data: dict, shipped: Cell, area: float, templates: dict) -> None:
     writer.open("cell", data["cell"])
     writer.attribute("area", float(area))
@@ -202,7 +214,9 @@ def cell_lines(writer: Writer, data: dict, shipped: Cell, area: float, templates
             if pg.get(key):
                 writer.attribute(key, pg[key], quoted=key != "pg_type")
         writer.close()
-    max_slew = max(s for arc in data["arcs"] for s in arc["slews"])
+    # Limits come from the written arcs, or from every stored arc where none is written
+    written = written_arcs(data)
+    max_slew = max(s for arc in written or data["arcs"] for s in arc["slews"])
     for pin in data["inputs"]:
         capacitance = data["input_capacitance"].get(pin)
         if capacitance is None:
@@ -217,11 +231,12 @@ def cell_lines(writer: Writer, data: dict, shipped: Cell, area: float, templates
         writer.attribute("related_ground_pin", shipped.pins[pin].related_ground_pin, quoted=True)
         writer.close()
     for pin in data["outputs"]:
-        arcs = [arc for arc in data["arcs"] if arc["output"] == pin]
+        arcs = [arc for arc in written if arc["output"] == pin]
+        limits = arcs or [arc for arc in data["arcs"] if arc["output"] == pin]
         writer.open("pin", pin)
         writer.attribute("direction", "output")
         writer.attribute("function", data["functions"][pin], quoted=True)
-        writer.attribute("max_capacitance", float(min(arc["loads"][-1] for arc in arcs)))
+        writer.attribute("max_capacitance", float(min(arc["loads"][-1] for arc in limits)))
         writer.attribute("related_power_pin", shipped.pins[pin].related_power_pin, quoted=True)
         writer.attribute("related_ground_pin", shipped.pins[pin].related_ground_pin, quoted=True)
         for arc in arcs:
@@ -254,9 +269,10 @@ def template_name(slews, loads, templates: dict) -> str:
 
 def liberty_text(data: dict, header: Header, shipped: Cell, area: float) -> str:
     templates = {}
-    for arc in data["arcs"]:
+    written = written_arcs(data)
+    for arc in written:
         template_name(arc["slews"], arc["loads"], templates)
-    slews = sorted({s for arc in data["arcs"] for s in arc["slews"]})
+    slews = sorted({s for arc in written or data["arcs"] for s in arc["slews"]})
     try:
         origin = provenance.checked(data.get("provenance"), f"the tables of {data['cell']}")
     except provenance.ProvenanceError as error:
