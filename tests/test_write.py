@@ -217,7 +217,7 @@ def test_an_arc_of_sum_written_under_cout_is_found(tmp_path, shipped):
     # The writer's pin selection is patched in a copy of its module to write each output's arcs under the
     # other output, so the SUM arcs land under COUT.
     source = Path(write.__file__).read_text()
-    selection = 'arcs = [arc for arc in data["arcs"] if arc["output"] == pin]'
+    selection = 'arcs = [arc for arc in written if arc["output"] == pin]'
     assert source.count(selection) == 1
     planted = types.ModuleType("planted_write")
     exec(compile(source.replace(selection, selection.replace("== pin", "!= pin")), "planted_write", "exec"),
