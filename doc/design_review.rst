@@ -215,23 +215,23 @@ part and the row of ``signoff/pending`` that stands for it.
      - Every side state simulated on every refined point raises the simulated tables from 48 to 74 and
        puts fa_1 alone at 63 to 79 CPU-minutes, past a 60-minute CI on 2 cores.
      - high
-     - Every side state is simulated on the shipped grid. Only the states that have the largest delay
-       or slew of their output edge, or the largest delay of their input edge, at one of its points or
-       more are carried onto the extended axes and into refinement. Each table then takes each figure
+     - Every side state is simulated on the starting grid, the shipped grid with its extended axes.
+       Only the states that have the largest delay or slew of their output edge, or the largest delay
+       of their input edge, at one of its points or more are carried into refinement. Each table then takes each figure
        at its largest over the carried states, so it stays continuous where two states cross, and
        refinement splits the kink like any other bend. An arc with one state for each edge takes its
        whole starting grid at once. CI characterises the cells marked ``ci`` in the cell table.
      - ``tests/test_side_states.py``: the slowest state kept with the two states given in both orders,
        each table taking its own largest figure with the current of the widest state moved to the
-       largest delay (both orders), a state carried for its slew alone, a state slower only past the
-       shipped grid left behind, only carried states simulated past it, a kink between two straight
+       largest delay (both orders), a state carried for its slew alone, a state slower only on the
+       extended axes carried, every state simulated on the starting grid, a kink between two straight
        states split by refinement, and an input that sensitises no output failing by name. A made-up
        cell name fails before any simulation in ``tests/test_cli_guards.py``. ``obwire --jobs 3 lib
        --cells a21oi_2`` at 95ce507 carried 2 of B1's 6 states (A1=1 A2=0) in 5264 points and 4.2
        CPU-minutes, against 8880 points and 6.9 CPU-minutes with every state everywhere, with equal
        tables. ``bench/centres.py`` on the tables of ``obwire --jobs 7 run`` at 06ea5c1 with this
        rule ran every sensitising state at the centre of every grid cell of mux2_1's three arcs, and
-       no table missed (``reports/core.md``). A state that is the largest only between shipped points
+       no table missed (``reports/core.md``). A state that is the largest only between starting points
        is not carried (R3-1), and the pin capacitance is taken over the carried states alone.
    * - DR-27
      - The arc deck's input ramp had corners at its ends only, so a 10 ps input left one time point
@@ -497,8 +497,10 @@ and worked cases by hand without simulating.
        state 30 ps faster at 1.5 ns can overtake near 2.2 ns and is never simulated there.
      - high
      - Choose the carried states on the extended axes too, or carry every sensitising state.
-     - Not built; ``release1:proof:carried_states`` in ``signoff/pending``. ``obwire check unseen``
-       runs every sensitising state at its points.
+     - States are now chosen on the whole starting grid, extended axes included
+       (``tests/test_side_states.py``). A state that is the largest only between its points is still
+       not carried (``release1:proof:carried_states``). ``obwire check unseen`` runs every
+       sensitising state at its points.
    * - R3-2
      - The wire STA reference is not defined for a table whose delay and slew come from two causes.
        On mux2_1 S to X the far arrival d_A + w(s_B) exceeds every real cause by w(s_B) - w(s_A), up

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -262,43 +263,74 @@ def two_state_rows():
     return rows
 
 
-def run_a21oi(tmp_path, monkeypatch, delays, stored=None):
-    """The check on a21oi_2 with ngspice's delays replaced by delays[state]."""
-    asked = []
+def by_state(scales):
+    """A simulate that gives the pin of a probe with several states the written figures scaled by
+    scales[state] = (c1, c2), and every other pin the written figures."""
+    calls = []
 
-    def state_delays(points, build, workers, kit_name):
-        asked.extend(points)
-        return {(point, state): prima.Figures(delays[state], 0.1) for point in points for state in point.states}
+    def simulate(cases, build, workers, kit_name, vdd):
+        calls.append(cases)
+        found = []
+        for case in cases:
+            pins, models = [], []
+            for probe in case.probes:
+                c1, c2 = scales[probe.state] if len(probe.states) > 1 else (1.0, 1.0)
+                pin = receivers.Receiver(probe.table.c1 * c1, probe.table.c2 * c2)
+                pins.append(check.model_crossings(probe.corners, probe.resistance, pin, vdd, case.levels))
+                models.append(check.model_crossings(probe.corners, probe.resistance, probe.table, vdd, case.levels))
+            found.append((pins, models))
+        return found
+    return simulate, calls
 
-    monkeypatch.setattr(check, "state_delays", state_delays)
-    status, calls = run(tmp_path, monkeypatch, text=a21oi_library(), cell=A21OI,
-                        stored=stored if stored is not None else a21oi_arcs(two_state_rows()))
-    return status, calls, asked
+
+def run_states(tmp_path, monkeypatch, scales, **files):
+    simulate, calls = by_state(scales)
+    build, path = prepare(tmp_path, **files)
+    monkeypatch.setattr(check, "simulate", simulate)
+    return check.main([path], build, 1, "a test", listing=tmp_path / "pending"), calls
 
 
-@pytest.mark.parametrize("delays, slowest", [({LOW: 0.31, HIGH: 0.3}, LOW), ({LOW: 0.3, HIGH: 0.31}, HIGH)])
-def test_two_state_probe_is_driven_in_the_slowest_state(tmp_path, monkeypatch, capsys, delays, slowest):
-    status, calls, asked = run_a21oi(tmp_path, monkeypatch, delays)
+@pytest.mark.parametrize("scales", [{LOW: (1.04, 0.9), HIGH: (0.9, 1.04)}, {LOW: (0.9, 1.04), HIGH: (1.04, 0.9)}],
+                         ids=["C1 of LOW", "C1 of HIGH"])
+def test_a_probe_with_two_states_is_driven_in_both_and_takes_each_largest(tmp_path, monkeypatch, capsys, scales):
+    # Either state alone misses by 10 percent on one capacitance; the largest of each meets the written tables.
+    status, calls = run_states(tmp_path, monkeypatch, scales, text=a21oi_library(), cell=A21OI,
+                               stored=a21oi_arcs(two_state_rows()))
     assert status == 0, capsys.readouterr().out
-    assert sorted((point.related, point.input_edge, point.slew) for point in asked) == [("B1", "rise", 1.0)] * 3
-    assert all(point.output_edge == "fall" and point.states == (LOW, HIGH) for point in asked)
-    found = {(case.arc.related, case.arc.edge, probe.slew, probe.load): probe.state
-             for case in calls[0] for probe in case.probes}
-    assert len(found) == 3 * 2 * 9
-    for (related, edge, slew, load), state in found.items():
-        if (related, edge, slew) == ("B1", "rise", 1.0):
-            assert state == slowest
-        elif related == "B1":
-            assert state == LOW
-        else:
-            assert state == ((("A2", 1), ("B1", 0)) if related == "A1" else (("A1", 1), ("B1", 0)))
+    driven = [(case.arc.related, case.arc.edge, probe.slew, probe.load, probe.state)
+              for case in calls[0] for probe in case.probes]
+    both = [item for item in driven if item[:3] == ("B1", "rise", 1.0)]
+    assert len(both) == 2 * 3 and {item[4] for item in both} == {LOW, HIGH}
+    assert len(driven) == 3 * 2 * 9 + 3
     report = (tmp_path / "build" / "reports" / "receivers.md").read_text()
-    assert f"| B1->Y rise | {states.text(slowest)} | 1 |" in report.replace("a21oi_2 ", "")
+    wider = LOW if scales[LOW][1] > 1 else HIGH
+    assert f"| B1->Y rise | {states.text(wider)} | 1 |" in report.replace("a21oi_2 ", "")
+
+
+def test_a_probe_that_misses_in_every_state_still_misses(tmp_path, monkeypatch, capsys):
+    status, _ = run_states(tmp_path, monkeypatch, {LOW: (0.9, 0.9), HIGH: (0.94, 0.9)}, text=a21oi_library(),
+                           cell=A21OI, stored=a21oi_arcs(two_state_rows()))
+    assert status == 1 and "receivers:sky130_fd_sc_hd__a21oi_2/B1/rise misses but is not listed" in \
+        capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["wider second", "wider first"])
+def test_largest_takes_each_capacitance_and_keeps_the_state_of_the_largest_c2(order):
+    arc = side_arc()
+    probe = check.Probe(0.06, 0.06, 0.001, 30.0, (), receivers.Receiver(0.002, 0.002), (LOW, HIGH))
+    rows = [check.Row(arc, replace(probe, state=LOW), 0.05, receivers.Receiver(0.003, 0.001), probe.table),
+            check.Row(arc, replace(probe, state=HIGH), 0.07, receivers.Receiver(0.002, 0.004), probe.table)]
+    found = check.largest([rows[k] for k in order])
+    assert found.pin == receivers.Receiver(0.003, 0.004) and found.pin_slew == 0.07 and found.probe.state == HIGH
+
+
+def test_largest_of_no_rows_fails():
+    with pytest.raises(check.ReceiverCheckError, match="driven in no state"):
+        check.largest([])
 
 
 def test_receivers_without_stored_states_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(check, "simulate", no_simulation)
-    monkeypatch.setattr(check, "state_delays", no_simulation)
     stored = a21oi_arcs(two_state_rows())
     del stored[2]["worst_state"]
     build, path = prepare(tmp_path, text=a21oi_library(), cell=A21OI, stored=stored)
@@ -341,7 +373,7 @@ def test_probe_without_a_state_fails(tmp_path):
     probe = check.Probe(0.06, 0.06, 0.001, 30.0, (), receivers.Receiver(0.002, 0.002))
     case = check.Case(side_arc(), (0.2, 0.5, 0.8), 1.0, (probe,))
     with pytest.raises(check.ReceiverCheckError, match="no side state"):
-        check.choose_states([case], tmp_path, 1, "sky130A")
+        check.driven(case)
 
 
 def test_rows_of_a_cell_not_checked_are_left_as_they_stand(tmp_path, monkeypatch, capsys):
@@ -372,34 +404,26 @@ def test_listed_cell_reads_keys_and_messages():
 
 # NON-UNATE SELECT
 
-@pytest.mark.parametrize("delays, slowest", [({POSITIVE: 0.31, NEGATIVE: 0.3}, POSITIVE),
-                                             ({POSITIVE: 0.3, NEGATIVE: 0.31}, NEGATIVE)])
-def test_a_select_probe_times_each_state_on_the_output_edge_its_receiver_came_from(tmp_path, monkeypatch, capsys,
-                                                                                    delays, slowest):
+@pytest.mark.parametrize("scales", [{POSITIVE: (1.04, 0.9), NEGATIVE: (0.9, 1.04)},
+                                    {POSITIVE: (0.9, 1.04), NEGATIVE: (1.04, 0.9)}], ids=["negative wider", "positive wider"])
+def test_a_select_probe_is_driven_in_each_cause_its_receiver_stands_for(tmp_path, monkeypatch, capsys, scales):
     receiver_rise = uniform(dict(POSITIVE))
     receiver_rise[2] = [dict(NEGATIVE) for _ in LOADS]
-    asked = []
-
-    def state_delays(points, build, workers, kit_name):
-        asked.extend(points)
-        return {(point, state): prima.Figures(delays[state], 0.1) for point in points for state in point.states}
-
-    monkeypatch.setattr(check, "state_delays", state_delays)
-    status, calls = run(tmp_path, monkeypatch, text=mux_library(), cell=MUX, stored=mux_arcs(None, receiver_rise))
+    status, calls = run_states(tmp_path, monkeypatch, scales, text=mux_library(), cell=MUX,
+                               stored=mux_arcs(None, receiver_rise))
     assert status == 0, capsys.readouterr().out
-    assert sorted((point.related, point.input_edge, point.output_edge, point.states) for point in asked) == (
-        [("S", "rise", "fall", (NEGATIVE,))] * 3 + [("S", "rise", "rise", (POSITIVE,))] * 3)
-    found = {(case.arc.related, case.arc.edge, probe.slew): probe.state for case in calls[0] for probe in case.probes}
-    assert found[("S", "rise", 1.0)] == slowest
-    assert found[("S", "rise", 0.255)] == POSITIVE and found[("S", "fall", 1.0)] == POSITIVE
+    found = [(case.arc.edge, probe.slew, probe.state) for case in calls[0] for probe in case.probes
+             if case.arc.related == "S"]
+    assert {state for edge, slew, state in found if (edge, slew) == ("rise", 1.0)} == {POSITIVE, NEGATIVE}
+    assert {state for edge, slew, state in found if (edge, slew) == ("rise", 0.255)} == {POSITIVE}
     report = (tmp_path / "build" / "reports" / "receivers.md").read_text()
-    output = "rise" if slowest == POSITIVE else "fall"
-    assert f"| mux2_1 S->X rise | {states.text(slowest)} (X {output}) | 1 |" in report
+    wider = POSITIVE if scales[POSITIVE][1] > 1 else NEGATIVE
+    output = "rise" if wider == POSITIVE else "fall"
+    assert f"| mux2_1 S->X rise | {states.text(wider)} (X {output}) | 1 |" in report
 
 
 def test_a_select_without_its_receiver_states_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(check, "simulate", no_simulation)
-    monkeypatch.setattr(check, "state_delays", no_simulation)
     stored = mux_arcs()
     del stored[2]["receiver_state"]
     status, _ = run(tmp_path, monkeypatch, text=mux_library(), cell=MUX, stored=stored)

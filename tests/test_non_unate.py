@@ -190,7 +190,10 @@ def test_the_checks_read_each_cause_and_receiver_state_back():
         carried = tuple((c.side, c.input_edge) for c in made.arc.candidates if c.output_edge == edge)
         assert len(carried) == 2 and found.causes(edge, 1.5, 1.5) == carried
         assert {row[0] for row in found.rows[edge]} == {NEGATIVE}
-    assert found.receiver_causes("rise", 1.5, 1.0) == ((NEGATIVE, "fall"),)
+    # The receivers of S rising stand for every carried cause on that input edge, of either output edge
+    rising = tuple((c.side, c.output_edge) for edge in ("rise", "fall") for c in made.arc.candidates
+                   if c.output_edge == edge and c.input_edge == "rise")
+    assert len(rising) == 2 and found.receiver_causes("rise", 1.5, 1.0) == rising
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -210,7 +213,7 @@ def test_garbled_causes_fail(garble, message):
 
 def test_a_non_unate_arc_without_receiver_states_cannot_drive_its_pin():
     arc = stored_select(plan((POSITIVE, NEGATIVE), slower(NEGATIVE)))
-    del arc["receiver_state"]
+    del arc["receiver_state"], arc["carried"]
     found = states.arc_states(arc, "mux", INPUTS, {"X": "(A0&!S) | (A1&S)"})
     with pytest.raises(states.StateError, match="name no state for its rise receiver tables"):
         found.receiver_causes("rise", 1.0, 1.0)

@@ -85,12 +85,13 @@ def test_states_that_cross_on_the_grid_are_both_kept_and_each_point_takes_its_ow
 # EACH FIGURE AT ITS LARGEST
 
 def parted(candidate, slew, load, side):
-    # SLOW has the larger delay and FAST the larger transition, energy, current and receiver.
+    # SLOW has the larger delay and C2, FAST the larger transition, energy, current and C1.
     slow = side == SLOW
     delay, transition, energy = (0.30, 0.10, 5.0) if slow else (0.25, 0.16, 7.0)
     mark = 1.0 if slow else 2.0
+    receiver = receivers.Receiver(1.0, 3.0) if slow else receivers.Receiver(2.0, 2.0)
     return characterise.Result(candidate, slew, load, delay, transition, 0.05, [0.1, 0.2, 0.3],
-                               [0.0, mark, 0.0], mark, receivers.Receiver(mark, mark), energy=energy)
+                               [0.0, mark, 0.0], mark, receiver, energy=energy)
 
 
 def parted_plan(order):
@@ -120,8 +121,11 @@ def test_each_table_takes_its_largest_over_the_states_in_either_order(order):
         assert vector["reference_time"] == pytest.approx(0.05)
         assert {tuple(sorted(c["side"].items())) for c in written["carried"][edge]} == {FAST, SLOW}
 
-    # The receivers keep the state slowest by delay
-    assert written["receivers"]["rise"]["c1"][0][1] == pytest.approx(1.0)
+    # C1 and C2 each at their largest, and the state slowest by delay stored beside them
+    for edge in ("rise", "fall"):
+        assert written["receivers"][edge]["c1"][0][1] == pytest.approx(2.0)
+        assert written["receivers"][edge]["c2"][0][1] == pytest.approx(3.0)
+        assert written["receiver_state"][edge][0][1]["side"] == dict(SLOW)
 
 
 def test_a_state_that_has_only_the_largest_transition_is_carried():
@@ -149,12 +153,13 @@ def cell_with(made):
     return characterise.CellPlan(setting, ports, None, {"Y": "!A1"}, [made], leakage)
 
 
-def test_slowest_state_ignores_points_past_the_shipped_grid():
-    # FAST turns slower only at slew 4, which lies past the shipped grid, so it is not carried.
+def test_a_state_slower_only_on_the_extended_axes_is_carried():
+    # FAST turns slower only at slew 4, past the shipped grid, and is carried all the same.
     def late(side, slew, load):
         return 0.1 + (0.5 if side == FAST and slew > 2.0 else 0.0) + (0.01 if side == SLOW else 0.0)
     made = plan((FAST, SLOW), late, slews=EXTENDED)
-    assert sides(made, characterise.slowest_states(made)) == {(SLOW, "rise"), (SLOW, "fall")}
+    assert sides(made, characterise.slowest_states(made)) == {(side, edge) for side in (FAST, SLOW)
+                                                             for edge in ("rise", "fall")}
 
 
 def test_a_state_not_carried_is_left_out_of_every_pick():
@@ -191,19 +196,18 @@ def cell_of(plans):
     return characterise.CellPlan(setting, ports, None, {}, plans, None)
 
 
-def test_only_the_slowest_states_go_past_the_shipped_grid(monkeypatch, tmp_path):
+def test_every_state_takes_the_starting_grid_and_only_the_slowest_go_on(monkeypatch, tmp_path):
     run_jobs, seen = fake_run(always_slow)
     monkeypatch.setattr(characterise, "run_jobs", run_jobs)
     made = plan((FAST, SLOW), always_slow, slews=EXTENDED, loads=EXTENDED)
     made.results.clear()
     notes = characterise.simulate_grid([cell_of([made])], tmp_path, 1, characterise.Effort())
 
-    (grid_tag, grid_points), (extend_tag, extend_points) = seen
-    assert (grid_tag, extend_tag) == ("grid", "extend")
-    assert len(grid_points) == 4 * len(SHIPPED) ** 2
-    assert {made.arc.candidates[k].side for _, (k, _, _) in extend_points} == {SLOW}
-    assert len(extend_points) == 2 * (len(EXTENDED) ** 2 - len(SHIPPED) ** 2)
-    assert notes == ["cell A1->Y: 2 of 4 side states carried past the shipped grid (A2=0 B1=1 rise; "
+    [(tag, points)] = seen
+    assert tag == "grid" and len(points) == 4 * len(EXTENDED) ** 2
+    assert sides(made, made.kept) == {(SLOW, "rise"), (SLOW, "fall")}
+    assert characterise.all_points(made, EXTENDED, EXTENDED) <= set(made.results)
+    assert notes == ["cell A1->Y: 2 of 4 side states carried into refinement (A2=0 B1=1 rise; "
                      "A2=0 B1=1 fall), dropped: A2=1 B1=0 rise; A2=1 B1=0 fall"]
 
 

@@ -256,9 +256,9 @@ class ArcPlan:
     open_loads: set = field(default_factory=set)
     results: dict = field(default_factory=dict)     # (candidate, slew, load) -> Result
     pending: tuple = ()      # a refine round's midpoints and probe axes, between its probes and its fill
-    shipped_slews: list = field(default_factory=list)    # the shipped grid, where every side state is simulated
+    shipped_slews: list = field(default_factory=list)    # the shipped grid
     shipped_loads: list = field(default_factory=list)
-    kept: list | None = None     # side states carried past the shipped grid, every one until they are chosen
+    kept: list | None = None     # side states carried into refinement, every one until they are chosen
 
     def states(self) -> list[int]:
         return list(range(len(self.arc.candidates))) if self.kept is None else list(self.kept)
@@ -440,11 +440,11 @@ def describe(candidate: arcs_module.Candidate) -> str:
 # SIDE STATES
 
 def slowest_states(plan: ArcPlan) -> list[int]:
-    """Every side state that somewhere on the shipped grid has the largest delay or slew of its output edge, or
+    """Every side state that somewhere on the starting grid has the largest delay or slew of its output edge, or
     the largest delay of its input edge."""
     chosen = set()
-    for slew in plan.shipped_slews:
-        for load in plan.shipped_loads:
+    for slew in plan.slews:
+        for load in plan.loads:
             for edge in ("rise", "fall"):
                 written = written_at(plan, edge, slew, load)
                 chosen.update((written.delay_state, written.transition_state))
@@ -453,19 +453,13 @@ def slowest_states(plan: ArcPlan) -> list[int]:
 
 
 def simulate_grid(cells: list[CellPlan], build: Path, workers: int, effort: Effort) -> list[str]:
-    """Every side state on the shipped grid, then the slowest of them over the rest of the starting grid.
+    """Every side state on the whole starting grid, of which only those that are the largest somewhere go on.
 
-    An arc with one side state for each input edge takes its whole starting grid in the first pass.
+    The starting grid is the shipped one with the extended axes, so a state that overtakes only at slews or
+    loads past the shipped ones is carried too.
     """
-    first = {}
-    for cell in cells:
-        for plan in cell.arcs:
-            if single_state(plan):
-                first[id(plan)] = all_points(plan, plan.slews, plan.loads)
-            else:
-                first[id(plan)] = all_points(plan, plan.shipped_slews, plan.shipped_loads)
-    simulate_points(cells, first, build, "grid", workers, effort)
-
+    simulate_points(cells, {id(p): all_points(p, p.slews, p.loads) for c in cells for p in c.arcs},
+                    build, "grid", workers, effort)
     notes = []
     for cell in cells:
         for plan in cell.arcs:
@@ -473,11 +467,9 @@ def simulate_grid(cells: list[CellPlan], build: Path, workers: int, effort: Effo
             if not single_state(plan):
                 dropped = [describe(c) for k, c in enumerate(plan.arc.candidates) if k not in plan.kept]
                 notes.append(f"{cell.setting.cell} {plan.arc.key}: {len(plan.kept)} of {len(plan.arc.candidates)} "
-                             f"side states carried past the shipped grid "
+                             f"side states carried into refinement "
                              f"({'; '.join(describe(plan.arc.candidates[k]) for k in plan.kept)}), dropped: "
                              f"{'; '.join(dropped) or 'none'}")
-    simulate_points(cells, {id(p): all_points(p, p.slews, p.loads) for c in cells for p in c.arcs},
-                    build, "extend", workers, effort)
     return notes
 
 
@@ -490,7 +482,8 @@ def worst(results: list[Result]) -> Result:
     return max(results, key=lambda r: r.delay)
 
 
-def slowest_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -> Result:
+def carried_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -> list[Result]:
+    """The results of every carried side state whose output or input edge (which) is this edge."""
     found = []
     for k in plan.states():
         candidate = plan.arc.candidates[k]
@@ -500,7 +493,11 @@ def slowest_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -
             raise CharacterisationError(f"{plan.arc.key}: side state {describe(candidate)} was not simulated at "
                                         f"{slew:g} ns, {load:g} pF")
         found.append(plan.results[(k, slew, load)])
-    return worst(found)
+    return found
+
+
+def slowest_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -> Result:
+    return worst(carried_of(plan, which, edge, slew, load))
 
 
 def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Result:
@@ -543,22 +540,9 @@ def envelope(results: list[Result]) -> Written:
                    widest.reference_time, times, list(widest.currents), slowest.candidate, widest.candidate)
 
 
-def carried_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> list[Result]:
-    found = []
-    for k in plan.states():
-        candidate = plan.arc.candidates[k]
-        if candidate.output_edge != output_edge:
-            continue
-        if (k, slew, load) not in plan.results:
-            raise CharacterisationError(f"{plan.arc.key}: side state {describe(candidate)} was not simulated at "
-                                        f"{slew:g} ns, {load:g} pF")
-        found.append(plan.results[(k, slew, load)])
-    return found
-
-
 def written_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Written:
     """The written figures of one output edge at a point of the grid."""
-    return envelope(carried_at(plan, output_edge, slew, load))
+    return envelope(carried_of(plan, "output_edge", output_edge, slew, load))
 
 
 def worst_input(plan: ArcPlan, input_edge: str, slew: float, load: float) -> Result:
@@ -750,16 +734,18 @@ def tables(cell: CellPlan, left_out: list[LeftOut] = ()) -> dict:
             entry["power"][edge] = [[w.energy for w in row] for row in rows]
 
         # Receivers by input edge
-        # Each point takes the slowest cause of either output edge, and its state and output edge are stored
-        # beside it, because on a non-unate arc the input edge does not give the output edge.
+        # C1 and C2 are each the largest over the carried causes of the input edge, of either output edge.
+        # The cause slowest by delay is stored beside them with its output edge, because on a non-unate arc
+        # the input edge does not give the output edge.
         entry["receivers"], entry["receiver_state"] = {}, {}
         for edge in ("rise", "fall"):
-            picked = [[worst_input(plan, edge, s, l) for l in plan.loads] for s in plan.slews]
-            if any(r.receiver is None for row in picked for r in row):
+            causes = [[carried_of(plan, "input_edge", edge, s, l) for l in plan.loads] for s in plan.slews]
+            if any(r.receiver is None for row in causes for found in row for r in found):
                 raise CharacterisationError(f"{cell.setting.cell} {plan.arc.key}: "
                                             f"a {edge} input point has no receiver")
-            entry["receivers"][edge] = {"c1": [[r.receiver.c1 for r in row] for row in picked],
-                                        "c2": [[r.receiver.c2 for r in row] for row in picked]}
+            entry["receivers"][edge] = {name: [[max(getattr(r.receiver, name) for r in found) for found in row]
+                                               for row in causes] for name in ("c1", "c2")}
+            picked = [[worst(found) for found in row] for row in causes]
             entry["receiver_state"][edge] = [[{"side": dict(plan.arc.candidates[r.candidate].side),
                                                "output_edge": plan.arc.candidates[r.candidate].output_edge}
                                               for r in row] for row in picked]

@@ -10,7 +10,6 @@ from obwire import kit as kit_module
 from obwire import measure, tasks
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid, receivers
-from obwire.checks import prima
 from obwire.checks import states as states_module
 from obwire.checks.prima import listing_errors, stale_reasons
 from obwire.corners import corner as find_corner
@@ -417,72 +416,33 @@ def with_states(arc: Arc, probes_list: list[Probe], stored: dict) -> list[Probe]
     return found
 
 
-def delay_points(arc: Arc, probe: Probe) -> list[prima.Point]:
-    """One delay point for each output edge that the probe's states give, holding those states."""
-    points = []
-    for edge in dict.fromkeys(probe.outputs):
-        states = tuple(state for state, output in zip(probe.states, probe.outputs) if output == edge)
-        points.append(prima.Point(arc.cell, arc.related, arc.output, arc.edge, edge, probe.slew, probe.load,
-                                  states=states))
-    return points
+def driven(case) -> "Case":
+    """The case with each probe once for every state its pin is driven in, in the order the states are stored.
 
-
-def state_delays(points: list[prima.Point], build: Path, workers: int, kit_name: str) -> dict:
-    """ngspice delay and slew of every state of every point, on the characteriser's arc deck."""
-    folder = build / "runs" / find_corner(CORNER).short / "receivers" / "states"
-    plans = cell_plans(sorted({point.cell for point in points}), folder, kit_name)
-    jobs = []
-    for cell, related, output in dict.fromkeys((point.cell, point.related, point.output) for point in points):
-        plan = plans[cell]
-        matches = [p for p in plan.arcs if (p.arc.related, p.arc.output) == (related, output)]
-        if len(matches) != 1:
-            raise ReceiverCheckError(f"{cell} {related}->{output}: the kit netlist has {len(matches)} such arcs")
-        runs = [(point, state) for point in points
-                if (point.cell, point.related, point.output) == (cell, related, output) for state in point.states]
-        jobs.append(prima.delay_job(plan.setting, plan.ports, matches[0].arc.sense, matches[0].settle, runs,
-                                    folder / f"{cell}_{related}_{output}", min(matches[0].shipped_loads)))
-    figures = {}
-    for found in tasks.map_threads(lambda pair: prima.simulate(*pair), jobs, workers, "receivers states", "sessions"):
-        figures.update(found)
-    return figures
-
-
-def choose_states(cases: list, build: Path, workers: int, kit_name: str) -> list:
-    """Each probe with the one state its pin is driven in.
-
-    Where the stored tables carry several states around a probe, the characteriser took each grid point's
-    receiver from the slowest, so the pin is driven in the slowest of them by delay at the probe's slew and load.
-    Each state is timed on the output edge it gave, so on a non-unate arc one probe can time both.
+    The receiver tables took each of C1 and C2 at its largest over the stored causes, so the pin is driven in
+    every one of them and the reference takes the same largest.
     """
-    points = [point for case in cases for probe in case.probes if len(probe.states) > 1
-              for point in delay_points(case.arc, probe)]
-    try:
-        figures = state_delays(points, build, workers, kit_name) if points else {}
-    except prima.PrimaError as error:
-        raise ReceiverCheckError(str(error)) from error
-    chosen = []
-    for case in cases:
-        probes_list = []
-        for probe in case.probes:
-            if not probe.states:
-                raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: no side state")
-            if len(probe.outputs) != len(probe.states):
-                raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: "
-                                         f"{len(probe.states)} states and {len(probe.outputs)} output edges")
-            state = probe.states[0]
-            if len(probe.states) > 1:
-                found = {}
-                try:
-                    for point in delay_points(case.arc, probe):
-                        state, value = prima.slowest_reference(point, figures)
-                        found[state] = value
-                    state = states_module.slowest(found)
-                except (prima.PrimaError, states_module.StateError) as error:
-                    raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: "
-                                             f"{error}") from error
-            probes_list.append(replace(probe, state=state))
-        chosen.append(replace(case, probes=tuple(probes_list)))
-    return chosen
+    found = []
+    for probe in case.probes:
+        if not probe.states:
+            raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: no side state")
+        if len(probe.outputs) != len(probe.states):
+            raise ReceiverCheckError(f"{case.arc.place} at {probe.slew:g} ns, {probe.load:g} pF: "
+                                     f"{len(probe.states)} states and {len(probe.outputs)} output edges")
+        found += [replace(probe, state=state) for state in dict.fromkeys(probe.states)]
+    return replace(case, probes=tuple(found))
+
+
+def largest(rows: list[Row]) -> Row:
+    """One probe's row over the states it was driven in: each of C1, C2 and the pin slew at its largest.
+
+    The row keeps the state of the largest C2, which is the figure that misses most often.
+    """
+    if not rows:
+        raise ReceiverCheckError("a probe was driven in no state")
+    top = max(rows, key=lambda row: row.pin.c2)
+    pin = receivers.Receiver(max(row.pin.c1 for row in rows), max(row.pin.c2 for row in rows))
+    return replace(top, pin=pin, pin_slew=max(row.pin_slew for row in rows))
 
 
 # COMPARISON
@@ -531,15 +491,20 @@ def compare(paths: list[Path], build: Path, workers: int, kit_name: str) -> list
             found = probes(arc, corner.vdd, header.thresholds, ratio, derate)
             cases.append(Case(arc, receivers.levels(header.thresholds, arc.edge), derate,
                               tuple(with_states(arc, found, stored))))
-    cases = choose_states(cases, build, workers, kit_name)
+    cases = [driven(case) for case in cases]
 
-    rows = []
+    rows, groups = [], {}
     for case, (pins, models) in zip(cases, simulate(cases, build, workers, kit_name, corner.vdd)):
         for probe, pin, model in zip(case.probes, pins, models):
-            rows.append(Row(case.arc, probe, (pin.second - pin.first) / case.derate,
-                            fitted(probe, pin, corner.vdd, case.levels, case.arc.pin_capacitance),
-                            fitted(probe, model, corner.vdd, case.levels, case.arc.pin_capacitance)))
-    return rows
+            row = Row(case.arc, probe, (pin.second - pin.first) / case.derate,
+                      fitted(probe, pin, corner.vdd, case.levels, case.arc.pin_capacitance),
+                      fitted(probe, model, corner.vdd, case.levels, case.arc.pin_capacitance))
+            key = (case.arc, probe.slew, probe.load)
+            if key not in groups:
+                groups[key] = []
+                rows.append(key)
+            groups[key].append(row)
+    return [largest(groups[key]) for key in rows]
 
 
 # REPORT
@@ -596,9 +561,9 @@ def write_report(rows: list[Row], path: Path, label: str, verdict: str) -> Path:
                f"then the second slew threshold at the pin's own times, C1 holding from the start of the edge. The "
                f"written figures are read at the probe's slew and load, and must match within "
                f"{100 * FRACTION:g} percent or {1000 * FLOOR:g} fF. A second run drives the written C1 and C2 "
-               f"model and must read its own figures back within {100 * MODEL_FRACTION:g} percent. The side inputs "
-               f"hold the state that the stored tables carry at the grid points the lookup weights, and where they "
-               f"carry several, the slowest of them by delay at the probe's slew and load.", ""]
+               f"model and must read its own figures back within {100 * MODEL_FRACTION:g} percent. The pin is "
+               f"driven in every side state whose C1 and C2 the stored tables took the largest of, and its C1 and C2 "
+               f"are each the largest over them; the table names the state of the largest C2.", ""]
     return replace_text(path, "\n".join(heading + table_lines(rows) + ["", verdict]) + "\n")
 
 

@@ -57,7 +57,13 @@ class ArcStates:
         return self.distinct(slew, load, lambda i, j: (self.rows[edge][i][j], self.inputs[edge][i][j]))
 
     def receiver_causes(self, input_edge: str, slew: float, load: float) -> tuple:
-        """The distinct (state, output edge) that the receiver tables of an input edge took around a lookup."""
+        """The (state, output edge) causes whose C1 and C2 the receiver tables of an input edge stand for.
+
+        Tables that store their carried causes took each of C1 and C2 at its largest over every cause of the
+        input edge. Older tables give the states their receiver points took around the lookup.
+        """
+        if self.carried is not None:
+            return tuple((state, edge) for edge in EDGES for state, cause in self.carried[edge] if cause == input_edge)
         if not self.receivers or input_edge not in self.receivers:
             raise StateError(f"{self.place}: the stored tables name no state for its {input_edge} receiver tables")
         return self.distinct(slew, load, lambda i, j: self.receivers[input_edge][i][j])

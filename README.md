@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. The cells are characterised from the kit's plain SPICE netlists, which hold no layout parasitics, so placed cells are slower than the written tables. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried past the shipped grid of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of edcd39e on 2 cores (`taskset -c 0,1`, while other characterisation ran on the remaining cores) the whole of `make test` took 1483 s: pytest 131 s, characterisation of the five cells 607 s (20.0 CPU-minutes), and the planted faults of `signoff run` 342 s. On 8 cores, shared with a characterisation on 3 workers, it took 994 s. At d002284, where every figure of a table is the largest over its carried side states, the CI run on 8 cores took 1331 s (characterisation 326 s, 28.4 CPU-minutes), with a characterisation of mux2_1 on 3 workers beside it for part of the run. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. The cells are characterised from the kit's plain SPICE netlists, which hold no layout parasitics, so placed cells are slower than the written tables. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried into refinement of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of edcd39e on 2 cores (`taskset -c 0,1`, while other characterisation ran on the remaining cores) the whole of `make test` took 1483 s: pytest 131 s, characterisation of the five cells 607 s (20.0 CPU-minutes), and the planted faults of `signoff run` 342 s. On 8 cores, shared with a characterisation on 3 workers, it took 994 s. At d002284, where every figure of a table is the largest over its carried side states, the CI run on 8 cores took 1331 s (characterisation 326 s, 28.4 CPU-minutes), with a characterisation of mux2_1 on 3 workers beside it for part of the run. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 
@@ -65,7 +65,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 
 ### Side states
 
-A cell such as mux2_1 has arcs that several side states sensitise (A1 to X with A0 at either level), and each arc is written as one timing group with no `when`. For each output edge the characteriser carries every state that has the largest delay or the largest slew of that edge, or the largest delay of its input edge, at one point of the shipped grid or more, and simulates every carried state at every point of the refined grid. At each point the delay table holds the largest delay of the carried states, the transition table their largest slew and the power table their largest internal energy. Each table is then continuous where two states cross, and refinement splits the kink like any other bend. Because every figure is the largest of its states, the tables serve max (setup) analysis, and no table for min or hold analysis is written. Where one state has both the largest delay and the largest slew, the point is exactly that state's run. The current vector is that of the state with the largest slew, moved later by the delay it lacks, so it gives the written delay and transition with its own charge. The stored tables record at each point the state of the largest delay (`worst_state`) and of the largest slew (`transition_state`), and for each output edge the carried causes (`carried`).
+A cell such as mux2_1 has arcs that several side states sensitise (A1 to X with A0 at either level), and each arc is written as one timing group with no `when`. Every side state is simulated on the whole starting grid (the shipped grid with its axes extended past the largest slew and load that the STA checks present). For each output edge the states that have the largest delay or the largest slew of that edge, or the largest delay of its input edge, at one point of it or more are carried into refinement, and every carried state is simulated at every point of the refined grid. At each point the delay table holds the largest delay of the carried states, the transition table their largest slew and the power table their largest internal energy. Each table is then continuous where two states cross, and refinement splits the kink like any other bend. Because every figure is the largest of its states, the tables serve max (setup) analysis, and no table for min or hold analysis is written. Where one state has both the largest delay and the largest slew, the point is exactly that state's run. The current vector is that of the state with the largest slew, moved later by the delay it lacks, so it gives the written delay and transition with its own charge. The stored tables record at each point the state of the largest delay (`worst_state`) and of the largest slew (`transition_state`), and for each output edge the carried causes (`carried`).
 
 The ngspice reference of `obwire check unseen` and `obwire check prima` is defined the same way. Every sensitising state (check unseen) or every carried cause (check prima) is run at the compared point, and the delay reference is their largest delay and the slew reference their largest slew, each a direct run of one state. The receiver tables of an input edge are taken at each point from the state slowest by delay among its carried causes of either output edge, and the stored tables record that state and its output edge (`receiver_state`), which `obwire check receivers` drives and times. Where that state changes between grid points the receiver tables can step. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
 
