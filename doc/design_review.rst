@@ -498,7 +498,8 @@ and worked cases by hand without simulating.
      - high
      - Choose the carried states on the extended axes too, or carry every sensitising state.
      - States are now chosen on the whole starting grid, extended axes included
-       (``tests/test_side_states.py``). A state that is the largest only between its points is still
+       (``tests/test_side_states.py``). On a21oi_2 this carries A1=0 A2=1 for B1 falling as well, which
+       the shipped points had dropped. A state that is the largest only between its points is still
        not carried (``release1:proof:carried_states``). ``obwire check unseen`` runs every
        sensitising state at its points.
    * - R3-2
@@ -531,7 +532,11 @@ and worked cases by hand without simulating.
      - medium
      - Take each of C1 and C2 at its largest over the carried causes, with the receiver check's
        reference defined the same way.
-     - Not built; ``release1:proof:receiver_steps``.
+     - Built: C1 and C2 are each the largest over the carried causes of the input edge, and ``obwire
+       check receivers`` drives the pin in every one of them (``tests/test_side_states.py``,
+       ``tests/test_check_receivers.py``, both orders). On the libraries of 56129ac 147 of 198 probes
+       passed, as before; the largest now exposes a21oi_2 B1 falling at 0.2424 ns and 0.5 fF, where the
+       pin in A1=0 A2=1 needs 5.91 fF of C2 against 4.58 fF written (-22.40 percent).
    * - R3-6
      - On fa_1 the largest energy can take SUM's whole event from one state and COUT's share from
        another, so a real event would count more than its cycle.

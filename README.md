@@ -53,7 +53,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 | `make check-pi` | `obwire check pi`: the pi model's moments, and its playback behind the kit's buf_8 and nor3_1 against the full network, within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check spef` | OpenSTA reads each wire's SPEF behind the written buf_8 into inv_1 A with no error or warning, finds the driver annotated and moves its delay |
 | `make check-ccs` | `obwire check ccs`: the charge of every current vector against C_load VDD within 2 percent, and its delay and slew against the written NLDM tables within 5 percent or 2 ps |
-| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in the side state that is the slowest at each probe, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
+| `make check-receivers` | `obwire check receivers`: the kit netlist's input pin, in every side state that the receiver tables stand for with C1 and C2 each taken at its largest over them, and the written C1 and C2, each behind the same ramp and series resistor, compared where the edge is 50 and 80 percent complete; C1 and C2 within 5 percent or 0.1 fF, with the probes that miss held to `signoff/pending` |
 | `make check-unseen` | `obwire check unseen`: fresh ngspice of the kit netlists at the off-grid points of `tests/cases/unseen/points.csv` against bilinear lookup in the written Liberty, delay and transition within 5 percent or 2 ps |
 | `.venv/bin/python -m obwire check prima` | OpenSTA's `prima`, `ccs_ceff` and NLDM calculators on a lumped load against ngspice, within 5 percent or 2 ps |
 | `make check-sta` | `obwire check sta`: OpenSTA's prima, dmp_ceff_elmore and ccs_ceff on each written cell driving the extracted wires into an inv_1 receiver, against ngspice of the kit netlists on the full network; `--all` runs the whole sweep. It is not part of `obwire check all` or CI yet, because rows of it still miss (see `release1:proof:sta` in `signoff/pending` and `doc/opensta.rst`) |
@@ -67,7 +67,7 @@ The stored tables carry their provenance (commit, kit, corner, ngspice version a
 
 A cell such as mux2_1 has arcs that several side states sensitise (A1 to X with A0 at either level), and each arc is written as one timing group with no `when`. Every side state is simulated on the whole starting grid (the shipped grid with its axes extended past the largest slew and load that the STA checks present). For each output edge the states that have the largest delay or the largest slew of that edge, or the largest delay of its input edge, at one point of it or more are carried into refinement, and every carried state is simulated at every point of the refined grid. At each point the delay table holds the largest delay of the carried states, the transition table their largest slew and the power table their largest internal energy. Each table is then continuous where two states cross, and refinement splits the kink like any other bend. Because every figure is the largest of its states, the tables serve max (setup) analysis, and no table for min or hold analysis is written. Where one state has both the largest delay and the largest slew, the point is exactly that state's run. The current vector is that of the state with the largest slew, moved later by the delay it lacks, so it gives the written delay and transition with its own charge. The stored tables record at each point the state of the largest delay (`worst_state`) and of the largest slew (`transition_state`), and for each output edge the carried causes (`carried`).
 
-The ngspice reference of `obwire check unseen` and `obwire check prima` is defined the same way. Every sensitising state (check unseen) or every carried cause (check prima) is run at the compared point, and the delay reference is their largest delay and the slew reference their largest slew, each a direct run of one state. The receiver tables of an input edge are taken at each point from the state slowest by delay among its carried causes of either output edge, and the stored tables record that state and its output edge (`receiver_state`), which `obwire check receivers` drives and times. Where that state changes between grid points the receiver tables can step. The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
+The ngspice reference of `obwire check unseen` and `obwire check prima` is defined the same way. Every sensitising state (check unseen) or every carried cause (check prima) is run at the compared point, and the delay reference is their largest delay and the slew reference their largest slew, each a direct run of one state. The receiver tables of an input edge take C1 and C2 each at its largest over the carried causes of that input edge, of either output edge, and `obwire check receivers` drives the pin in every one of them and takes the same largest. The stored tables also record at each point the cause slowest by delay and its output edge (`receiver_state`). The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
 
 Refinement bisects for three rounds, then probes once more every interval that its last round split. An arc whose table misses 5 percent or 2 ps at such a probe is left out of the written library, with no timing group and no internal power, while its input pin and every other arc of the cell are written. The stored tables keep the arc and name it under `left_out` with its worst miss (the table, the error and the point). `obwire lib` prints one `arcs:` row for each such arc and, after writing the libraries, fails unless `signoff/pending` holds exactly those rows with those figures. Rows of cells outside the run are not judged.
 

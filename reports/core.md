@@ -216,6 +216,10 @@ Each table now takes its own figure at its largest over the carried states, and 
 
 The worst slew error is +4.00 ps (+0.97 percent) on A0 and A1 to X rising at 7.406 ns and 34.81 fF, and the worst delay error in ps is -9.13 ps (-1.62 percent) on S to X falling at 1.075 ns and 6.406 fF. Relative to its own bound the largest is A0 and A1 to X rising, -1.35 ps at 7.406 ns and 15.06 fF, 0.68 of 2 ps. A centre probes the middle of both axes at once, and at a kink the largest error of a cell can lie off its centre (design review R3-3).
 
+### States chosen on the starting grid, and receivers at their largest
+
+Two findings of the review (design review R3-1 and R3-5) were then mended at 56129ac. Every side state is simulated on the whole starting grid, extended axes included, before the carried states are chosen, and C1 and C2 are each the largest over the carried causes of the input edge. `obwire --jobs 6 run` at 56129ac on 6 cores, with no other characterisation running, took 168 sessions, 23418 points and 31.3 CPU-minutes in 383 s. a21oi_2 B1 now carries A1=0 A2=1 for its falling input as well, which raises its rise_transition by up to 6.56 ps (1.3 percent) at 7.97 ns and 0.5 fF against the tables of ba8578b, and leaves every delay as it was. `bench/centres.py a21oi_2 mux2_1` on these tables found no centre past 5 percent or 2 ps: a21oi_2 B1 to Y cell_rise -39.70 ps (-0.92 percent) at 7.406 ns and 176.9 fF, rise_transition +0.61 ps (+1.12 percent) at 0.07047 ns and 1.739 fF, and mux2_1 as in the table above. `obwire check receivers` passed 147 of 198 probes, as before, with mux2_1 A0 and A1 rising at 8 missed probes (worst C2 -23.62 and -23.68 percent) against 9 (-25.33 and -25.38 percent), and a21oi_2 B1 falling now missing C2 by -22.40 percent at 0.2424 ns and 0.5 fF, where the pin in A1=0 A2=1 needs 5.91 fF against 4.58 fF written.
+
 ## fa_1
 
 fa_1 has two outputs. COUT is positive_unate from every input with two side states, and SUM is non_unate from every input with four, so each input edge of SUM has four causes. Every cause is simulated on the shipped 7 by 7 grid, and only the causes that are the slowest somewhere there are carried into extension and refinement. Each arc deck times one output and puts a capacitor on the other, because a floating second output is not a condition the library is ever used in. The kit does not say what its own characterisation hung there, so we take the smallest load of the table (0.5 fF) and the deck says so in a comment. The receiver check's pin runs load the other output the same way.
