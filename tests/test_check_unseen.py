@@ -71,24 +71,23 @@ def test_bound(tmp_path, monkeypatch, capsys, row, figure, reference, passes):
     assert status == (0 if passes else 1)
     assert ("MISS" in out) is not passes
     if not passes:
-        assert f"{KEY} misses but is not listed" in out and "unseen: FAIL" in out
+        assert f"{KEY}  the written table misses" in out and "unseen: FAIL" in out
 
 
-def test_listed_miss_passes_and_must_agree(tmp_path, monkeypatch, capsys):
+def test_a_miss_fails_even_when_it_is_listed(tmp_path, monkeypatch, capsys):
     status, _ = run(tmp_path, monkeypatch, points=HEADER + FAST, delay=lambda table: table + 0.003)
     line = next(line.strip() for line in capsys.readouterr().out.splitlines() if line.strip().startswith(KEY))
     assert "cell_fall -3.00 ps" in line and "at 0.02 ns, 0.0015 pF" in line and status == 1
 
     status, _ = run(tmp_path / "listed", monkeypatch, points=HEADER + FAST, delay=lambda table: table + 0.003,
                     listing=line + "\n")
-    assert status == 0 and "unseen: PASS" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert status == 1 and "unseen: FAIL" in out and "accuracy gate that no row may hold" in out
 
-    status, _ = run(tmp_path / "stale", monkeypatch, points=HEADER + FAST, delay=lambda table: table + 0.004,
-                    listing=line + "\n")
-    assert status == 1 and "is listed with other figures" in capsys.readouterr().out
 
-    status, _ = run(tmp_path / "mended", monkeypatch, points=HEADER + FAST, listing=line + "\n")
-    assert status == 1 and "is listed but no longer misses" in capsys.readouterr().out
+def test_an_unseen_row_on_the_list_fails_though_every_point_passes(tmp_path, monkeypatch, capsys):
+    status, _ = run(tmp_path, monkeypatch, points=HEADER + FAST, listing=f"{KEY}  an old miss\n")
+    assert status == 1 and "accuracy gate that no row may hold" in capsys.readouterr().out
 
 
 def test_missing_pending_list_fails(tmp_path, monkeypatch, capsys):

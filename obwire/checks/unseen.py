@@ -7,7 +7,7 @@ from obwire import kit as kit_module
 from obwire import measure
 from obwire.cells import arcs as arcs_module
 from obwire.cells import characterise, grid
-from obwire.checks.prima import ABSOLUTE, FRACTION, Comparison, cpu_seconds, listing_errors, stale_reasons
+from obwire.checks.prima import ABSOLUTE, FRACTION, Comparison, cpu_seconds
 from obwire.corners import corner as find_corner
 from obwire.liberty import read as liberty_read
 from obwire.spice import raw, session
@@ -253,16 +253,25 @@ def main(build: Path = Path("build"), jobs: int | None = None, kit_name: str = k
     rows = [Row(point, written[point][0], written[point][1], reference[point]) for point in points]
     for row in rows:
         print(f"{row_line(row)}  ({row.point.source})")
+    # An accuracy gate: a miss fails, and no row of the pending list may stand for one
     pending = pending_lines(rows)
-    print(f"unseen misses ({len(pending)}), each of which must stand on {listing}:")
+    print(f"unseen misses ({len(pending)}), each of which fails the check:")
     for line in pending:
         print(f"  {line}")
-    problems = listing_errors(pending, listing, PENDING_KEY) + stale_reasons(pending, listing, PENDING_KEY)
+    problems = listed_rows(Path(listing))
     for problem in problems:
         print(f"pending list: {problem}")
-    passes = not problems
+    passes = not pending and not problems
     within = sum(row.passes for row in rows)
     print(f"unseen: {'PASS' if passes else 'FAIL'}, {within} of {len(rows)} off-grid points within "
-          f"{100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps on delay and transition, {len(pending)} arcs missing "
-          f"{'as listed' if passes else 'against a pending list that differs'}; cpu {cpu_seconds():.1f} s")
+          f"{100 * FRACTION:g} percent or {1000 * ABSOLUTE:g} ps on delay and transition, {len(pending)} arcs "
+          f"missing; cpu {cpu_seconds():.1f} s")
     return 0 if passes else 1
+
+
+def listed_rows(listing: Path) -> list[str]:
+    """Every unseen row of the pending list, each a problem, and a missing list, which cannot be read."""
+    if not listing.is_file():
+        return [f"{listing} is missing"]
+    return [f"{line.split()[0]} stands on the list, but the off-grid points are an accuracy gate that no row "
+            f"may hold" for line in listing.read_text().splitlines() if line.startswith(PENDING_KEY + ":")]
