@@ -517,8 +517,11 @@ and worked cases by hand without simulating.
        halves the error there.
      - medium
      - Find each crossing from the interpolated difference between states and probe there.
-     - Not built; ``release1:proof:kink_probes``. Refinement splits at 2 percent or 0.8 ps, 40 percent of
-       the bound, and ``bench/centres.py`` found no centre of mux2_1 past the bound.
+     - The last check of refinement also probes every point on a grid line where the states of a
+       written figure meet, estimated from the two states' figures at the line's ends
+       (``tests/test_side_states.py``: a kink that misses by 2.50 ps where its middle shows 1.67 ps,
+       in both orders, and one within the bound). A kink inside a grid cell, off its lines, is probed
+       only at the centres by ``bench/centres.py`` (``release1:proof:kink_probes``).
    * - R3-4
      - mux2_1 now carries every state on every arc, which is the plan's every-state cost for it, and
        fa_1 SUM would carry three or four.

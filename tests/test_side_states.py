@@ -261,3 +261,52 @@ def test_every_side_state_of_a21oi_b1_is_a_candidate():
     assert {c.side for c in found["B1"].candidates} == {(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)),
                                                        (("A1", 1), ("A2", 0))}
     assert {c.side for c in found["A1"].candidates} == {(("A2", 1), ("B1", 0))}
+
+
+# THE LAST CHECK AT A CROSSING
+
+def crossed(side, slew, load):
+    # Along the load the two states meet a quarter of the way from 1 to 2 pF, where the kink of their
+    # largest lies 2.5 ps under the straight line between the ends, while the middle shows only 1.67 ps.
+    t = load - 1.0
+    return 0.010 + 0.010 * t if side == FAST else 0.0133333 - 0.0033333 * t
+
+
+def crossing_plan(order, loads):
+    made = plan(order, crossed, slews=[1.0], loads=loads)
+    for (k, slew, load), value in list(made.results.items()):
+        made.results[(k, slew, load)] = characterise.Result(k, slew, load, value.delay, 0.05, 0.0, [0.1], [0.0],
+                                                            1.0, receivers.Receiver(0.5, 0.5), energy=1.0)
+    made.slews, made.loads = [1.0], [1.0, 2.0]
+    return made
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)], ids=["slow second", "slow first"])
+def test_the_last_check_finds_a_kink_that_the_middle_hides(order):
+    made = crossing_plan(order, [1.0, 1.25, 1.5, 2.0])
+    found = characterise.state_crossings(made)
+    assert {(c.edge, c.name) for c in found} == {("rise", "delay"), ("fall", "delay")}
+    assert all(c.share == pytest.approx(0.25, abs=1e-4) and c.point == pytest.approx((1.0, 1.25), abs=1e-4)
+               for c in found)
+    for crossing in found:
+        crossing = characterise.Crossing(crossing.edge, crossing.name, crossing.low, crossing.high, 0.25,
+                                         crossing.states)
+        miss = characterise.crossing_miss(made, crossing, characterise.ARC_FRACTION, characterise.ARC_ABSOLUTE)
+        assert miss is not None and miss.text.startswith(f"cell_{crossing.edge} misses +2.50 ps")
+        assert "where two side states cross at 1 ns, 1.25 pF" in miss.text
+
+    # The middle of the same interval reads within the bound
+    assert characterise.interval_miss(made, "load", 1.0, 1.5, [1.0], characterise.ARC_FRACTION,
+                                      characterise.ARC_ABSOLUTE) is None
+
+
+def test_a_kink_within_the_bound_passes_the_last_check():
+    made = crossing_plan((FAST, SLOW), [1.0, 1.25, 2.0])
+    for (k, slew, load), value in list(made.results.items()):
+        made.results[(k, slew, load)] = characterise.Result(k, slew, load, value.delay * 0.7, 0.05, 0.0, [0.1], [0.0],
+                                                            1.0, receivers.Receiver(0.5, 0.5), energy=1.0)
+    for crossing in characterise.state_crossings(made):
+        crossing = characterise.Crossing(crossing.edge, crossing.name, crossing.low, crossing.high, 0.25,
+                                         crossing.states)
+        assert characterise.crossing_miss(made, crossing, characterise.ARC_FRACTION,
+                                          characterise.ARC_ABSOLUTE) is None

@@ -571,7 +571,7 @@ def refine(cells: list[CellPlan], build: Path, workers: int,
     for round_number in range(REFINE_ROUNDS):
         probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
         if not any(probes.values()):
-            return notes, []
+            break
         simulate_points(cells, probes, build, f"probe{round_number}", workers, effort)
         fill = {}
         for cell in cells:
@@ -590,7 +590,14 @@ def refine(cells: list[CellPlan], build: Path, workers: int,
         simulate_points(cells, fill, build, f"fill{round_number}", workers, effort)
 
     # Last check
-    probes = {id(plan): probe_points(plan) for cell in cells for plan in cell.arcs}
+    # The middles of the intervals the last round split, and every place on a grid line where the state of a
+    # written figure changes, because the kink there can hold twice the error that the middle shows.
+    probes, crossings = {}, {}
+    for cell in cells:
+        for plan in cell.arcs:
+            crossings[id(plan)] = state_crossings(plan)
+            probes[id(plan)] = probe_points(plan) | {(k, slew, load) for crossing in crossings[id(plan)]
+                                                     for k in crossing.states for slew, load in [crossing.point]}
     simulate_points(cells, probes, build, "last", workers, effort)
     left_out = []
     for cell in cells:
@@ -600,6 +607,7 @@ def refine(cells: list[CellPlan], build: Path, workers: int,
                      for low, mid in slew_mids.items()]
             found += [interval_miss(plan, "load", low, mid, probe_slews, ARC_FRACTION, ARC_ABSOLUTE)
                       for low, mid in load_mids.items()]
+            found += [crossing_miss(plan, crossing, ARC_FRACTION, ARC_ABSOLUTE) for crossing in crossings[id(plan)]]
             found = [miss for miss in found if miss is not None]
             if found:
                 worst = max(found, key=lambda miss: miss.excess)
@@ -663,6 +671,57 @@ def worst_miss(plan: ArcPlan, place, others: list[float], probes: list[float], f
                     worst = Miss(excess, f"{table} misses {1000 * error:+.2f} ps ({excess:.2f} times its bound) at "
                                          f"{slew:.6g} ns, {load:.6g} pF")
     return worst
+
+
+@dataclass(frozen=True)
+class Crossing:
+    edge: str
+    name: str                # delay or transition
+    low: tuple               # (slew, load) of the grid line's two ends
+    high: tuple
+    share: float             # of the way from low to high where the two states' figures meet
+    states: tuple            # every carried candidate of the edge, simulated at the point
+
+    @property
+    def point(self) -> tuple:
+        return tuple(a + self.share * (b - a) for a, b in zip(self.low, self.high))
+
+
+def state_crossings(plan: ArcPlan) -> list[Crossing]:
+    """Each grid-line interval whose ends take a written figure from different states, with the point where the
+    straight lines of those two states' figures meet."""
+    found = []
+    lines = [((s, low), (s, high)) for s in plan.slews for low, high in zip(plan.loads, plan.loads[1:])]
+    lines += [((low, l), (high, l)) for l in plan.loads for low, high in zip(plan.slews, plan.slews[1:])]
+    for edge in ("rise", "fall"):
+        states = tuple(k for k in plan.states() if plan.arc.candidates[k].output_edge == edge)
+        if len(states) < 2:
+            continue
+        for low, high in lines:
+            ends = [written_at(plan, edge, *point) for point in (low, high)]
+            for name in ("delay", "transition"):
+                first, second = (getattr(end, f"{name}_state") for end in ends)
+                if first == second:
+                    continue
+                gap = [getattr(plan.results[(first, *point)], name) - getattr(plan.results[(second, *point)], name)
+                       for point in (low, high)]
+                share = gap[0] / (gap[0] - gap[1]) if gap[0] != gap[1] else 0.5
+                found.append(Crossing(edge, name, low, high, min(max(share, 0.0), 1.0), states))
+    return found
+
+
+def crossing_miss(plan: ArcPlan, crossing: Crossing, fraction: float, absolute: float) -> Miss | None:
+    """The written figure, straight along its grid line, against the largest of the states where two meet."""
+    table = f"cell_{crossing.edge}" if crossing.name == "delay" else f"{crossing.edge}_transition"
+    ends = [getattr(written_at(plan, crossing.edge, *point), crossing.name) for point in (crossing.low, crossing.high)]
+    value = ends[0] + crossing.share * (ends[1] - ends[0])
+    reference = getattr(written_at(plan, crossing.edge, *crossing.point), crossing.name)
+    excess = abs(value - reference) / max(fraction * abs(reference), absolute)
+    if excess <= 1:
+        return None
+    slew, load = crossing.point
+    return Miss(excess, f"{table} misses {1000 * (value - reference):+.2f} ps ({excess:.2f} times its bound) where "
+                        f"two side states cross at {slew:.6g} ns, {load:.6g} pF")
 
 
 def interval_miss(plan: ArcPlan, axis: str, low: float, mid: float, probes: list[float], fraction: float,

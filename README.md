@@ -69,7 +69,7 @@ A cell such as mux2_1 has arcs that several side states sensitise (A1 to X with 
 
 The ngspice reference of `obwire check unseen` and `obwire check prima` is defined the same way. Every sensitising state (check unseen) or every carried cause (check prima) is run at the compared point, and the delay reference is their largest delay and the slew reference their largest slew, each a direct run of one state. The receiver tables of an input edge take C1 and C2 each at its largest over the carried causes of that input edge, of either output edge, and `obwire check receivers` drives the pin in every one of them and takes the same largest. The stored tables also record at each point the cause slowest by delay and its output edge (`receiver_state`). The stored tables must be the ones the Liberty was written from (its `revision` and `date` equal their provenance), and a check fails when they are missing, come from another run or lack the state. OpenSTA's netlist ties the side inputs to one sensitising state, because the written arcs have no `when`.
 
-Refinement bisects for three rounds, then probes once more every interval that its last round split. An arc whose table misses 5 percent or 2 ps at such a probe is left out of the written library, with no timing group and no internal power, while its input pin and every other arc of the cell are written. The stored tables keep the arc and name it under `left_out` with its worst miss (the table, the error and the point). `obwire lib` prints one `arcs:` row for each such arc and, after writing the libraries, fails unless `signoff/pending` holds exactly those rows with those figures. Rows of cells outside the run are not judged.
+Refinement bisects for three rounds, then probes once more every interval that its last round split, and every point on a grid line where two carried states of a written figure meet, because the kink there can hold twice the error that the middle of its interval shows. An arc whose table misses 5 percent or 2 ps at such a probe is left out of the written library, with no timing group and no internal power, while its input pin and every other arc of the cell are written. The stored tables keep the arc and name it under `left_out` with its worst miss (the table, the error and the point). `obwire lib` prints one `arcs:` row for each such arc and, after writing the libraries, fails unless `signoff/pending` holds exactly those rows with those figures. Rows of cells outside the run are not judged.
 
 mux2_1's S to X is written as one timing group with `timing_sense : non_unate`. With A0=0 and A1=1 the output follows S, and with A0=1 and A1=0 it is the inverse, so each output edge has two causes, one on each input edge of S, and both are carried where either has the largest delay or slew. `worst_input_edge` records the input edge of the cause with the largest delay. The kit's Liberty writes the same arc as a positive_unate and a negative_unate group with no `when`, and the characteriser takes these two together as one non-unate arc. `obwire check prima` times each output edge of S from both input edges, and because OpenSTA passes only the edges that its tied levels let through, each pair of edges is timed under a tie-off that gives it. Each cause of its ngspice reference is run on its own input edge.
 
