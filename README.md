@@ -11,7 +11,7 @@ make test   # pytest, obwire run, obwire check all, signoff run signoff/obwire.t
 
 `make test` is what `.ci/run` calls. The project runs on Python 3.11 or newer (`python3` on this machine is 3.11); `make` builds `.venv` with it, and `PYTHON=python3.12 make` picks another.
 
-The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. The cells are characterised from the kit's plain SPICE netlists, which hold no layout parasitics, so placed cells are slower than the written tables. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried into refinement of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of edcd39e on 2 cores (`taskset -c 0,1`, while other characterisation ran on the remaining cores) the whole of `make test` took 1483 s: pytest 131 s, characterisation of the five cells 607 s (20.0 CPU-minutes), and the planted faults of `signoff run` 342 s. On 8 cores, shared with a characterisation on 3 workers, it took 994 s. At d002284, where every figure of a table is the largest over its carried side states, the CI run on 8 cores took 1331 s (characterisation 326 s, 28.4 CPU-minutes), with a characterisation of mux2_1 on 3 workers beside it for part of the run. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
+The main job characterises the CI sample of the cell table (buf_8, nor3_1, inv_1, the wires' receiver, a21oi_2, the cell with several side states, and mux2_1, whose S to X is non-unate) at tt and writes `build/lib/tt/CELL.lib`, draws and extracts the 12 wires into `build/spef/WIRE.spef`, and writes their pi models and time constants to `build/reports/reduction.md`. The cells are characterised from the kit's plain SPICE netlists, which hold no layout parasitics, so placed cells are slower than the written tables. It prints a progress line at least every 10 s (sessions done of the total, and points), the grid points that refinement added, the side states carried into refinement of each arc that has several, a summary of sessions, points and CPU-minutes, one line per Liberty and wire written, and the reduction table. In the CI run of cfd0126 on 2 cores (`taskset -c 0,1`, while another CI run used the other six cores) the whole of `make test` took 2091 s: pytest 163 s, characterisation of the five cells 977 s (30.8 CPU-minutes), and the planted faults of `signoff run` 402 s. The run beside it on 6 cores took 1395 s. Between pools, where no session count applies, a line `obwire COMMAND: running, N s` keeps the 10 s pace.
 
 ### Options
 

@@ -218,7 +218,7 @@ The worst slew error is +4.00 ps (+0.97 percent) on A0 and A1 to X rising at 7.4
 
 ### States chosen on the starting grid, and receivers at their largest
 
-Two findings of the review (design review R3-1 and R3-5) were then mended at 56129ac. Every side state is simulated on the whole starting grid, extended axes included, before the carried states are chosen, and C1 and C2 are each the largest over the carried causes of the input edge. `obwire --jobs 6 run` at 56129ac on 6 cores, with no other characterisation running, took 168 sessions, 23418 points and 31.3 CPU-minutes in 383 s. a21oi_2 B1 now carries A1=0 A2=1 for its falling input as well, which raises its rise_transition by up to 6.56 ps (1.3 percent) at 7.97 ns and 0.5 fF against the tables of ba8578b, and leaves every delay as it was. `bench/centres.py a21oi_2 mux2_1` on these tables found no centre past 5 percent or 2 ps: a21oi_2 B1 to Y cell_rise -39.70 ps (-0.92 percent) at 7.406 ns and 176.9 fF, rise_transition +0.61 ps (+1.12 percent) at 0.07047 ns and 1.739 fF, and mux2_1 as in the table above. `obwire check receivers` passed 147 of 198 probes, as before, with mux2_1 A0 and A1 rising at 8 missed probes (worst C2 -23.62 and -23.68 percent) against 9 (-25.33 and -25.38 percent), and a21oi_2 B1 falling now missing C2 by -22.40 percent at 0.2424 ns and 0.5 fF, where the pin in A1=0 A2=1 needs 5.91 fF against 4.58 fF written.
+Two findings of the review (design review R3-1 and R3-5) were then mended at 56129ac. Every side state is simulated on the whole starting grid, extended axes included, before the carried states are chosen, and C1 and C2 are each the largest over the carried causes of the input edge. `obwire --jobs 6 run` at 56129ac on 6 cores, with no other characterisation running, took 168 sessions, 23418 points and 31.3 CPU-minutes in 383 s. a21oi_2 B1 now carries A1=0 A2=1 for its falling input as well, which raises its rise_transition by up to 6.56 ps (1.3 percent) at 7.97 ns and 0.5 fF against the tables of ba8578b, and leaves every delay as it was. `bench/centres.py a21oi_2 mux2_1` on these tables found no centre past 5 percent or 2 ps: a21oi_2 B1 to Y cell_rise -39.70 ps (-0.92 percent) at 7.406 ns and 176.9 fF, rise_transition +0.61 ps (+1.12 percent) at 0.07047 ns and 1.739 fF, and mux2_1 as in the table above. With the crossing probes of the last check added at 44f66bf, `obwire --jobs 6 run` took 170 sessions, 23964 points and 30.2 CPU-minutes in 366 s and left no arc out, and `bench/centres.py --crossings a21oi_2 mux2_1` on its tables ran every sensitising state at 273 points on grid lines where two states meet: none missed, the largest being mux2_1 S to X cell_fall +2.73 ps (+1.28 percent, 0.26 of its bound) at 0.09899 ns and 0.5 fF. `obwire check receivers` passed 147 of 198 probes, as before, with mux2_1 A0 and A1 rising at 8 missed probes (worst C2 -23.62 and -23.68 percent) against 9 (-25.33 and -25.38 percent), and a21oi_2 B1 falling now missing C2 by -22.40 percent at 0.2424 ns and 0.5 fF, where the pin in A1=0 A2=1 needs 5.91 fF against 4.58 fF written.
 
 ## fa_1
 
