@@ -68,8 +68,8 @@ def main() -> None:
                     for load in centres(entry["loads"]):
                         reference = getattr(characterise.written_at(arc_plan, edge, slew, load), figure)
                         value = grid.bilinear(entry["slews"], entry["loads"], entry["tables"][name], slew, load)
-                        bound = max(FRACTION * abs(reference), ABSOLUTE)
-                        rows.append((abs(value - reference) / bound, value - reference, reference, slew, load))
+                        rows.append((grid.excess(value, reference, FRACTION, ABSOLUTE), value - reference, reference,
+                                     slew, load))
                 worst = max(rows)
                 past = sum(row[0] > 1 for row in rows)
                 short = cell.removeprefix(kit_module.LIBRARY + "__")
@@ -120,8 +120,8 @@ def crossings(plans: list, stored: dict, jobs: int, effort) -> None:
             value = lambda k, point: getattr(plan.results[(k, *point)], figure)
             before = value(first, low) - value(second, low)
             after = value(first, high) - value(second, high)
-            share = before / (before - after) if before != after else 0.5
-            point = tuple(a + min(max(share, 0.0), 1.0) * (b - a) for a, b in zip(low, high))
+            share = characterise.meeting_share(before, after)
+            point = tuple(a + share * (b - a) for a, b in zip(low, high))
             places.setdefault(key, []).append((edge, figure, table, change, point))
     wanted = {key: {(k, *point) for edge, _, _, _, point in items for k, c in enumerate(stored[key][3].arc.candidates)
                     if c.output_edge == edge} for key, items in places.items()}
@@ -138,7 +138,7 @@ def crossings(plans: list, stored: dict, jobs: int, effort) -> None:
                     continue
                 reference = getattr(characterise.written_at(plan, edge, *point), figure)
                 value = grid.bilinear(entry["slews"], entry["loads"], entry["tables"][name], *point)
-                rows.append((abs(value - reference) / max(FRACTION * abs(reference), ABSOLUTE), value - reference,
+                rows.append((grid.excess(value, reference, FRACTION, ABSOLUTE), value - reference,
                              reference, *point))
             worst = max(rows)
             short = cell.removeprefix(kit_module.LIBRARY + "__")

@@ -141,3 +141,9 @@ def test_the_last_check_names_the_largest_miss_in_either_order(misses):
     worst = max(misses, key=misses.get)
     assert found.text.startswith("cell_rise misses +5.00 ps (2.50 times its bound)")
     assert found.text.endswith(f"at {worst:g} ns, {MIDDLE:g} pF")
+
+
+@pytest.mark.parametrize("low, high, share", [(0.3, -0.1, 0.75), (-0.1, 0.3, 0.25), (0.2, 0.2, 0.5),
+                                              (0.3, 0.1, 1.0), (0.1, 0.3, 0.0)])
+def test_meeting_share_is_held_to_the_interval(low, high, share):
+    assert characterise.meeting_share(low, high) == pytest.approx(share)

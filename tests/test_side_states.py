@@ -54,8 +54,8 @@ def test_slowest_state_is_kept_in_either_order(order):
     assert sides(made, characterise.slowest_states(made)) == {(SLOW, "rise"), (SLOW, "fall")}
     made.kept = characterise.slowest_states(made)
     for edge in ("rise", "fall"):
-        picked = characterise.worst_at(made, edge, 2.0, 1.0)
-        assert made.arc.candidates[picked.candidate].side == SLOW
+        picked = characterise.written_at(made, edge, 2.0, 1.0)
+        assert made.arc.candidates[picked.delay_state].side == SLOW
         assert picked.transition == pytest.approx(always_slow(SLOW, 2.0, 1.0) * 1000.0)
 
 
@@ -165,8 +165,8 @@ def test_a_state_slower_only_on_the_extended_axes_is_carried():
 def test_a_state_not_carried_is_left_out_of_every_pick():
     made = plan((FAST, SLOW), always_slow)
     made.kept = [k for k, c in enumerate(made.arc.candidates) if c.side == FAST]
-    picked = characterise.worst_at(made, "fall", 1.0, 1.0)
-    assert made.arc.candidates[picked.candidate].side == FAST
+    picked = characterise.written_at(made, "fall", 1.0, 1.0)
+    assert made.arc.candidates[picked.delay_state].side == FAST
 
 
 def test_a_carried_state_missing_at_a_point_fails():

@@ -500,11 +500,6 @@ def slowest_of(plan: ArcPlan, which: str, edge: str, slew: float, load: float) -
     return worst(carried_of(plan, which, edge, slew, load))
 
 
-def worst_at(plan: ArcPlan, output_edge: str, slew: float, load: float) -> Result:
-    """The side state with the largest delay among those carried that give this output edge."""
-    return slowest_of(plan, "output_edge", output_edge, slew, load)
-
-
 @dataclass(frozen=True)
 class Written:
     """What one table point of an output edge holds, over the side states carried for that edge."""
@@ -596,8 +591,8 @@ def refine(cells: list[CellPlan], build: Path, workers: int,
     for cell in cells:
         for plan in cell.arcs:
             crossings[id(plan)] = state_crossings(plan)
-            probes[id(plan)] = probe_points(plan) | {(k, slew, load) for crossing in crossings[id(plan)]
-                                                     for k in crossing.states for slew, load in [crossing.point]}
+            probes[id(plan)] = probe_points(plan) | {(k, *crossing.point) for crossing in crossings[id(plan)]
+                                                     for k in crossing.states}
     simulate_points(cells, probes, build, "last", workers, effort)
     left_out = []
     for cell in cells:
@@ -662,10 +657,10 @@ def worst_miss(plan: ArcPlan, place, others: list[float], probes: list[float], f
             for k in range(len(others) - 1):
                 a, b = values[k], values[k + 1]
                 if a * b < 0:
-                    checks.append((float(errors[k] + a / (a - b) * (errors[k + 1] - errors[k])), 0.0,
+                    checks.append((float(errors[k] + meeting_share(a, b) * (errors[k + 1] - errors[k])), 0.0,
                                    (others[k] + others[k + 1]) / 2))
             for error, value, other in checks:
-                excess = abs(error) / max(fraction * abs(value), absolute)
+                excess = grid.excess(value + error, value, fraction, absolute)
                 if excess > 1 and (worst is None or excess > worst.excess):
                     slew, load = place(other, "middle")
                     worst = Miss(excess, f"{table} misses {1000 * error:+.2f} ps ({excess:.2f} times its bound) at "
@@ -705,9 +700,15 @@ def state_crossings(plan: ArcPlan) -> list[Crossing]:
                     continue
                 gap = [getattr(plan.results[(first, *point)], name) - getattr(plan.results[(second, *point)], name)
                        for point in (low, high)]
-                share = gap[0] / (gap[0] - gap[1]) if gap[0] != gap[1] else 0.5
-                found.append(Crossing(edge, name, low, high, min(max(share, 0.0), 1.0), states))
+                found.append(Crossing(edge, name, low, high, meeting_share(*gap), states))
     return found
+
+
+def meeting_share(low: float, high: float) -> float:
+    """Where a straight line from low to high crosses zero, as a share of the way, held to the interval."""
+    if low == high:
+        return 0.5
+    return min(max(low / (low - high), 0.0), 1.0)
 
 
 def crossing_miss(plan: ArcPlan, crossing: Crossing, fraction: float, absolute: float) -> Miss | None:
@@ -716,7 +717,7 @@ def crossing_miss(plan: ArcPlan, crossing: Crossing, fraction: float, absolute: 
     ends = [getattr(written_at(plan, crossing.edge, *point), crossing.name) for point in (crossing.low, crossing.high)]
     value = ends[0] + crossing.share * (ends[1] - ends[0])
     reference = getattr(written_at(plan, crossing.edge, *crossing.point), crossing.name)
-    excess = abs(value - reference) / max(fraction * abs(reference), absolute)
+    excess = grid.excess(value, reference, fraction, absolute)
     if excess <= 1:
         return None
     slew, load = crossing.point

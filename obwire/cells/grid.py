@@ -39,9 +39,14 @@ def midpoints(axis) -> list[float]:
     return [float(f"{(a + b) / 2:.7g}") for a, b in zip(axis, axis[1:])]
 
 
+def excess(interpolated: float, simulated: float, fraction: float, absolute: float) -> float:
+    """How many times the larger of the two bounds an interpolated value misses the simulated one by."""
+    return abs(interpolated - simulated) / max(fraction * abs(simulated), absolute)
+
+
 def exceeds(interpolated: float, simulated: float, fraction: float, absolute: float) -> bool:
     """True where an interpolated value misses the simulated one by more than the larger bound."""
-    return abs(interpolated - simulated) > max(fraction * abs(simulated), absolute)
+    return excess(interpolated, simulated, fraction, absolute) > 1
 
 
 def bilinear(slews, loads, table, slew: float, load: float) -> float:

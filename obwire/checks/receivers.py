@@ -467,12 +467,18 @@ def simulate(cases: list[Case], build: Path, workers: int, kit_name: str, vdd: f
     """Crossings of the real pin and of the written model at every probe of every case."""
     folder = build / "runs" / find_corner(CORNER).short / "receivers"
     plans = cell_plans(sorted({case.arc.cell for case in cases}), folder, kit_name)
-    jobs = []
+    # The written model does not depend on the side state, so it runs once for each probe
+    jobs, models = [], []
     for case in cases:
+        models.append(list(dict.fromkeys(replace(probe, state=None) for probe in case.probes)))
         jobs.append(pin_job(case.arc, plans[case.arc.cell], folder, vdd, case.levels, list(case.probes)))
-        jobs.append(model_job(case.arc, folder, vdd, case.levels, list(case.probes)))
+        jobs.append(model_job(case.arc, folder, vdd, case.levels, models[-1]))
     runs = tasks.map_processes(crossings_of, jobs, workers, "receivers", "sessions", [len(job.points) for job in jobs])
-    return list(zip(runs[0::2], runs[1::2]))
+    found = []
+    for case, unique, pins, crossings in zip(cases, models, runs[0::2], runs[1::2]):
+        by_probe = dict(zip(unique, crossings))
+        found.append((pins, [by_probe[replace(probe, state=None)] for probe in case.probes]))
+    return found
 
 
 def compare(paths: list[Path], build: Path, workers: int, kit_name: str) -> list[Row]:
@@ -493,18 +499,14 @@ def compare(paths: list[Path], build: Path, workers: int, kit_name: str) -> list
                               tuple(with_states(arc, found, stored))))
     cases = [driven(case) for case in cases]
 
-    rows, groups = [], {}
+    groups = {}
     for case, (pins, models) in zip(cases, simulate(cases, build, workers, kit_name, corner.vdd)):
         for probe, pin, model in zip(case.probes, pins, models):
             row = Row(case.arc, probe, (pin.second - pin.first) / case.derate,
                       fitted(probe, pin, corner.vdd, case.levels, case.arc.pin_capacitance),
                       fitted(probe, model, corner.vdd, case.levels, case.arc.pin_capacitance))
-            key = (case.arc, probe.slew, probe.load)
-            if key not in groups:
-                groups[key] = []
-                rows.append(key)
-            groups[key].append(row)
-    return [largest(groups[key]) for key in rows]
+            groups.setdefault((case.arc, probe.slew, probe.load), []).append(row)
+    return [largest(rows) for rows in groups.values()]
 
 
 # REPORT
