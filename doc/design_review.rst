@@ -478,9 +478,9 @@ Review of the side-state rule
 
 Each point of an arc with several side states first took the state slowest by delay with its own slew,
 and on mux2_1 A1 to X the written slew jumped between the grid loads 5.68 and 6.41 fF (``obwire check
-unseen``, 12 to 14 ps). The tables now take each figure at its largest over the carried states. One
-reader who had no part in the work read the specification, the plan and a description of the change,
-and worked cases by hand without simulating.
+unseen``, 12 to 14 ps). The tables now take each figure at its largest over the carried states. The
+review was given the specification, the plan and a description of the change, and its cases were worked
+by calculation, with no simulation and no reading of the code.
 
 .. list-table::
    :header-rows: 1
